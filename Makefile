@@ -1,0 +1,42 @@
+PYTHON ?= python3
+RECORD ?= design/vga.sizing.json
+VENV := .venv
+HDL := .venv-hdl
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all venvs netlist layout signoff test clean
+
+all: netlist layout signoff
+
+venvs: $(VENV)/.done $(HDL)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+$(HDL)/.done: requirements-hdl.txt
+	$(PYTHON) -m venv $(HDL)
+	$(HDL)/bin/pip install -q -r requirements-hdl.txt
+	touch $@
+
+netlist: build/netlist/gain_cell.spice
+
+build/netlist/gain_cell.spice: generators/gain_cell.py $(RECORD) $(HDL)/.done
+	$(HDL)/bin/python generators/gain_cell.py $(RECORD) $@
+
+layout: build/layout/gain_cell.gds
+
+build/layout/gain_cell.gds: layout/gain_cell.tcl $(RECORD)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/layout
+	RECORD=$(RECORD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/gain_cell.tcl < /dev/null
+
+signoff: netlist layout $(VENV)/.done
+	signoff run signoff/vga.toml
+
+test: venvs netlist
+	$(VENV)/bin/python -m pytest -q
+
+clean:
+	rm -rf build

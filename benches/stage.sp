@@ -1,0 +1,44 @@
+* stage bench: one gain cell driving the next cell's input
+.param k = 2
+.param ib = 50u
+.param x = 0
+.option rshunt = 1e12
+
+vdd VDD 0 {vdd}
+vcm VCM 0 1.2
+vic inc 0 1.2
+vac in 0 dc 0 ac 1
+einp INP inc in 0 0.5
+einn INN inc in 0 -0.5
+
+* bias currents that set x
+itail VDD itail1 {ib*(1+x)}
+iload VDD iload1 {ib*(k-x)}
+ibp ibp1 0 {ib}
+ibn VDD ibn1 {ib}
+itail2 VDD itail2 {ib*(1+x)}
+iload2 VDD iload2 {ib*(k-x)}
+ibp2 ibp2 0 {ib}
+ibn2 VDD ibn2 {ib}
+
+xdut VDD 0 INP INN OUTP OUTN itail1 iload1 ibp1 ibn1 VCM gain_cell
+xnext VDD 0 OUTP OUTN nextp nextn itail2 iload2 ibp2 ibn2 VCM gain_cell
+
+.control
+foreach xv -0.6 0 0.5 1.5
+  alterparam x = $xv
+  reset
+  op
+  let cm_error = (v(OUTP) + v(OUTN)) / 2 - v(VCM)
+  echo "x = $xv"
+  echo "cm_error_v = $&cm_error"
+  ac dec 40 1e5 1e10
+  let g = db(v(OUTP) - v(OUTN))
+  meas ac gain_1meg find g at=1e6
+  echo "gain_db = $&gain_1meg"
+end
+let edge = gain_1meg - 3
+meas ac f3 when g=edge fall=1
+echo "f3db_hz = $&f3"
+.endc
+.end
