@@ -1,0 +1,82 @@
+Design review
+=============
+
+The first review of the plan had three reviewers, one each for ordinary operation, for limits, errors and mode changes, and for the budgets. A second review of the plan gave three more cases. The change of the gain cell's common-mode feedback that the second review's first case led to was read by one fresh reviewer, who got only the specification and the changed plan.
+
+A row names the test or run that covers it once that exists. Until then it names the part that will cover it, and the item stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A bare controller pair maps VCTRL to x on the scale of its overdrive, which moves 1.3 to 1.7 times from -40 to 125 C, so one fixed window gives only 30 to 33 dB within 2 dB over temperature.
+     - high
+     - Source-degenerated controller with res_xhigh_po R_C and I_B = VREF/R_B, so that x is a ratio of matched resistors.
+     - Not built yet. The gain bench at five corners (vga:spec:range and vga:spec:gain_error in signoff/pending) and the theory report at -40 and 125 C.
+   * - 2
+     - With x from 0 the widest span within 2 dB is 36 to 38 dB, and a range taken as largest minus smallest lets K = 1 pass.
+     - high
+     - x runs from about -0.6 to K - 0.5. range_db is the widest contiguous part within 2 dB of its own line. K is one record field.
+     - The stage bench sweeps x = -0.6, 0, (K-1)/2 and K - 0.5 (rows stage_span and stage_span_mismatch). K is one record field, and tests/test_devices.py::test_generator_follows_k rebuilds the cell at K = 1. The range row, the theory report at K = 1 and the K = 1 fault are not built yet.
+   * - 3
+     - Bandwidth, high-pass corner and PSRR budgeted at 27 C only. The top gain moves by +14 to -9 dB over temperature.
+     - high
+     - Every budget is judged at each corner's own top gain.
+     - The stage rows run at all five corners on the extracted netlist. The VGA's bw, psrr and gain rows are not built yet.
+   * - 4
+     - CMFB on the PMOS source gates has no headroom at ss and -40 C, so the CMFB pair is in triode and PSRR falls to 27 to 33 dB.
+     - high
+     - CMFB steers NMOS sinks near 0.7 V. The PMOS sources stay long and biased from VDD.
+     - The cell's CMFB drives two NMOS trim sinks at the outputs (see the second review, case 1). Rows stage_common_mode and stage_common_mode_mismatch hold the common mode at five corners and over mismatch. The psrr row and the saturation row over every device are not built yet (vga:spec:psrr, vga:spec:saturation).
+   * - 5
+     - Ripple bench with tone and toggle both at 1 MHz, and an inverter chain whose supply line sits at twice the toggle frequency, so measured over predicted comes out near 10^5.
+     - high
+     - A bank of buf_16 cells in phase at 1.3 MHz, tone at 1 MHz, whole-period FFT window, .ac supply gain in the same deck.
+     - Not built yet (release1:bench:supply_rejection, vga:spec:ripple_agreement).
+   * - 6
+     - An opened integrator resistor leaves a node with no DC path, so the run is voided or the loop works on one side and passes at 19 mV.
+     - high
+     - rshunt = 1e12 in [spice] options, and the offset limit held at 3 sigma and in every sample.
+     - rshunt = 1e12 is in signoff/vga.toml. The offset rows and the fault entries are not built yet (release1:fault:open_integrator_resistor).
+   * - 7
+     - Tables that keep ngspice's intrinsic cgg and cgd miss overlap and junction parts, so a predicted 12 MHz is really 9.8 to 11.3 MHz.
+     - medium
+     - Tables store Cgg with overlaps, Cgd from cgdo, and junction capacitance per width. One predicted pole is checked against an .ac run.
+     - Not built yet (release1:tables).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A CMFB that trims the load tail corrects a PMOS mirror error through M3 and M4, so a 2% error moves gm3 and the top gain by 1 to 2 dB per cell, and no gain row runs with mismatch.
+     - high
+     - The load tail is a pure copy of 2(K I_B - I_C). Two matched trim sinks at OUTP and OUTN carry t I_B each (t = 1), and the CMFB steers them. The gain rows of the VGA get mismatch twins.
+     - The case held for the plan. A probe with both PMOS sources 2% wide (tt, stage bench, schematic) moved the top stage gain by 0.36 dB with the trim in the load tail and by 0.03 dB with the trim at the outputs. Rows stage_gain_spread (sigma of the top gain over 20 samples at most 0.17 dB), stage_span_mismatch and stage_common_mode_mismatch guard the cell. range_mismatch, gain_error_mismatch and bandwidth_mismatch wait for their benches.
+   * - 2
+     - The V-to-I stage's amplifier takes its tail from I_B, so the VGA can power up with every current at zero, and no bench starts from zero supply.
+     - high
+     - A start-up branch in the V-to-I stage, and a supply-ramp transient from 0 V without nodesets for the VGA and the bandgap.
+     - Not built yet. Row startup stands in signoff/vga.toml with vga:spec:startup pending. The bandgap's ramp is named in its bandgap:* pending row.
+   * - 3
+     - 1.2 V across R_B from a 1.8 V supply leaves the V-to-I NMOS and its PMOS mirror diode without headroom at every corner.
+     - high
+     - Regulate R_B to a low tap of VREF, so that I_B = a VREF/R_B, and carry a through the x equation, the record and the theory report.
+     - Not built yet. The rule is in the release1:cell:controller row, and row saturation (vga:spec:saturation) will judge the V-to-I devices.
