@@ -69,7 +69,7 @@ Second review
      - A CMFB that trims the load tail corrects a PMOS mirror error through M3 and M4, so a 2% error moves gm3 and the top gain by 1 to 2 dB per cell, and no gain row runs with mismatch.
      - high
      - The load tail is a pure copy of 2(K I_B - I_C). Two matched trim sinks at OUTP and OUTN carry t I_B each (t = 1), and the CMFB steers them. The gain rows of the VGA get mismatch twins.
-     - The case held for the plan. A probe with both PMOS sources 2% wide (tt, stage bench, schematic) moved the top stage gain by 0.36 dB with the trim in the load tail and by 0.03 dB with the trim at the outputs. Rows stage_gain_spread (sigma of the top gain over 20 samples at most 0.17 dB), stage_span_mismatch and stage_common_mode_mismatch guard the cell. range_mismatch, gain_error_mismatch and bandwidth_mismatch wait for their benches.
+     - The case held for the plan. The probe benches/probes/cmfb_trim.py (stage bench at tt on the schematic, both PMOS sources 2% wide) moved the top stage gain by 0.27 dB with the trim sinks in the load tail and by 0.02 dB with them at the outputs. In the load tail the nominal trim current also passes through M3 and M4, and the top gain fell from 6.67 to -0.45 dB. Rows stage_gain_spread (sigma of the top gain over 20 samples at most 0.17 dB), stage_span_mismatch and stage_common_mode_mismatch guard the cell. range_mismatch, gain_error_mismatch and bandwidth_mismatch wait for their benches.
    * - 2
      - The V-to-I stage's amplifier takes its tail from I_B, so the VGA can power up with every current at zero, and no bench starts from zero supply.
      - high
