@@ -11,14 +11,14 @@ def stage_curve(args):
     """Simulated stage gain beside eq. (1) and the weak-inversion ratio."""
     sizing = record.load(args.record)
     k = sizing["gain_cell"]["k"]
-    points, f3db = stage.parse(Path(args.log).read_text())
+    points, run = stage.parse(Path(args.log).read_text())
     print(f"stage curve from {args.log}, K = {k:g}")
     print(f"{'x':>6} {'simulated':>10} {'eq. (1)':>8} {'weak inv.':>10}  dB")
     for point in sorted(points, key=lambda p: p.x):
         print(f"{point.x:6.2f} {point.gain_db:10.2f} {theory.eq1_gain_db(point.x, k):8.2f} "
               f"{theory.weak_inversion_gain_db(point.x, k):10.2f}")
     low, high = min(p.x for p in points), max(p.x for p in points)
-    figures = stage.figures(points, f3db)
+    figures = stage.figures(points, run)
     print(f"span {figures['span_db']:.2f} dB simulated, "
           f"{theory.span_db(theory.eq1_gain_db, low, high, k):.2f} dB by eq. (1), "
           f"{theory.span_db(theory.weak_inversion_gain_db, low, high, k):.2f} dB in weak inversion")

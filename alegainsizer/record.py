@@ -15,6 +15,7 @@ CELL_FIELDS = {
     "source": dict,
     "cmfb_pair": dict,
     "cmfb_load": dict,
+    "trim_mirror": dict,
     "sense": dict,
 }
 DEVICE_FIELDS = {
@@ -23,6 +24,7 @@ DEVICE_FIELDS = {
     "source": ("w", "l"),
     "cmfb_pair": ("w", "l", "fingers"),
     "cmfb_load": ("w", "l"),
+    "trim_mirror": ("w", "l"),
     "sense": ("w", "l"),
 }
 
@@ -73,6 +75,8 @@ def check(record, path="record"):
         raise RecordError(f"{path}: K times the input units is not a whole number")
     if (2 * (Fraction(str(k)) + 1 + Fraction(str(cell["trim"])))).denominator != 1:
         raise RecordError(f"{path}: 2 (K + 1 + trim) is not a whole number of source fingers")
+    if (2 * Fraction(str(cell["trim"]))).denominator != 1 or cell["trim"] <= 0:
+        raise RecordError(f"{path}: 2 trim is not a positive whole number of trim sink fingers")
     return record
 
 

@@ -7,8 +7,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^(x|cm_error_v|gain_db|f3db_hz) = ({NUMBER})\s*$")
-NAMES = re.compile(r"^(x|cm_error_v|gain_db|f3db_hz) = ")
+POINT_NAMES = ("x", "cm_error_v", "gain_db")
+RUN_NAMES = ("f3db_hz", "supply_p_db", "supply_n_db", "cm_dip_v", "cm_ring_v")
+NAMES = re.compile(rf"^({'|'.join(POINT_NAMES + RUN_NAMES)}) = ")
+LINE = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
+
+# a kick whose first excursion is smaller than this says nothing about settling
+SMALLEST_DIP_V = 1e-3
 
 
 class FigureError(ValueError):
@@ -23,8 +28,8 @@ class Point:
 
 
 def parse(text):
-    """The points of the sweep and the -3 dB frequency at the top."""
-    points, current, f3db = [], {}, None
+    """The points of the sweep and the figures of the run at the top of the window."""
+    points, current, run = [], {}, {}
     for raw in text.splitlines():
         line = raw.strip()
         if not NAMES.match(line):
@@ -33,10 +38,10 @@ def parse(text):
         if not match:
             raise FigureError(f"unreadable figure line: {line!r}")
         name, value = match.group(1), float(match.group(2))
-        if name == "f3db_hz":
-            if f3db is not None:
-                raise FigureError("f3db_hz is printed twice")
-            f3db = value
+        if name in RUN_NAMES:
+            if name in run:
+                raise FigureError(f"{name} is printed twice")
+            run[name] = value
         elif name == "x":
             if current:
                 raise FigureError(f"point x = {current.get('x')} is incomplete")
@@ -45,16 +50,17 @@ def parse(text):
             if "x" not in current or name in current:
                 raise FigureError(f"{name} outside a point")
             current[name] = value
-            if len(current) == 3:
+            if len(current) == len(POINT_NAMES):
                 points.append(Point(**current))
                 current = {}
     if current:
         raise FigureError(f"point x = {current.get('x')} is incomplete")
     if len(points) < 2:
         raise FigureError(f"{len(points)} points; the span needs both ends")
-    if f3db is None:
-        raise FigureError("f3db_hz is missing")
-    return points, f3db
+    missing = [name for name in RUN_NAMES if name not in run]
+    if missing:
+        raise FigureError(f"{', '.join(missing)} missing")
+    return points, run
 
 
 def worst_cm_error(points):
@@ -62,15 +68,21 @@ def worst_cm_error(points):
     return max((p.cm_error_v for p in points), key=abs)
 
 
-def figures(points, f3db_hz):
+def figures(points, run):
     ordered = sorted(points, key=lambda p: p.x)
-    if f3db_hz <= 0:
-        raise FigureError(f"f3db_hz = {f3db_hz} is not a frequency")
+    if run["f3db_hz"] <= 0:
+        raise FigureError(f"f3db_hz = {run['f3db_hz']} is not a frequency")
+    if run["cm_dip_v"] > -SMALLEST_DIP_V:
+        raise FigureError(f"the kick moved the common mode by {run['cm_dip_v']} V only")
+    if run["cm_ring_v"] < 0:
+        raise FigureError(f"cm_ring_v = {run['cm_ring_v']} is negative")
     return {
         "span_db": ordered[-1].gain_db - ordered[0].gain_db,
         "gain_top_db": ordered[-1].gain_db,
         "cm_error_mv": 1e3 * worst_cm_error(points),
-        "f3db_mhz": f3db_hz / 1e6,
+        "f3db_mhz": run["f3db_hz"] / 1e6,
+        "supply_db": max(run["supply_p_db"], run["supply_n_db"]),
+        "cm_ringing": run["cm_ring_v"] / -run["cm_dip_v"],
     }
 
 

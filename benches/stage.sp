@@ -21,6 +21,10 @@ iload2 VDD iload2 {ib*(k-x)}
 ibp2 ibp2 0 {ib}
 ibn2 VDD ibn2 {ib}
 
+* common-mode kick: 5 uA out of both outputs from 10 ns
+ikickp OUTP 0 dc 0 pulse(0 5u 10n 0.1n 0.1n 1u 2u)
+ikickn OUTN 0 dc 0 pulse(0 5u 10n 0.1n 0.1n 1u 2u)
+
 xdut VDD 0 INP INN OUTP OUTN itail1 iload1 ibp1 ibn1 VCM gain_cell
 xnext VDD 0 OUTP OUTN nextp nextn itail2 iload2 ibp2 ibn2 VCM gain_cell
 
@@ -37,8 +41,31 @@ foreach xv -0.6 0 0.5 1.5
   meas ac gain_1meg find g at=1e6
   echo "gain_db = $&gain_1meg"
 end
+
+* bandwidth at the top
 let edge = gain_1meg - 3
 meas ac f3 when g=edge fall=1
 echo "f3db_hz = $&f3"
+
+* supply gain to the worse output at the top
+alter @vac[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 1e6 1e6
+let supply_p = db(v(OUTP))
+let supply_n = db(v(OUTN))
+echo "supply_p_db = $&supply_p"
+echo "supply_n_db = $&supply_n"
+
+* common-mode loop settling at the top
+tran 0.05n 80n
+let cm = (v(OUTP) + v(OUTN)) / 2
+meas tran cm_final find cm at=79n
+meas tran cm_dip min cm from=10n to=30n
+meas tran cm_late_min min cm from=40n to=80n
+meas tran cm_late_max max cm from=40n to=80n
+let dip = cm_dip - cm_final
+let ring = cm_late_max - cm_late_min
+echo "cm_dip_v = $&dip"
+echo "cm_ring_v = $&ring"
 .endc
 .end

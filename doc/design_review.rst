@@ -80,3 +80,33 @@ Second review
      - high
      - Regulate R_B to a low tap of VREF, so that I_B = a VREF/R_B, and carry a through the x equation, the record and the theory report.
      - Not built yet. The rule is in the release1:cell:controller row, and row saturation (vga:spec:saturation) will judge the V-to-I devices.
+
+Review of the changed common-mode feedback
+------------------------------------------
+
+The fresh reviewer got the specification and the plan of the second review's first case, with the trim sinks at the outputs, a 6-finger 5 um / 1 um trim mirror, a 4 um / 0.5 um CMFB pair and 4 um / 0.5 um PMOS diodes. Its three cases were checked with a common-mode kick of 5 uA out of both outputs on the stage bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The trim mirror's 150 um2 of gate puts a pole near 80 MHz inside a loop whose unity-gain frequency is several hundred MHz in cells 1 and 2, so the common mode rings or oscillates.
+     - high
+     - The trim mirror is 1.5 um / 0.5 um per finger (one finger in the diode, two in each sink), the CMFB pair 4 um / 0.3 um and the PMOS diodes 4 um / 0.3 um.
+     - The case held. The earlier sizing rang at about 120 MHz, with a late peak-to-peak of 56% to 106% of the kick's first excursion. Row stage_cm_settling (at most 0.02) runs at five corners. A longer trim mirror (L = 1 um) oscillated in every corner tried, and 8 um / 0.15 um PMOS diodes oscillated at ff_hot.
+   * - 2
+     - The PMOS diodes of 4 um / 0.5 um put the CMFB sense device's drain about 0.1 V above its source at ss and -40 C, so it leaves saturation and the loop gain collapses.
+     - medium
+     - PMOS diodes at L = 0.3 um. L = 0.15 um gave more headroom but a copy error that left the common mode 86 mV low at ff_hot.
+     - The case held: 0.065 V with the small trim mirror. With the fix the sense device keeps at least 0.20 V at every corner on the schematic. Rows stage_common_mode and stage_common_mode_mismatch, and row saturation once the dc bench exists (vga:spec:saturation).
+   * - 3
+     - The 200 uA PMOS sources' output conductance leaks the supply into each output, about -22 dB at ff and 125 C, so PSRR is about 34 dB against 40 dB at a 12 dB top gain.
+     - medium
+     - No change yet. The stage bench prints the single-ended supply gain at the top of the window as stage.supply_db, which the psrr bench of the whole VGA will judge.
+     - Still open (vga:spec:psrr). The schematic stage bench gives a supply gain of -26.8 dB at ss_hot and -28.1 dB at ff_hot, against a stage top gain near 6.8 dB.

@@ -65,8 +65,8 @@ def counts(cell):
         # the PMOS diode has two fingers and carries I_B
         source_fingers=whole(2 * (k + 1 + trim), "2 (K + 1 + trim) source fingers"),
         bias_fingers=mirror,
-        # each trim sink carries trim * I_B against I_B / 2 in its diode
-        trim_fingers=whole(2 * trim * mirror, "trim sink fingers"),
+        # each trim sink carries trim * I_B against I_B / 2 in its one-finger diode
+        trim_fingers=whole(2 * trim, "trim sink fingers"),
     )
 
 
@@ -82,6 +82,7 @@ def gain_cell(cell):
     n = counts(cell)
     inp, mir, src = cell["input"], cell["mirror"], cell["source"]
     pair, cload, sense = cell["cmfb_pair"], cell["cmfb_load"], cell["sense"]
+    trim = cell["trim_mirror"]
     try:
         resistor = sky.ress[SENSE_KEYS[float(sense["w"])]]
     except KeyError:
@@ -131,9 +132,9 @@ def gain_cell(cell):
     add("mpc1", pmos(cload["w"], cload["l"]), d=m.cd1, g=m.cd1, s=vdd, b=vdd)
     add("mpc3", pmos(cload["w"], cload["l"]), d=m.cd2, g=m.cd2, s=vdd, b=vdd)
     add("mpc2", pmos(cload["w"], cload["l"]), d=m.trimg, g=m.cd1, s=vdd, b=vdd)
-    add("mnd", nmos(mir["w"], mir["l"], unit_nf), d=m.trimg, g=m.trimg, s=vss, b=vss)
-    add("mtr1", nmos(mir["w"], mir["l"], n.trim_fingers), d=m.OUTN, g=m.trimg, s=vss, b=vss)
-    add("mtr2", nmos(mir["w"], mir["l"], n.trim_fingers), d=m.OUTP, g=m.trimg, s=vss, b=vss)
+    add("mnd", nmos(trim["w"], trim["l"]), d=m.trimg, g=m.trimg, s=vss, b=vss)
+    add("mtr1", nmos(trim["w"], trim["l"], n.trim_fingers), d=m.OUTN, g=m.trimg, s=vss, b=vss)
+    add("mtr2", nmos(trim["w"], trim["l"], n.trim_fingers), d=m.OUTP, g=m.trimg, s=vss, b=vss)
     return m
 
 

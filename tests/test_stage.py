@@ -6,12 +6,17 @@ from alegainsizer import stage
 from conftest import CASES, ROOT
 
 
-def log(points, f3db="2.5e+07"):
+RUN = {"f3db_hz": "2.5e+07", "supply_p_db": "-30.5", "supply_n_db": "-31.5",
+       "cm_dip_v": "-0.02", "cm_ring_v": "0.0002"}
+
+
+def log(points, **changes):
     lines = ["Circuit: stage", "No. of Data Rows : 1"]
     for x, cm, gain in points:
         lines += [f"x = {x}", f"cm_error_v = {cm}", f"gain_1meg  =  {gain}", f"gain_db = {gain}"]
-    if f3db is not None:
-        lines.append(f"f3db_hz = {f3db}")
+    for name, value in {**RUN, **changes}.items():
+        if value is not None:
+            lines.append(f"{name} = {value}")
     return "\n".join(lines) + "\n"
 
 
@@ -23,6 +28,8 @@ def test_figures_of_a_good_sweep():
     assert result["span_db"] == pytest.approx(17.5)
     assert result["cm_error_mv"] == pytest.approx(3.0)
     assert result["f3db_mhz"] == pytest.approx(25.0)
+    assert result["supply_db"] == pytest.approx(-30.5)
+    assert result["cm_ringing"] == pytest.approx(0.01)
 
 
 def test_span_just_below_limit():
@@ -36,7 +43,33 @@ def test_span_uses_the_ends_in_any_order():
 
 
 def test_bandwidth_just_below_limit():
-    assert stage.figures(*stage.parse(log(GOOD, "2.399e7")))["f3db_mhz"] == pytest.approx(23.99)
+    assert stage.figures(*stage.parse(log(GOOD, f3db_hz="2.399e7")))["f3db_mhz"] == pytest.approx(23.99)
+
+
+def test_ringing_just_past_limit():
+    figures = stage.figures(*stage.parse(log(GOOD, cm_dip_v="-0.02", cm_ring_v="0.000402")))
+    assert figures["cm_ringing"] == pytest.approx(0.0201)
+
+
+@pytest.mark.parametrize("positive, negative", [("-20.1", "-25"), ("-25", "-20.1")])
+def test_worse_supply_gain_in_both_orders(positive, negative):
+    figures = stage.figures(*stage.parse(log(GOOD, supply_p_db=positive, supply_n_db=negative)))
+    assert figures["supply_db"] == pytest.approx(-20.1)
+
+
+def test_kick_without_excursion_fails():
+    with pytest.raises(stage.FigureError, match="kick"):
+        stage.figures(*stage.parse(log(GOOD, cm_dip_v="-0.0005")))
+
+
+def test_negative_ringing_fails():
+    with pytest.raises(stage.FigureError, match="negative"):
+        stage.figures(*stage.parse(log(GOOD, cm_ring_v="-0.001")))
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(stage.FigureError, match="twice"):
+        stage.parse(log(GOOD) + "f3db_hz = 3e7\n")
 
 
 @pytest.mark.parametrize("first, second, worst", [
@@ -51,8 +84,8 @@ def test_worst_common_mode_in_both_orders(first, second, worst):
 
 
 def test_missing_bandwidth_fails():
-    with pytest.raises(stage.FigureError, match="f3db_hz is missing"):
-        stage.parse(log(GOOD, None))
+    with pytest.raises(stage.FigureError, match="f3db_hz missing"):
+        stage.parse(log(GOOD, f3db_hz=None))
 
 
 def test_garbled_figure_fails():
@@ -90,9 +123,9 @@ def test_main_fails_on_missing_log(tmp_path, capsys):
 
 
 def test_committed_tt_run_parses():
-    points, f3db = stage.parse((CASES / "stage_tt_schematic.txt").read_text())
+    points, run = stage.parse((CASES / "stage_tt_schematic.txt").read_text())
     assert [p.x for p in points] == [-0.6, 0.0, 0.5, 1.5]
-    assert f3db > 24e6
+    assert run["f3db_hz"] > 24e6
 
 
 def test_bench_sweeps_the_record_points(record_dict):
