@@ -30,7 +30,7 @@ layout: build/layout/gain_cell.gds
 build/layout/gain_cell.gds: layout/gain_cell.tcl $(RECORD)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/layout
-	RECORD=$(RECORD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/gain_cell.tcl < /dev/null
+	GAIN_CELL_RECORD=$(RECORD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/gain_cell.tcl < /dev/null
 
 signoff: netlist layout $(VENV)/.done
 	signoff run signoff/vga.toml
