@@ -99,12 +99,12 @@ The fresh reviewer got the specification and the plan of the second review's fir
      - The trim mirror's 150 um2 of gate puts a pole near 80 MHz inside a loop whose unity-gain frequency is several hundred MHz in cells 1 and 2, so the common mode rings or oscillates.
      - high
      - The trim mirror is 1.5 um / 0.5 um per finger (one finger in the diode, two in each sink), the CMFB pair 4 um / 0.3 um and the PMOS diodes 4 um / 0.3 um.
-     - The case held. The earlier sizing rang at about 120 MHz, with a late peak-to-peak of 56% to 106% of the kick's first excursion. Row stage_cm_settling (at most 0.02) runs at five corners. A longer trim mirror (L = 1 um) oscillated in every corner tried, and 8 um / 0.15 um PMOS diodes oscillated at ff_hot.
+     - The case held. In benches/probes/cmfb_variants.py (stage bench, schematic, five corners) the reviewed sizing rings at about 120 MHz, with a late peak-to-peak of 0.33 to 1.08 times the kick's first excursion. A trim mirror at L = 1 um gives 0.09 to 0.82, 8 um / 0.15 um PMOS diodes run away at ff and 125 C, and the design stays at or below 0.0005. Row stage_cm_settling (at most 0.02) judges the extracted cell at five corners.
    * - 2
      - The PMOS diodes of 4 um / 0.5 um put the CMFB sense device's drain about 0.1 V above its source at ss and -40 C, so it leaves saturation and the loop gain collapses.
      - medium
-     - PMOS diodes at L = 0.3 um. L = 0.15 um gave more headroom but a copy error that left the common mode 86 mV low at ff_hot.
-     - The case held: 0.065 V with the small trim mirror. With the fix the sense device keeps at least 0.20 V at every corner on the schematic. Rows stage_common_mode and stage_common_mode_mismatch, and row saturation once the dc bench exists (vga:spec:saturation).
+     - PMOS diodes of 4 um / 0.3 um.
+     - The case held. In the same probe the sense device of the reviewed sizing keeps only 0.082 V at ss and -40 C, and with the fix at least 0.201 V at every corner. 4 um / 0.15 um diodes keep 0.40 V but leave the common mode 75 mV low at ff and 125 C. Rows stage_common_mode and stage_common_mode_mismatch, and row saturation once the dc bench exists (vga:spec:saturation).
    * - 3
      - The 200 uA PMOS sources' output conductance leaks the supply into each output, about -22 dB at ff and 125 C, so PSRR is about 34 dB against 40 dB at a 12 dB top gain.
      - medium

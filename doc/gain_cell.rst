@@ -1,0 +1,212 @@
+Gain cell
+=========
+
+The gain cell is a folded source-coupled pair with diode loads. The NMOS input pair M1, M2 sits on a tail sink of 2(I_B + I_C), and the NMOS diode loads M3, M4 are K times the input pair and sit on a second tail sink of 2(K I_B - I_C). PMOS sources at L = 1 um deliver (K + 1 + t) I_B into each output. The stage gain is gm1/gm3, which the square law writes as eq. (1), sqrt((1/K)(1 + x)/(K - x)) with x = I_C/I_B.
+
+Two res_xhigh_po resistors R_L from the outputs to a midpoint sense the common mode and set the gain ceiling. The load tail carries only the controller's current. Two matched NMOS trim sinks at OUTP and OUTN carry t I_B each when the common mode sits at V_CM, so a PMOS mirror error is taken up by the trim sinks and never passes through M3 and M4. The CMFB pair compares the midpoint with V_CM. The current of its midpoint side is copied through a PMOS mirror into an NMOS diode, whose gate drives the trim sinks at a ratio of 2t.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.8 V and the substrate ground
+   * - INP, INN
+     - input
+     - differential input, common mode near 1.2 V (the previous cell's output)
+   * - OUTP, OUTN
+     - output
+     - differential output, common mode held at VCM
+   * - ITAIL
+     - input
+     - I_B + I_C into an NMOS diode; the input tail is twice this current
+   * - ILOAD
+     - input
+     - K I_B - I_C into an NMOS diode; the load tail is twice this current
+   * - IBP
+     - input
+     - I_B drawn out of the PMOS source diode
+   * - IBN
+     - input
+     - I_B into the NMOS diode of the CMFB tail
+   * - VCM
+     - input
+     - common-mode reference, 1.2 V
+
+Sizing
+------
+
+The sizing record (design/vga.sizing.json) holds K = 2, I_B = 50 uA and t = 1. Finger counts follow from these, so that K sets the load-to-input size ratio and the PMOS source current in one field.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Size per finger (W / L, um)
+     - Fingers
+   * - M1, M2 (input pair)
+     - 4 / 0.3
+     - 2 separate units per side, common-centroid with a dummy at each end
+   * - M3, M4 (diode loads)
+     - 4 / 0.3
+     - K times the input units, 4 per side
+   * - tail diodes and sinks
+     - 5 / 1
+     - 6 per unit of current, 12 in each tail sink
+   * - PMOS sources
+     - 4 / 1
+     - 2 in the diode, 2(K + 1 + t) = 8 per side
+   * - CMFB pair
+     - 4 / 0.3
+     - 1 per side
+   * - CMFB PMOS diodes and copy
+     - 4 / 0.3
+     - 1 each
+   * - trim diode and sinks
+     - 1.5 / 0.5
+     - 1 in the diode, 2t = 2 per sink
+   * - R_L
+     - 0.69 / 40
+     - res_xhigh_po, about 116 kOhm each
+
+The first sizing was derived without the sizer from the architecture's probe table and one-cell ngspice probes. A wider input pair widens the span, because it runs deeper in moderate inversion at the low end of the window. The trim mirror is kept small because its gate capacitance sits inside the common-mode loop, and the CMFB PMOS diodes are at L = 0.3 um to keep the CMFB pair in saturation at ss and -40 C. benches/probes/cmfb_variants.py compares these choices with the sizing they replaced.
+
+Layout
+------
+
+layout/gain_cell.tcl draws the cell with the kit's device generators in five rows, each inside a tap ring from the kit's guard-ring generator. From the top, the rows hold the PMOS devices in one n-well tied to VDD, the input pair with its dummies between the two diode loads (M3, dummy, M1, M2, M2, M1, dummy, M4), the tail mirrors, the CMFB pair with its bias and the trim sinks, and the two sense resistors. The substrate is tied only to VSS. Metal1 carries the gate rails and ring straps, metal2 the source and drain bars and the horizontal tracks, and metal3 the vertical drops and the side trunks. Every port is labelled on metal in the top cell. The cell measures 58.35 um by 45.72 um (2664.6 um2).
+
+Stage bench
+-----------
+
+benches/stage.sp drives the cell from ideal bias currents that set x and loads it with a second gain cell. It sweeps x = -0.6, 0, (K - 1)/2 and K - 0.5, and at the top of the window it measures the -3 dB frequency, the single-ended supply gain at 1 MHz and the common-mode settling after a 5 uA kick out of both outputs. The post script (python -m alegainsizer.stage) turns the log into the figures below.
+
+.. list-table:: Own rows of the cell
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Basis
+   * - stage_span
+     - stage.span_db
+     - at least 17 dB
+     - a third of 50 dB for three cells
+   * - stage_bandwidth
+     - stage.f3db_mhz
+     - at least 24 MHz
+     - three equal poles at 24 MHz give 12 MHz
+   * - stage_common_mode
+     - stage.cm_error_mv
+     - within 50 mV
+     - headroom of the next cell's input tail
+   * - stage_span_mismatch
+     - stage.span_db
+     - at least 17 dB in each of 20 samples
+     - as stage_span
+   * - stage_gain_spread
+     - stage.gain_top_db
+     - sigma at most 0.17 dB over 20 samples
+     - three sigma within a third of the 1.5 dB error budget
+   * - stage_common_mode_mismatch
+     - stage.cm_error_mv
+     - within 50 mV in each of 20 samples
+     - as stage_common_mode
+   * - stage_cm_settling
+     - stage.cm_ringing
+     - at most 0.02
+     - late ringing of the common mode over the kick's first excursion
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/vga.toml`` on the extracted netlist of the commit that adds this report (run logs in build/signoff/vga/spec/stage). The eq. (1) column is the square law from the bias currents.
+
+.. list-table:: Stage gain at 1 MHz (dB), extracted
+   :header-rows: 1
+
+   * - x
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - eq. (1)
+   * - -0.6
+     - -13.56
+     - -13.67
+     - -13.59
+     - -13.70
+     - -13.84
+     - -11.14
+   * - 0
+     - -6.36
+     - -6.40
+     - -6.35
+     - -6.36
+     - -6.41
+     - -6.02
+   * - 0.5
+     - -2.53
+     - -2.55
+     - -2.47
+     - -2.42
+     - -2.46
+     - -3.01
+   * - 1.5
+     - 6.84
+     - 6.78
+     - 7.00
+     - 7.16
+     - 7.06
+     - 3.98
+
+.. list-table:: Stage figures, extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - span (dB)
+     - 20.40
+     - 20.45
+     - 20.59
+     - 20.86
+     - 20.90
+   * - -3 dB frequency (MHz)
+     - 780
+     - 645
+     - 844
+     - 903
+     - 686
+   * - worst common-mode error (mV)
+     - 8.4
+     - 3.1
+     - 19.3
+     - 12.1
+     - -9.3
+   * - supply gain to the worse output (dB)
+     - -34.3
+     - -27.0
+     - -63.3
+     - -46.4
+     - -28.5
+   * - common-mode ringing
+     - 0.00025
+     - 0.00040
+     - 0.00006
+     - 0.00007
+     - 0.00044
+
+Over 20 mismatch samples at tt the span stays between 20.25 and 21.04 dB, the sigma of the top gain is 0.154 dB, and the common-mode error lies between -22.2 and 30.3 mV.
+
+The simulated span of 20.4 dB lies between the 15.1 dB of eq. (1) and the 30.2 dB that the current ratio gives in weak inversion, because the input pair runs in moderate inversion at the low end of the window. Near the centre the simulated gain lies within 0.6 dB of eq. (1). tests/test_theory.py holds the tt curve to both bounds and to eq. (1) within 1 dB at x = 0 and x = 0.5.
