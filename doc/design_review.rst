@@ -99,7 +99,7 @@ The fresh reviewer got the specification and the plan of the second review's fir
      - The trim mirror's 150 um2 of gate puts a pole near 80 MHz inside a loop whose unity-gain frequency is several hundred MHz in cells 1 and 2, so the common mode rings or oscillates.
      - high
      - The trim mirror is 1.5 um / 0.5 um per finger (one finger in the diode, two in each sink), the CMFB pair 4 um / 0.3 um and the PMOS diodes 4 um / 0.3 um.
-     - The case held. In benches/probes/cmfb_variants.py (stage bench, schematic, five corners) the reviewed sizing rings at about 120 MHz, with a late peak-to-peak of 0.33 to 1.08 times the kick's first excursion. A trim mirror at L = 1 um gives 0.09 to 0.82, 8 um / 0.15 um PMOS diodes run away at ff and 125 C, and the design stays at or below 0.0005. Row stage_cm_settling (at most 0.02) judges the extracted cell at five corners.
+     - The case held. In benches/probes/cmfb_variants.py (stage bench, schematic, five corners) the reviewed sizing rings with a late peak-to-peak of 0.33 to 1.08 times the kick's first excursion. A trim mirror at L = 1 um gives 0.09 to 0.82, 8 um / 0.15 um PMOS diodes run away at ff and 125 C, and the design stays at or below 0.0005. Row stage_cm_settling (at most 0.02) judges the extracted cell at five corners.
    * - 2
      - The PMOS diodes of 4 um / 0.5 um put the CMFB sense device's drain about 0.1 V above its source at ss and -40 C, so it leaves saturation and the loop gain collapses.
      - medium

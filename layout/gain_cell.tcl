@@ -212,6 +212,17 @@ proc sd_bar {net y taps} {
     foreach x $taps {via1 $net $x $y}
 }
 
+# gate rail, drain bar and the m2 strap between them for a diode-connected device
+proc diode {net names index bar} {
+    set device [lindex $names 0]
+    set x [contact $device $index]
+    set rail [gate_rail $net top $names [list $x]]
+    sd_bar $net $bar [drains $device]
+    via1 $net $x $rail
+    vbar $net m2 $x $bar $rail 0.36
+    return $rail
+}
+
 proc place_row {names y0 x0} {
     set cursor $x0
     set first 1
@@ -474,19 +485,13 @@ set taps {}
 foreach name $row_a {set taps [concat $taps [sources $name]]}
 sd_bar VDD $supply_a [concat $taps $ring_a_left $ring_a_right]
 
-set rail [gate_rail cd1 top {mpc1 mpc2} [list [contact mpc1 0]]]
-sd_bar cd1 $drain_a [drains mpc1]
-via1 cd1 [contact mpc1 0] $rail
-vbar cd1 m2 [contact mpc1 0] $drain_a $rail 0.36
+diode cd1 {mpc1 mpc2} 0 $drain_a
 drop ab cd1 [contact mpc1 0] $drain_a
 
 sd_bar trimg $drain_a [drains mpc2]
 drop ab trimg [contact mpc2 0] $drain_a
 
-set rail [gate_rail cd2 top {mpc3} [list [contact mpc3 0]]]
-sd_bar cd2 $drain_a [drains mpc3]
-via1 cd2 [contact mpc3 0] $rail
-vbar cd2 m2 [contact mpc3 0] $drain_a $rail 0.36
+diode cd2 {mpc3} 0 $drain_a
 drop ab cd2 [contact mpc3 0] $drain_a
 
 set rail [gate_rail IBP top {mpn mpd mpp}]
@@ -559,18 +564,12 @@ set taps {}
 foreach name $row_c {set taps [concat $taps [sources $name]]}
 sd_bar VSS $ground_c [concat $taps $ring_left $ring_right]
 
-set rail [gate_rail ITAIL top {mdi mti} [list [contact mdi 1]]]
-sd_bar ITAIL $drain_c [drains mdi]
-via1 ITAIL [contact mdi 1] $rail
-vbar ITAIL m2 [contact mdi 1] $drain_c $rail 0.36
+set rail [diode ITAIL {mdi mti} 1 $drain_c]
 drop bc ITAIL [contact mdi 1] $rail
 sd_bar tail $drain_c [drains mti]
 drop bc tail [contact mti 0] $drain_c
 
-set rail [gate_rail ILOAD top {mdl mtl} [list [contact mdl 1]]]
-sd_bar ILOAD $drain_c [drains mdl]
-via1 ILOAD [contact mdl 1] $rail
-vbar ILOAD m2 [contact mdl 1] $drain_c $rail 0.36
+set rail [diode ILOAD {mdl mtl} 1 $drain_c]
 drop bc ILOAD [contact mdl 1] $rail
 sd_bar ltail $drain_c [drains mtl]
 drop bc ltail [contact mtl 0] $drain_c
@@ -587,10 +586,7 @@ set taps {}
 foreach name {mbn mct mnd mtr1 mtr2} {set taps [concat $taps [sources $name]]}
 sd_bar VSS $ground_d [concat $taps $ring_left $ring_right]
 
-set rail [gate_rail IBN top {mbn mct} [list [contact mbn 1]]]
-sd_bar IBN $drain_d [drains mbn]
-via1 IBN [contact mbn 1] $rail
-vbar IBN m2 [contact mbn 1] $drain_d $rail 0.36
+set rail [diode IBN {mbn mct} 1 $drain_d]
 drop cd IBN [contact mbn 1] $rail
 
 sd_bar ctail $ctail_d [concat [drains mct] [sources mc1] [sources mc2]]
@@ -610,10 +606,7 @@ drop cd VCM $vcm_x $rail
 sd_bar cd2 $pair_d [drains mc2]
 drop cd cd2 [contact mc2 0] $pair_d
 
-set rail [gate_rail trimg top {mnd mtr1 mtr2} [list [contact mnd 0]]]
-sd_bar trimg $trim_d [drains mnd]
-via1 trimg [contact mnd 0] $rail
-vbar trimg m2 [contact mnd 0] $trim_d $rail 0.36
+set rail [diode trimg {mnd mtr1 mtr2} 0 $trim_d]
 drop cd trimg [contact mnd 0] $rail
 sd_bar OUTN $trim_d [drains mtr1]
 drop cd OUTN [contact mtr1 0] $trim_d
