@@ -82,7 +82,7 @@ def gain_cell(cell):
     n = counts(cell)
     inp, mir, src = cell["input"], cell["mirror"], cell["source"]
     pair, cload, sense = cell["cmfb_pair"], cell["cmfb_load"], cell["sense"]
-    trim = cell["trim_mirror"]
+    trim_mirror = cell["trim_mirror"]
     try:
         resistor = sky.ress[SENSE_KEYS[float(sense["w"])]]
     except KeyError:
@@ -132,9 +132,9 @@ def gain_cell(cell):
     add("mpc1", pmos(cload["w"], cload["l"]), d=m.cd1, g=m.cd1, s=vdd, b=vdd)
     add("mpc3", pmos(cload["w"], cload["l"]), d=m.cd2, g=m.cd2, s=vdd, b=vdd)
     add("mpc2", pmos(cload["w"], cload["l"]), d=m.trimg, g=m.cd1, s=vdd, b=vdd)
-    add("mnd", nmos(trim["w"], trim["l"]), d=m.trimg, g=m.trimg, s=vss, b=vss)
-    add("mtr1", nmos(trim["w"], trim["l"], n.trim_fingers), d=m.OUTN, g=m.trimg, s=vss, b=vss)
-    add("mtr2", nmos(trim["w"], trim["l"], n.trim_fingers), d=m.OUTP, g=m.trimg, s=vss, b=vss)
+    add("mnd", nmos(trim_mirror["w"], trim_mirror["l"]), d=m.trimg, g=m.trimg, s=vss, b=vss)
+    add("mtr1", nmos(trim_mirror["w"], trim_mirror["l"], n.trim_fingers), d=m.OUTN, g=m.trimg, s=vss, b=vss)
+    add("mtr2", nmos(trim_mirror["w"], trim_mirror["l"], n.trim_fingers), d=m.OUTP, g=m.trimg, s=vss, b=vss)
     return m
 
 

@@ -67,3 +67,13 @@ def test_fractional_load_units_fail(record_dict):
 def test_stage_points_follow_k(record_dict):
     record_dict["gain_cell"]["k"] = 3
     assert record.stage_points(record_dict) == [-0.6, 0.0, 1.0, 2.5]
+
+
+@pytest.mark.parametrize("trim, passes", [(0.5, True), (0, False), (0.75, False)])
+def test_trim_must_give_whole_sink_fingers(record_dict, trim, passes):
+    record_dict["gain_cell"]["trim"] = trim
+    if passes:
+        record.check(record_dict)
+    else:
+        with pytest.raises(record.RecordError, match="trim|source fingers"):
+            record.check(record_dict)

@@ -5,13 +5,12 @@ sinks: at the outputs (the design) and in the load tail (the plan it replaced).
 """
 
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-LIB = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+from stage_probe import ROOT, run
+
 SOURCE = re.compile(r"(xmp[np]\n\+ \S+ IBP VDD VDD \n\+ sky130_fd_pr__pfet_01v8\n\+ w=')([0-9.]+)(')")
 
 
@@ -30,15 +29,9 @@ def trim_in_load_tail(netlist):
 
 
 def top_gain(netlist, folder):
-    (folder / "cell.spice").write_text(netlist)
-    deck = (ROOT / "benches" / "stage.sp").read_text().splitlines()
-    deck[1:1] = [f".lib {LIB} tt", ".include cell.spice", ".param vdd = 1.8"]
-    (folder / "bench.sp").write_text("\n".join(deck) + "\n")
-    run = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
-                         env={"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin",
-                              "PDK_ROOT": __import__("os").environ["PDK_ROOT"]})
-    gains = re.findall(r"^gain_db = (\S+)$", run.stdout, re.M)
-    if run.returncode or len(gains) != 4:
+    status, out = run(folder, netlist, "tt", 27)
+    gains = re.findall(r"^gain_db = (\S+)$", out, re.M)
+    if status or len(gains) != 4:
         raise SystemExit(f"cmfb_trim: ngspice failed in {folder}")
     return float(gains[-1])
 
@@ -51,7 +44,6 @@ def main():
             runs = []
             for tag, text in (("nominal", variant), ("wide", widen(variant, 1.02))):
                 folder = Path(scratch) / f"{name.replace(' ', '_')}_{tag}"
-                folder.mkdir()
                 runs.append(top_gain(text, folder))
             print(f"{name:16s} {runs[0]:8.2f} dB {runs[1]:18.2f} dB {runs[1] - runs[0]:10.2f} dB")
     return 0

@@ -8,13 +8,14 @@ common-mode kick.
 
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+from stage_probe import ROOT, run
+
+SENSE_VDS = '  let vds_sense = v(xdut.cd1) - v(xdut.ctail)\n  echo "vds_sense = $&vds_sense"'
 CORNERS = (("tt", 27), ("ss", 125), ("ss", -40), ("ff", -40), ("ff", 125))
 
 # (pair w, l, fingers), (PMOS diode w, l, fingers), (trim diode w per finger, l, diode fingers)
@@ -50,20 +51,8 @@ def variant(netlist, sizes, trim_sink_ratio):
     return netlist
 
 
-def deck(process, temp):
-    lines = (ROOT / "benches" / "stage.sp").read_text().splitlines()
-    lines[1:1] = [f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
-                  ".include cell.spice", ".param vdd = 1.8", f".temp {temp}"]
-    probe = '  let vds_sense = v(xdut.cd1) - v(xdut.ctail)\n  echo "vds_sense = $&vds_sense"'
-    return "\n".join(line if line.strip() != 'echo "x = $xv"' else line + "\n" + probe for line in lines) + "\n"
-
-
-def run(folder, netlist, process, temp):
-    folder.mkdir()
-    (folder / "cell.spice").write_text(netlist)
-    (folder / "bench.sp").write_text(deck(process, temp))
-    out = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"}).stdout
+def corner(folder, netlist, process, temp):
+    _, out = run(folder, netlist, process, temp, SENSE_VDS)
     cm = [1e3 * float(v) for v in re.findall(r"^cm_error_v = (\S+)$", out, re.M)]
     vds = [float(v) for v in re.findall(r"^vds_sense = (\S+)$", out, re.M)]
     dip = re.search(r"^cm_dip_v = (\S+)$", out, re.M)
@@ -84,7 +73,7 @@ def main():
             text = variant(netlist, sizes, ratio)
             for process, temp in CORNERS:
                 folder = Path(scratch) / f"{index}_{process}_{temp}"
-                jobs[name, process, temp] = pool.submit(run, folder, text, process, temp)
+                jobs[name, process, temp] = pool.submit(corner, folder, text, process, temp)
         for name in VARIANTS:
             print(name)
             for process, temp in CORNERS:
