@@ -4,9 +4,9 @@ VENV := .venv
 HDL := .venv-hdl
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venvs netlist layout signoff test clean
+.PHONY: all venvs tables theory predict netlist layout signoff test clean
 
-all: netlist layout signoff
+all: netlist layout predict signoff
 
 venvs: $(VENV)/.done $(HDL)/.done
 
@@ -19,6 +19,22 @@ $(HDL)/.done: requirements-hdl.txt
 	$(PYTHON) -m venv $(HDL)
 	$(HDL)/bin/pip install -q -r requirements-hdl.txt
 	touch $@
+
+tables: build/tables/.done
+
+build/tables/.done: alegainsizer/tables.py alegainsizer/ngspice.py $(VENV)/.done
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	$(VENV)/bin/alegainsizer tables --out build/tables
+	touch $@
+
+theory: tables
+	$(VENV)/bin/alegainsizer theory --record $(RECORD)
+
+# checks the committed prediction against the tables; PREDICT_FLAGS= writes it afresh
+PREDICT_FLAGS ?= --check
+predict: tables netlist
+	$(VENV)/bin/alegainsizer predict gain_cell --record $(RECORD) --out design/gain_cell.prediction.csv \
+		$(PREDICT_FLAGS) --pole build/netlist/gain_cell.spice
 
 netlist: build/netlist/gain_cell.spice
 

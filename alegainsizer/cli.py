@@ -1,10 +1,13 @@
 """Command line of alegainsizer."""
 
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
-from . import devices, record, stage, theory
+from . import cells, curve, devices, figures, lookup, ngspice, predict, record, stage, tables, theory
+
+TABLES = Path("build/tables")
 
 
 def stage_curve(args):
@@ -31,20 +34,205 @@ def check_netlist(args):
     return 0
 
 
+def theory_report(args):
+    """eq. (1) to (3), the three-cell curve, the loop corner, at the record's K and at K = 1."""
+    sizing = record.load(args.record)
+    cell = sizing["gain_cell"]
+    k, ib = cell["k"], cell["ib_ua"] * 1e-6
+    found = lookup.Tables(args.tables)
+    corner_list = predict.corners(args.limits)
+    typical = next((corner for corner in corner_list if corner.name == "tt"), corner_list[0])
+    x_low, x_high = -0.6, k - 0.5
+
+    # everything that needs the tables comes first, so that a missing table prints nothing
+    law = predict.square_laws(sizing, found, typical)[0]
+    r_load = found.resistor(typical.res).ohms(cell["sense"]["w"], cell["sense"]["l"], typical.temp, sizing["vcm"])
+    w_over_l = cell["input"]["w"] * cell["input"]["units"] / cell["input"]["l"]
+    rows = predict.curves(sizing, found, corner_list, [x_low, x_high])
+    gm1 = {(corner.name, x): cells.GainCell(sizing, found, corner).operating_point(x)["m1"].gm
+           for corner in corner_list for x in (x_low, x_high)}
+
+    print(f"theory of the gain cell for {args.record}, K = {k:g}, I_B = {ib * 1e6:g} uA")
+    print()
+    print("eq. (1) gain = sqrt((1/K)(1+x)/(K-x)) and its approximation (1/K) exp((1+K) x / 2K)")
+    print(f"{'x':>6} {'eq. (1)':>9} {'approx.':>9}  dB")
+    for x in (-0.6, -0.3, 0.0, (k - 1) / 2, k - 1, k - 0.5):
+        print(f"{x:6.2f} {theory.eq1_gain_db(x, k):9.2f} {theory.exp_approx_gain_db(x, k):9.2f}")
+    for limit in (0.5, 1.0):
+        below, above = theory.departure_x(k, limit, -1), theory.departure_x(k, limit, +1)
+        print(f"the approximation departs from eq. (1) by {limit:g} dB at x = {below:.3f} and x = {above:.3f}")
+    print()
+
+    gm_max = theory.gm_square_law(law.kp, w_over_l, (k + 1) * ib)
+    gm_printed = theory.gm_as_printed(law.kp, w_over_l, (k + 1) * ib)
+    print(f"eq. (2) and (3) with the square law fitted at tt (kp = {law.kp * 1e6:.1f} uA/V2 at L = {law.length:g} um), "
+          f"W/L = {w_over_l:.1f}, R_L = {r_load / 1e3:.1f} kOhm")
+    print(f"  gm = sqrt(2 kp (W/L) (K+1) I_B) = {gm_max * 1e3:.3f} mS: gain_max {theory.eq2_gain_max_db(r_load, gm_max):.1f} dB, "
+          f"range {theory.eq3_range_db(k, r_load, gm_max):.1f} dB per cell")
+    print(f"  gm as the paper prints it, sqrt(kp (W/L) I) = {gm_printed * 1e3:.3f} mS: gain_max "
+          f"{theory.eq2_gain_max_db(r_load, gm_printed):.1f} dB, range {theory.eq3_range_db(k, r_load, gm_printed):.1f} dB per cell")
+    print("  both leave out the output conductance of the sources and sinks, which the table model keeps")
+    print()
+
+    print(f"three cells of eq. (1) on x = {x_low:g} to {x_high:g}, x stopped at K - 0.3 by the controller")
+    for value in (k, 1):
+        report = theory.window_report(value, x_low, x_high)
+        span = report["range"]
+        print(f"  K = {value:g}: range {span.span_db:.2f} dB within 2 dB of its own line, over x = "
+              f"{span.start:.3f} to {span.stop:.3f}; gain error over the window {report['error_db']:+.2f} dB")
+    print()
+
+    f_int = theory.integrator_unity_hz(theory.INTEGRATOR_R, theory.INTEGRATOR_C)
+    print(f"integrator: 1/(2 pi R C) = {f_int / 1e3:.2f} kHz for R = {theory.INTEGRATOR_R / 1e3:g} kOhm and "
+          f"C = {theory.INTEGRATOR_C * 1e12:g} pF")
+    print(f"  the paper states {theory.PAPER_INTEGRATOR_HZ / 1e3:g} kHz for 1/(RC), which is "
+          f"{theory.integrator_rad_per_s(theory.INTEGRATOR_R, theory.INTEGRATOR_C) / 1e3:.0f} krad/s; "
+          f"this tool uses {f_int / 1e3:.2f} kHz")
+    gains = {(row["corner"], row["x"]): 3 * row["gain_db"] for row in rows}
+
+    def allowed(corner):
+        return theory.gm_fb_for(100e3, f_int, 10 ** (gains[(corner.name, x_high)] / 20), gm1[(corner.name, x_high)])
+
+    # f_hp follows A_total / gm1, which peaks hot even where the top gain is lower
+    binding = min(corner_list, key=allowed)
+    gm_fb = allowed(binding)
+    print(f"high-pass corner f_hp = f_int A_total gm_fb / gm1 with three cells from the tables; gm_fb = "
+          f"{gm_fb * 1e6:.3f} uS holds it at 100 kHz at the top of the window at {binding.name}, the worst corner")
+    print(f"{'corner':>8} {'A at x=' + format(x_low, 'g'):>12} {'f_hp':>10} {'A at x=' + format(x_high, 'g'):>12} {'f_hp':>10}")
+    for corner in corner_list:
+        low = theory.highpass_hz(f_int, 10 ** (gains[(corner.name, x_low)] / 20), gm_fb, gm1[(corner.name, x_low)])
+        high = theory.highpass_hz(f_int, 10 ** (gains[(corner.name, x_high)] / 20), gm_fb, gm1[(corner.name, x_high)])
+        print(f"{corner.name:>8} {gains[(corner.name, x_low)]:9.1f} dB {low / 1e3:7.2f} kHz "
+              f"{gains[(corner.name, x_high)]:9.1f} dB {high / 1e3:7.2f} kHz")
+    return 0
+
+
+def predict_cell(args):
+    """Stage gain against x at every corner from the tables, beside the square law."""
+    if args.cell != "gain_cell":
+        raise lookup.TableError(f"no table model of {args.cell}; gain_cell is the one built")
+    sizing = record.load(args.record)
+    found = lookup.Tables(args.tables)
+    corner_list = predict.corners(args.limits)
+    xs = predict.window(sizing)
+    rows = predict.curves(sizing, found, corner_list, xs)
+    text = predict.render(rows, args.record)
+
+    print(f"stage gain at 1 MHz from the tables (square law in brackets), dB, for {args.record}")
+    print(f"{'x':>6} " + " ".join(f"{corner.name:>16}" for corner in corner_list))
+    by_key = {(row["corner"], row["x"]): row for row in rows}
+    for x in xs:
+        print(f"{x:6.2f} " + " ".join(
+            f"{by_key[(c.name, x)]['gain_db']:7.2f} ({by_key[(c.name, x)]['square_law_db']:6.2f})" for c in corner_list))
+    print(f"{'span':>6} " + " ".join(
+        f"{by_key[(c.name, xs[-1])]['gain_db'] - by_key[(c.name, xs[0])]['gain_db']:7.2f} "
+        f"({by_key[(c.name, xs[-1])]['square_law_db'] - by_key[(c.name, xs[0])]['square_law_db']:6.2f})"
+        for c in corner_list))
+    for corner in corner_list:
+        x, gain = predict.composite(rows, corner.name)
+        span = figures.range_db(x, gain)
+        print(f"three cells at {corner.name}: range {span.span_db:.2f} dB within 2 dB of the line, over x = "
+              f"{span.start:g} to {span.stop:g}")
+    for corner in corner_list:
+        top = by_key[(corner.name, xs[-1])]
+        print(f"output pole at x = {xs[-1]:g}, {corner.name}: {top['pole_mhz']:.0f} MHz unloaded, "
+              f"{top['loaded_pole_mhz']:.0f} MHz loaded by the next cell")
+
+    if args.check:
+        differences = predict.compare(Path(args.out).read_text(), rows)
+        if differences:
+            print(f"{args.out} differs from the tables:", *differences, sep="\n  ", file=sys.stderr)
+            return 1
+        print(f"{args.out} agrees with the tables within 0.01 dB")
+    elif args.out:
+        Path(args.out).write_text(text)
+        print(f"written {args.out}")
+
+    typical = next((corner for corner in corner_list if corner.name == "tt"), corner_list[0])
+    lengths = sorted({0.15} | {cell[part]["l"] for cell in [sizing["gain_cell"]] for part in
+                               ("input", "mirror", "source", "cmfb_pair", "cmfb_load", "trim_mirror")})
+    print(f"square law fitted at gm/ID 5 to 10 /V against the tables, {typical.name}, VDS = {predict.FIT_VDS:g} V, "
+          "VSB = 0: gm at equal current, and the current at VGS = 1.8 V")
+    for device in (cells.NMOS, cells.PMOS):
+        table = found.mos(device, typical.process, typical.temp)
+        for length in lengths:
+            row = predict.square_law_departure(table, length)
+            errors = ", ".join(f"{error * 100:+.0f}% at {level:g}" for level, error in zip(row["levels"], row["gm_errors"]))
+            print(f"  {device} L = {length:g} um: VT {row['vt']:.3f} V, kp {row['kp'] * 1e6:.0f} uA/V2; gm {errors} /V; "
+                  f"current at 1.8 V {row['current_error'] * 100:+.0f}%")
+
+    scratch = Path(args.png) / "runs"
+    shutil.rmtree(scratch, ignore_errors=True)
+    if args.pole:
+        result = predict.pole_check(sizing, found, args.pole, scratch / "pole", typical)
+        ratio = result["predicted_hz"] / result["simulated_hz"]
+        print(f"output pole of the unloaded cell at x = {result['x']:g}, {typical.name}: "
+              f"{result['predicted_hz'] / 1e6:.0f} MHz from the tables, {result['simulated_hz'] / 1e6:.0f} MHz in "
+              f"ngspice ({args.pole}), ratio {ratio:.3f}; gain {result['predicted_gain_db']:.2f} against "
+              f"{result['simulated_gain_db']:.2f} dB")
+        if not 0.85 <= ratio <= 1.15:
+            print("the predicted pole misses the simulated one by more than 15%", file=sys.stderr)
+            return 1
+    if args.timing:
+        predicted, simulated = predict.timing(sizing, found, args.timing, scratch / "timing", corner_list)
+        print(f"stage curve at {len(corner_list)} corners, {len(xs)} points each: {predicted:.2f} s from the tables, "
+              f"{simulated:.1f} s in ngspice ({args.timing}, one thread)")
+    if args.plot:
+        simulated = {}
+        for corner in corner_list:
+            log = Path(args.plot) / corner.name / "run.log"
+            if log.is_file():
+                simulated[corner.name] = curve.parse(log.read_text())
+        if not simulated:
+            raise lookup.TableError(f"{args.plot}: no stage_curve logs of any corner")
+        for path in predict.plot(rows, simulated, args.png):
+            print(f"written {path}")
+    return 0
+
+
+def tables_command(args):
+    argv = ["--out", args.out, "--kit", args.kit] + (["--jobs", str(args.jobs)] if args.jobs else [])
+    return tables.main(argv + (["--fixture"] if args.fixture else []))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="alegainsizer")
     commands = parser.add_subparsers(dest="command", required=True)
-    curve = commands.add_parser("stage", help="stage bench curve against eq. (1)")
-    curve.add_argument("log", help="ngspice log of the stage bench")
-    curve.add_argument("--record", default=str(record.DEFAULT))
-    curve.set_defaults(run=stage_curve)
+    bench = commands.add_parser("stage", help="stage bench curve against eq. (1)")
+    bench.add_argument("log", help="ngspice log of the stage bench")
+    bench.add_argument("--record", default=str(record.DEFAULT))
+    bench.set_defaults(run=stage_curve)
     names = commands.add_parser("check-netlist", help="device names of a generated netlist")
     names.add_argument("netlist")
     names.set_defaults(run=check_netlist)
+    build = commands.add_parser("tables", help="device tables from ngspice sweeps")
+    build.add_argument("--out", default=str(TABLES))
+    build.add_argument("--kit", default="sky130A")
+    build.add_argument("--jobs", type=int)
+    build.add_argument("--fixture", action="store_true", help="the small grid of the unit tests")
+    build.set_defaults(run=tables_command)
+    report = commands.add_parser("theory", help="eq. (1) to (3), the three-cell curve and the loop corner")
+    report.add_argument("--record", default=str(record.DEFAULT))
+    report.add_argument("--tables", default=str(TABLES))
+    report.add_argument("--limits", default=str(predict.LIMITS))
+    report.set_defaults(run=theory_report)
+    model = commands.add_parser("predict", help="a cell's curve at every corner from the tables")
+    model.add_argument("cell", help="gain_cell")
+    model.add_argument("--record", default=str(record.DEFAULT))
+    model.add_argument("--tables", default=str(TABLES))
+    model.add_argument("--limits", default=str(predict.LIMITS))
+    model.add_argument("--out", default="", help="write the prediction here (design/gain_cell.prediction.csv)")
+    model.add_argument("--check", action="store_true", help="compare with the prediction at --out instead")
+    model.add_argument("--pole", metavar="NETLIST", help="check the output pole against an .ac run of NETLIST")
+    model.add_argument("--timing", metavar="NETLIST", help="time the prediction against the ngspice sweep")
+    model.add_argument("--plot", metavar="RUNS", help="stage_curve runs by corner, to plot beside the prediction")
+    model.add_argument("--png", default="build/predict", help="folder of the plots")
+    model.set_defaults(run=predict_cell)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (OSError, record.RecordError, stage.FigureError, devices.NetlistError) as error:
+    except (OSError, record.RecordError, stage.FigureError, devices.NetlistError, lookup.TableError,
+            curve.CurveError, ngspice.SpiceError, ngspice.KitError, figures.FigureError, ValueError) as error:
         print(f"alegainsizer: {error}", file=sys.stderr)
         return 1
 

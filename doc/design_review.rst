@@ -26,7 +26,7 @@ First review
      - With x from 0 the widest span within 2 dB is 36 to 38 dB, and a range taken as largest minus smallest lets K = 1 pass.
      - high
      - x runs from about -0.6 to K - 0.5. range_db is the widest contiguous part within 2 dB of its own line. K is one record field.
-     - The stage bench sweeps x = -0.6, 0, (K-1)/2 and K - 0.5 (rows stage_span and stage_span_mismatch). K is one record field, and tests/test_devices.py::test_generator_follows_k rebuilds the cell at K = 1. The range row, the theory report at K = 1 and the K = 1 fault are not built yet.
+     - The stage bench sweeps x = -0.6, 0, (K-1)/2 and K - 0.5 (rows stage_span and stage_span_mismatch). K is one record field, and tests/test_devices.py::test_generator_follows_k rebuilds the cell at K = 1. ``alegainsizer theory`` prints the three-cell range of eq. (1) at the record's K and at K = 1 on the same window (43.23 and 40.66 dB), and tests/test_theory.py::test_window_report_clipped_at_k_1 holds K = 1 below the record's K. alegainsizer/figures.py computes range_db as the widest contiguous part within 2 dB of its own line (tests/test_figures.py). The range row and the K = 1 fault are not built yet.
    * - 3
      - Bandwidth, high-pass corner and PSRR budgeted at 27 C only. The top gain moves by +14 to -9 dB over temperature.
      - high
@@ -51,7 +51,7 @@ First review
      - Tables that keep ngspice's intrinsic cgg and cgd miss overlap and junction parts, so a predicted 12 MHz is really 9.8 to 11.3 MHz.
      - medium
      - Tables store Cgg with overlaps, Cgd from cgdo, and junction capacitance per width. One predicted pole is checked against an .ac run.
-     - Not built yet (release1:tables).
+     - The tables store cgg with cgso, cgdo and cgbo, cgd and cdg as the overlap less ngspice's intrinsic transcapacitance, and the drain and source junction capacitance (tests/test_lookup.py::test_capacitances_carry_overlap). The unloaded output pole of the gain cell at x = 1.5 predicted from them is 2117 MHz against 1940 MHz in an .ac run of the schematic cell at tt, 9.1% high (tests/test_predict.py::test_pole_against_an_ac_run holds it within 15%, and ``make predict`` repeats the check with the full tables).
 
 Second review
 -------------

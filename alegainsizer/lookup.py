@@ -1,0 +1,306 @@
+"""Lookups in the device tables by gm/ID and length, and the square law fitted to the same data."""
+
+import zipfile
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from .tables import QUANTITIES, RESISTOR_WIDTHS, TableError, table_name
+
+MOS_KEYS = ("device", "corner", "temp", "width_um", "lengths_um", "vgs", "vds", "vsb") + QUANTITIES
+RESISTOR_KEYS = ("device", "corner", "widths_um", "lengths_um", "temps", "vcm", "resistance")
+
+# below this current density the gm/ID curve is leakage, not the device
+FLOOR_A_PER_UM = 1e-12
+# quantities that span decades along VGS, interpolated in log
+LOGARITHMIC = ("id", "gm", "gds", "gmb")
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    """One bias of a device, per um of width except vgs, gm_id, vth and vdsat."""
+    vgs: float
+    gm_id: float
+    id: float
+    gm: float
+    gds: float
+    gmb: float
+    vth: float
+    vdsat: float
+    cgg: float
+    cgd: float
+    cgs: float
+    cdd: float
+    cdg: float
+    cdb: float
+    csb: float
+
+    def scaled(self, width_um):
+        """The same bias for a device of the given total width."""
+        per_width = {"vgs", "gm_id", "vth", "vdsat"}
+        return {field.name: getattr(self, field.name) * (1 if field.name in per_width else width_um)
+                for field in fields(self)}
+
+
+def read(path, keys):
+    path = Path(path)
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            missing = [key for key in keys if key not in data.files]
+            if missing:
+                raise TableError(f"{path}: not a device table, {', '.join(missing)} missing")
+            return {key: data[key] for key in data.files}
+    except FileNotFoundError:
+        raise TableError(f"{path}: no table; run `make tables` first") from None
+    except (zipfile.BadZipFile, ValueError, OSError, EOFError) as error:
+        raise TableError(f"{path}: not a readable table ({error})") from None
+
+
+class MosTable:
+    def __init__(self, path):
+        data = read(path, MOS_KEYS)
+        self.path = Path(path)
+        self.device = str(data["device"])
+        self.corner = str(data["corner"])
+        self.temp = float(data["temp"])
+        self.width_um = float(data["width_um"])
+        self.lengths = np.asarray(data["lengths_um"], dtype=float)
+        self.vgs = np.asarray(data["vgs"], dtype=float)
+        self.vds = np.asarray(data["vds"], dtype=float)
+        self.vsb = np.asarray(data["vsb"], dtype=float)
+        shape = (len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs))
+        self.data = {}
+        for name in QUANTITIES:
+            values = np.asarray(data[name], dtype=float)
+            if values.shape != shape:
+                raise TableError(f"{path}: {name} has shape {values.shape}, not {shape}")
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{path}: {name} holds values that are not finite")
+            self.data[name] = values
+        for axis in ("lengths", "vgs", "vds", "vsb"):
+            values = getattr(self, axis)
+            if len(values) > 1 and not np.all(np.diff(values) > 0):
+                raise TableError(f"{path}: axis {axis} is not increasing")
+
+    def __repr__(self):
+        return f"MosTable({self.device}, {self.corner}, {self.temp:g} C)"
+
+    def _weights(self, axis, value, name):
+        values = getattr(self, axis)
+        if len(values) == 1:
+            if abs(value - values[0]) > 1e-9:
+                raise TableError(f"{self.path}: {name} = {value:g} V, the table holds {values[0]:g} V only")
+            return [(0, 1.0)]
+        if not values[0] - 1e-9 <= value <= values[-1] + 1e-9:
+            raise TableError(f"{self.path}: {name} = {value:g} V lies outside {values[0]:g} to {values[-1]:g} V")
+        upper = int(np.clip(np.searchsorted(values, value), 1, len(values) - 1))
+        fraction = (value - values[upper - 1]) / (values[upper] - values[upper - 1])
+        return [(upper - 1, 1 - fraction), (upper, fraction)]
+
+    def _length_index(self, length):
+        matches = np.flatnonzero(np.isclose(self.lengths, length, atol=1e-6))
+        return int(matches[0]) if matches.size else None
+
+    def curves(self, length, vds, vsb):
+        """Every quantity against VGS at one table length, interpolated in VDS and VSB."""
+        index = self._length_index(length)
+        if index is None:
+            raise TableError(f"{self.path}: no length {length:g} um in the table")
+        result = {}
+        for name, values in self.data.items():
+            total = 0.0
+            for v_index, v_weight in self._weights("vsb", vsb, "VSB"):
+                for d_index, d_weight in self._weights("vds", vds, "VDS"):
+                    total = total + v_weight * d_weight * values[index, v_index, d_index]
+            result[name] = total
+        return result
+
+    def _branch(self, length, vds, vsb):
+        """The curves from the peak of gm/ID upward, where gm/ID falls with VGS."""
+        curves = self.curves(length, vds, vsb)
+        current = curves["id"]
+        gm_id = np.where(current > FLOOR_A_PER_UM, curves["gm"] / np.maximum(current, FLOOR_A_PER_UM), 0.0)
+        # the pfet's curve has a shoulder near 16 /V, where points that do not fall are dropped
+        keep = [int(np.argmax(gm_id))]
+        for index in range(keep[0] + 1, len(gm_id)):
+            if gm_id[index] < gm_id[keep[-1]]:
+                keep.append(index)
+        return gm_id[keep], {"vgs": self.vgs[keep], **{name: value[keep] for name, value in curves.items()}}
+
+    def _branches(self, length, vds, vsb):
+        """(weight, gm/ID axis, curves) of the table lengths that bracket length."""
+        return [(weight, *self._branch(table_length, vds, vsb)) for table_length, weight in self._bracket(length)]
+
+    @staticmethod
+    def _evaluate(curves, vgs):
+        """Every quantity at one VGS of a branch: currents and conductances in log, the rest linear."""
+        grid = curves["vgs"]
+        values = {"vgs": float(vgs)}
+        for name, value in curves.items():
+            if name == "vgs":
+                continue
+            if name in LOGARITHMIC and np.all(value > 0):
+                values[name] = float(np.exp(np.interp(vgs, grid, np.log(value))))
+            else:
+                values[name] = float(np.interp(vgs, grid, value))
+        return values
+
+    def _at_gm_id_on(self, axis, curves, gm_id):
+        # gm/ID falls along the branch, so reverse it for np.interp
+        vgs = np.interp(gm_id, axis[::-1], curves["vgs"][::-1])
+        values = self._evaluate(curves, vgs)
+        values["gm"] = gm_id * values["id"]
+        return values
+
+    def _point(self, branches, gm_id, length):
+        total = {}
+        for weight, axis, curves in branches:
+            if not axis[-1] - 1e-9 <= gm_id <= axis[0] + 1e-9:
+                raise TableError(f"{self.path}: gm/ID = {gm_id:.3g} /V lies outside {axis[-1]:.3g} to "
+                                 f"{axis[0]:.3g} at L = {length:g} um")
+            for name, value in self._at_gm_id_on(axis, curves, gm_id).items():
+                total[name] = total.get(name, 0.0) + weight * value
+        cdg = total.pop("cdg")
+        return OperatingPoint(gm_id=gm_id, cdg=cdg, **total)
+
+    def _bracket(self, length):
+        index = self._length_index(length)
+        if index is not None:
+            return [(self.lengths[index], 1.0)]
+        if not self.lengths[0] < length < self.lengths[-1]:
+            raise TableError(f"{self.path}: L = {length:g} um lies outside the table's lengths")
+        upper = int(np.searchsorted(self.lengths, length))
+        low, high = self.lengths[upper - 1], self.lengths[upper]
+        # quantities at equal gm/ID go nearly as 1/L, so interpolate in 1/L
+        fraction = (1 / length - 1 / low) / (1 / high - 1 / low)
+        return [(low, 1 - fraction), (high, fraction)]
+
+    def at_gm_id(self, length, gm_id, vds, vsb=0.0):
+        """The operating point at a gm/ID, interpolated in gm/ID and then in length."""
+        return self._point(self._branches(length, vds, vsb), gm_id, length)
+
+    def gm_id_range(self, length, vds, vsb=0.0):
+        branches = self._branches(length, vds, vsb)
+        return max(axis[-1] for _, axis, _ in branches), min(axis[0] for _, axis, _ in branches)
+
+    def at_current_density(self, length, id_per_um, vds, vsb=0.0):
+        """The operating point that carries id_per_um (A/um), found on the gm/ID axis."""
+        if not id_per_um > 0:
+            raise TableError(f"current density {id_per_um!r} A/um is not positive")
+        branches = self._branches(length, vds, vsb)
+        low = max(axis[-1] for _, axis, _ in branches)
+        high = min(axis[0] for _, axis, _ in branches)
+        target = np.log(id_per_um)
+
+        def density(gm_id):
+            return np.log(sum(weight * self._at_gm_id_on(axis, curves, gm_id)["id"]
+                              for weight, axis, curves in branches))
+
+        if not density(low) >= target >= density(high):
+            raise TableError(f"{self.path}: {id_per_um:.3g} A/um lies outside the table at L = {length:g} um, "
+                             f"VDS = {vds:g} V, VSB = {vsb:g} V")
+        if len(branches) == 1:
+            _, axis, curves = branches[0]
+            vgs = np.interp(target, np.log(curves["id"]), curves["vgs"])
+            values = self._evaluate(curves, vgs)
+            values["id"] = id_per_um
+            cdg = values.pop("cdg")
+            return OperatingPoint(gm_id=values["gm"] / id_per_um, cdg=cdg, **values)
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if density(middle) > target:
+                low = middle
+            else:
+                high = middle
+            if high - low < 1e-6:
+                break
+        return self._point(branches, 0.5 * (low + high), length)
+
+    def at_vgs(self, length, vgs, vds, vsb=0.0):
+        """The quantities at one VGS, interpolated on the grid (for checks against ngspice)."""
+        values = self._evaluate({"vgs": self.vgs, **self.curves(length, vds, vsb)}, vgs)
+        cdg = values.pop("cdg")
+        return OperatingPoint(gm_id=values["gm"] / values["id"], cdg=cdg, **values)
+
+
+@dataclass(frozen=True)
+class SquareLaw:
+    """ID/W = (kp / 2) (1/L) (VGS - vt)^2, with W and L in um and kp in A/V^2."""
+    length: float
+    vt: float
+    kp: float
+
+    def current_density(self, vgs):
+        return 0.5 * self.kp / self.length * max(vgs - self.vt, 0.0) ** 2
+
+    def gm(self, width_um, current):
+        return np.sqrt(2 * self.kp * width_um / self.length * current)
+
+    def gm_id(self, id_per_um):
+        return np.sqrt(2 * self.kp / (self.length * id_per_um))
+
+
+def fit_square_law(table, length, vds=0.9, vsb=0.0, gm_id_low=5.0, gm_id_high=10.0):
+    """Square law fitted to sqrt(ID) against VGS where gm/ID lies between the two bounds."""
+    gm_id, curves = table._branch(length, vds, vsb)
+    keep = (gm_id >= gm_id_low) & (gm_id <= gm_id_high)
+    if keep.sum() < 3:
+        raise TableError(f"{table.path}: fewer than 3 points between gm/ID {gm_id_low:g} and {gm_id_high:g}")
+    slope, intercept = np.polyfit(curves["vgs"][keep], np.sqrt(curves["id"][keep]), 1)
+    return SquareLaw(length=length, vt=-intercept / slope, kp=2 * slope ** 2 * length)
+
+
+class ResistorTable:
+    def __init__(self, path):
+        data = read(path, RESISTOR_KEYS)
+        self.path = Path(path)
+        self.corner = str(data["corner"])
+        self.widths = np.asarray(data["widths_um"], dtype=float)
+        self.lengths = np.asarray(data["lengths_um"], dtype=float)
+        self.temps = np.asarray(data["temps"], dtype=float)
+        self.vcm = np.asarray(data["vcm"], dtype=float)
+        self.resistance = np.asarray(data["resistance"], dtype=float)
+        shape = (len(self.widths), len(self.lengths), len(self.temps), len(self.vcm))
+        if self.resistance.shape != shape or not np.all(np.isfinite(self.resistance)):
+            raise TableError(f"{path}: resistance table of shape {self.resistance.shape}, not {shape}")
+
+    def ohms(self, width_um, length_um, temp, vcm=1.2):
+        """res_xhigh_po of one drawn width and length, linear in length and common mode."""
+        width = np.flatnonzero(np.isclose(self.widths, width_um))
+        warm = np.flatnonzero(np.isclose(self.temps, temp))
+        if not width.size or not warm.size:
+            raise TableError(f"{self.path}: no res_xhigh_po of width {width_um:g} um at {temp:g} C")
+        by_length = [np.interp(vcm, self.vcm, self.resistance[width[0], index, warm[0]])
+                     for index in range(len(self.lengths))]
+        slope, offset = np.polyfit(self.lengths, by_length, 1)
+        return float(offset + slope * length_um)
+
+
+class Tables:
+    """The tables of one kit in one folder, opened when first asked for."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        if not self.folder.is_dir():
+            raise TableError(f"{self.folder}: no table folder; run `make tables` first")
+        self._open = {}
+
+    def mos(self, device, corner, temp):
+        key = (device, corner, float(temp))
+        if key not in self._open:
+            table = MosTable(self.folder / table_name(device, corner, temp))
+            if (table.device, table.corner, table.temp) != key:
+                raise TableError(f"{table.path}: holds {table.device} at {table.corner}, {table.temp:g} C")
+            self._open[key] = table
+        return self._open[key]
+
+    def resistor(self, corner):
+        key = ("res_xhigh_po", corner)
+        if key not in self._open:
+            self._open[key] = ResistorTable(self.folder / f"res_xhigh_po_{corner}.npz")
+        return self._open[key]
+
+
+__all__ = ["MosTable", "OperatingPoint", "ResistorTable", "SquareLaw", "Tables", "TableError",
+           "fit_square_law", "RESISTOR_WIDTHS"]
