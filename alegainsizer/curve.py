@@ -4,13 +4,11 @@ import csv
 import io
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-NAMES = re.compile(r"^(x|gain_db) = ")
-LINE = re.compile(rf"^(x|gain_db) = ({NUMBER})\s*$")
+from . import post
+
 PREDICTION = Path("design/gain_cell.prediction.csv")
 COLUMNS = ("corner", "x", "gain_db", "square_law_db", "pole_mhz", "loaded_pole_mhz")
 # x values of the log and of the prediction must be the same points
@@ -24,14 +22,7 @@ class CurveError(ValueError):
 def parse(text):
     """(x, gain_db) pairs of the log, in the order printed."""
     points, pending = [], None
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not NAMES.match(line):
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise CurveError(f"unreadable figure line: {line!r}")
-        name, value = match.group(1), float(match.group(2))
+    for name, value in post.figure_lines(text, ("x", "gain_db"), CurveError):
         if name == "x":
             if pending is not None:
                 raise CurveError(f"x = {pending} has no gain")
@@ -89,29 +80,18 @@ def figures(points, predicted):
     }
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        log, corner = Path(argv[0]), argv[1] if len(argv) > 1 else None
-    elif "SIGNOFF_DIR" in os.environ:
-        log, corner = Path(os.environ["SIGNOFF_DIR"]) / "run.log", os.environ.get("SIGNOFF_CORNER")
-    else:
-        print("curve: give the log and the corner, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
+def compute(log, corner):
     prediction = Path(os.environ.get("CURVE_PREDICTION", PREDICTION))
-    try:
-        if not corner:
-            raise CurveError("no corner given")
-        table = read_prediction(prediction.read_text())
-        if corner not in table:
-            raise CurveError(f"{prediction} has no corner {corner}")
-        result = figures(parse(log.read_text()), table[corner])
-    except (OSError, CurveError) as error:
-        print(f"curve: {log}: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    if not corner:
+        raise CurveError("no corner given")
+    table = read_prediction(prediction.read_text())
+    if corner not in table:
+        raise CurveError(f"{prediction} has no corner {corner}")
+    return figures(parse(log.read_text()), table[corner])
+
+
+def main(argv=None):
+    return post.run("curve", argv, compute, (CurveError,))
 
 
 if __name__ == "__main__":

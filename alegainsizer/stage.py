@@ -1,16 +1,12 @@
 """Figures of the stage bench, read from its ngspice log."""
 
-import os
-import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from . import post
+
 POINT_NAMES = ("x", "cm_error_v", "gain_db")
 RUN_NAMES = ("f3db_hz", "supply_p_db", "supply_n_db", "cm_dip_v", "cm_ring_v")
-NAMES = re.compile(rf"^({'|'.join(POINT_NAMES + RUN_NAMES)}) = ")
-LINE = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
 
 # a kick whose first excursion is smaller than this says nothing about settling
 SMALLEST_DIP_V = 1e-3
@@ -30,14 +26,7 @@ class Point:
 def parse(text):
     """The points of the sweep and the figures of the run at the top of the window."""
     points, current, run = [], {}, {}
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not NAMES.match(line):
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise FigureError(f"unreadable figure line: {line!r}")
-        name, value = match.group(1), float(match.group(2))
+    for name, value in post.figure_lines(text, POINT_NAMES + RUN_NAMES, FigureError):
         if name in RUN_NAMES:
             if name in run:
                 raise FigureError(f"{name} is printed twice")
@@ -87,22 +76,7 @@ def figures(points, run):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        log = Path(argv[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("stage: give the log or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        result = figures(*parse(log.read_text()))
-    except (OSError, FigureError) as error:
-        print(f"stage: {log}: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("stage", argv, lambda log, corner: figures(*parse(log.read_text())), (FigureError,))
 
 
 if __name__ == "__main__":

@@ -77,25 +77,32 @@ def test_garbled_prediction_fails():
         curve.read_prediction(HEADER)
 
 
-def test_main_needs_a_corner(tmp_path, monkeypatch, capsys):
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text(log([(-0.6, -13.4), (0, -6.3)]))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "prediction.csv").write_text(PREDICTED)
+    monkeypatch.setenv("CURVE_PREDICTION", str(tmp_path / "prediction.csv"))
+    return tmp_path
+
+
+def test_main_needs_a_corner(run_folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert curve.main([]) == 1
     assert "no corner" in capsys.readouterr().err
 
 
-def test_main_unknown_corner_fails(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(log([(-0.6, -13.4), (0, -6.3)]))
-    (tmp_path / "prediction.csv").write_text(PREDICTED)
-    monkeypatch.setenv("CURVE_PREDICTION", str(tmp_path / "prediction.csv"))
-    assert curve.main([str(tmp_path / "run.log"), "ff_cold"]) == 1
+def test_main_unknown_corner_fails(run_folder, capsys):
+    assert curve.main([str(run_folder / "run.log"), "ff_cold"]) == 1
     assert "no corner ff_cold" in capsys.readouterr().err
 
 
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(log([(-0.6, -13.4), (0, -6.3)]))
-    (tmp_path / "prediction.csv").write_text(PREDICTED)
-    monkeypatch.setenv("CURVE_PREDICTION", str(tmp_path / "prediction.csv"))
-    assert curve.main([str(tmp_path / "run.log"), "tt"]) == 0
+def test_main_prints_figures(run_folder, capsys):
+    assert curve.main([str(run_folder / "run.log"), "tt"]) == 0
     assert "model_error_db = 0.1\n" in capsys.readouterr().out
+
+
+def test_main_without_prediction_fails(run_folder, monkeypatch, capsys):
+    monkeypatch.setenv("CURVE_PREDICTION", str(run_folder / "absent.csv"))
+    assert curve.main([str(run_folder / "run.log"), "tt"]) == 1
+    assert "absent.csv" in capsys.readouterr().err

@@ -144,3 +144,18 @@ def test_lookup_of_one_wide_finger_within_three_percent(tmp_path):
     found = direct(tmp_path / "op", 8)
     point = lookup.MosTable(FIXTURE / "nfet_01v8_tt_27.npz").at_vgs(0.3, 0.85, 0.6, 0.3).scaled(8)
     assert point["id"] == pytest.approx(found["id"], rel=0.03)
+
+
+def test_predict_with_a_garbled_table_writes_nothing(tmp_path, capsys):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for path in FIXTURE.glob("*.npz"):
+        (folder / path.name).write_bytes(path.read_bytes())
+    (folder / "pfet_01v8_tt_27.npz").write_bytes(b"garbled")
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
+    out = tmp_path / "prediction.csv"
+    code = cli.main(["predict", "gain_cell", "--tables", str(folder), "--limits", str(limits), "--out", str(out)])
+    assert code == 1
+    assert "pfet_01v8_tt_27.npz: not a readable table" in capsys.readouterr().err
+    assert not out.exists()

@@ -1,0 +1,42 @@
+"""The frame of the post scripts that signoff runs after a bench."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def figure_lines(text, names, error):
+    """(name, value) of every line that prints one of names; a line that starts so but does not parse fails."""
+    start = re.compile(rf"^({'|'.join(names)}) = ")
+    whole = re.compile(rf"^({'|'.join(names)}) = ({NUMBER})\s*$")
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not start.match(line):
+            continue
+        match = whole.match(line)
+        if not match:
+            raise error(f"unreadable figure line: {line!r}")
+        yield match.group(1), float(match.group(2))
+
+
+def run(name, argv, compute, errors):
+    """Find the bench log, compute its figures and print them as "name = value"; 1 on any error."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        log, corner = Path(argv[0]), argv[1] if len(argv) > 1 else None
+    elif "SIGNOFF_DIR" in os.environ:
+        log, corner = Path(os.environ["SIGNOFF_DIR"]) / "run.log", os.environ.get("SIGNOFF_CORNER")
+    else:
+        print(f"{name}: give the log or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        result = compute(log, corner)
+    except (OSError, *errors) as error:
+        print(f"{name}: {log}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
