@@ -36,10 +36,13 @@ predict: tables netlist
 	$(VENV)/bin/alegainsizer predict gain_cell --record $(RECORD) --out design/gain_cell.prediction.csv \
 		$(PREDICT_FLAGS) --pole build/netlist/gain_cell.spice
 
-netlist: build/netlist/gain_cell.spice
+netlist: build/netlist/gain_cell.spice build/netlist/vga.spice
 
 build/netlist/gain_cell.spice: generators/gain_cell.py $(RECORD) $(HDL)/.done
 	$(HDL)/bin/python generators/gain_cell.py $(RECORD) $@
+
+build/netlist/vga.spice: generators/vga.py generators/gain_cell.py $(RECORD) $(HDL)/.done
+	$(HDL)/bin/python generators/vga.py $(RECORD) $@
 
 layout: build/layout/gain_cell.gds
 

@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import cells, curve, devices, figures, lookup, ngspice, predict, record, stage, tables, theory
+from . import cells, curve, devices, figures, lookup, ngspice, predict, prove, record, saturation, stage, tables, theory
 
 TABLES = Path("build/tables")
 
@@ -195,6 +195,13 @@ def tables_command(args):
     return tables.main(argv + (["--fixture"] if args.fixture else []))
 
 
+def prove_block(args):
+    """Every bench of the block at every corner, through signoff sim, in one table."""
+    if args.saturation:
+        return saturation.prove(args.block)
+    return prove.prove(args.block)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="alegainsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -228,6 +235,11 @@ def main(argv=None):
     model.add_argument("--plot", metavar="RUNS", help="stage_curve runs by corner, to plot beside the prediction")
     model.add_argument("--png", default="build/predict", help="folder of the plots")
     model.set_defaults(run=predict_cell)
+    check = commands.add_parser("prove", help="the block's benches at every corner through signoff sim, as one table")
+    check.add_argument("block", help="vga")
+    check.add_argument("--saturation", action="store_true",
+                       help="saturation margin of every MOS device at every corner instead of the benches")
+    check.set_defaults(run=prove_block)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

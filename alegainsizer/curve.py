@@ -21,19 +21,7 @@ class CurveError(ValueError):
 
 def parse(text):
     """(x, gain_db) pairs of the log, in the order printed."""
-    points, pending = [], None
-    for name, value in post.figure_lines(text, ("x", "gain_db"), CurveError):
-        if name == "x":
-            if pending is not None:
-                raise CurveError(f"x = {pending} has no gain")
-            pending = value
-        else:
-            if pending is None:
-                raise CurveError(f"gain_db = {value} outside a point")
-            points.append((pending, value))
-            pending = None
-    if pending is not None:
-        raise CurveError(f"x = {pending} has no gain")
+    points = post.pairs(text, "x", "gain_db", CurveError)
     if len(points) < 2:
         raise CurveError(f"{len(points)} points; a curve needs two or more")
     xs = [x for x, _ in points]

@@ -28,6 +28,16 @@ def statements(text):
     return joined
 
 
+def positional(words):
+    """The words of an instance line before its first parameter: nodes, then the model."""
+    plain = []
+    for word in words:
+        if "=" in word:
+            break
+        plain.append(word)
+    return plain
+
+
 def instance_models(text):
     """(instance, model) for every device and subcircuit instance of the netlist."""
     found, subcircuits = [], set()
@@ -41,11 +51,7 @@ def instance_models(text):
             continue
         if head[0] != "x":
             raise NetlistError(f"{words[0]}: a primitive element, not a kit device")
-        plain = []
-        for word in words[1:]:
-            if "=" in word:
-                break
-            plain.append(word)
+        plain = positional(words[1:])
         if len(plain) < 2:
             raise NetlistError(f"{words[0]}: no model name")
         found.append((words[0], plain[-1]))

@@ -22,6 +22,24 @@ def figure_lines(text, names, error):
         yield match.group(1), float(match.group(2))
 
 
+def pairs(text, first, second, error):
+    """(first, second) values of every point the log prints as two lines, in the order printed."""
+    points, pending = [], None
+    for name, value in figure_lines(text, (first, second), error):
+        if name == first:
+            if pending is not None:
+                raise error(f"{first} = {pending} has no {second}")
+            pending = value
+        else:
+            if pending is None:
+                raise error(f"{second} = {value} outside a point")
+            points.append((pending, value))
+            pending = None
+    if pending is not None:
+        raise error(f"{first} = {pending} has no {second}")
+    return points
+
+
 def run(name, argv, compute, errors):
     """Find the bench log, compute its figures and print them as "name = value"; 1 on any error."""
     argv = sys.argv[1:] if argv is None else argv

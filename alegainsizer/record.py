@@ -29,6 +29,10 @@ DEVICE_FIELDS = {
 }
 
 
+CONTROLLER_NUMBERS = ("x_centre", "x_half")
+BIAS_NUMBERS = ("unit_ua", "ladder_units", "tap_units", "mid_units", "r_b_parallel")
+
+
 class RecordError(ValueError):
     pass
 
@@ -46,6 +50,10 @@ def load(path=DEFAULT):
         raise RecordError(f"{path}: not JSON ({error})") from None
     check(record, path)
     return record
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
 def check(record, path="record"):
@@ -77,7 +85,38 @@ def check(record, path="record"):
         raise RecordError(f"{path}: 2 (K + 1 + trim) is not a whole number of source fingers")
     if (2 * Fraction(str(cell["trim"]))).denominator != 1 or cell["trim"] <= 0:
         raise RecordError(f"{path}: 2 trim is not a positive whole number of trim sink fingers")
+    check_controller(record, path)
     return record
+
+
+def check_controller(record, path):
+    """The bias and the controller, when the record carries them (they came after the gain cell)."""
+    if "bias" not in record and "controller" not in record:
+        return
+    for key in ("vref", "bias", "controller"):
+        if key not in record:
+            raise RecordError(f"{path}: field {key} is missing")
+    bias, control = record["bias"], record["controller"]
+    for name in BIAS_NUMBERS:
+        if not number(bias.get(name)) or bias[name] <= 0:
+            raise RecordError(f"{path}: bias.{name} must be a positive number")
+    if not bias["tap_units"] < bias["ladder_units"] or not bias["mid_units"] < bias["ladder_units"]:
+        raise RecordError(f"{path}: a tap lies outside the ladder")
+    for name in CONTROLLER_NUMBERS:
+        if not number(control.get(name)):
+            raise RecordError(f"{path}: controller.{name} must be a number")
+    window = control.get("window")
+    if not (isinstance(window, list) and len(window) == 2 and all(number(v) for v in window)
+            and 0 <= window[0] < window[1] <= record["vdd"]):
+        raise RecordError(f"{path}: controller.window must be two rising voltages within the supply")
+    units = Fraction(str(record["gain_cell"]["ib_ua"])) / Fraction(str(bias["unit_ua"]))
+    k, half, centre = (Fraction(str(value)) for value in (record["gain_cell"]["k"], control["x_half"],
+                                                          control["x_centre"]))
+    for share in (half, 1 + half + centre, k + half - centre):
+        if (share * units).denominator != 1:
+            raise RecordError(f"{path}: a controller share of {float(share):g} I_B is not a whole number of "
+                              "mirror units")
+
 
 
 def stage_points(record):

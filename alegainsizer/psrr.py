@@ -1,0 +1,37 @@
+"""Supply rejection of the psrr bench, read from its ngspice log."""
+
+import sys
+
+from . import post
+
+NAMES = ("diff_gain_db", "supply_p_db", "supply_n_db")
+
+
+class PsrrError(ValueError):
+    pass
+
+
+def parse(text):
+    """The differential gain and the supply gain to each output, in dB."""
+    found = {}
+    for name, value in post.figure_lines(text, NAMES, PsrrError):
+        if name in found:
+            raise PsrrError(f"{name} is printed twice")
+        found[name] = value
+    missing = [name for name in NAMES if name not in found]
+    if missing:
+        raise PsrrError(f"{', '.join(missing)} missing")
+    return found
+
+
+def figures(run):
+    worse = max(run["supply_p_db"], run["supply_n_db"])
+    return {"psrr_db": run["diff_gain_db"] - worse, "worse_supply_db": worse}
+
+
+def main(argv=None):
+    return post.run("psrr", argv, lambda log, corner: figures(parse(log.read_text())), (PsrrError,))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

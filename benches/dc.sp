@@ -1,0 +1,40 @@
+* supply current bench: current into VDD over the control window and at both rails
+.param vlo = 0.15
+.param vhi = 0.9
+.csparam vlo = vlo
+.csparam vhi = vhi
+.csparam rail = vdd
+
+vdd VDD 0 {vdd}
+vref VREF 0 1.2
+vctrl VCTRL 0 {vlo}
+vinp INP 0 1.2
+vinn INN 0 1.2
+cloadp OUTP 0 1p
+cloadn OUTN 0 1p
+
+xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
+
+* outputs of every cell near V_CM: without it ngspice finds, now and then, a false
+* operating point with the outputs of one cell below ground
+.nodeset v(xdut.out1p)=1.2 v(xdut.out1n)=1.2 v(xdut.out2p)=1.2 v(xdut.out2n)=1.2 v(OUTP)=1.2 v(OUTN)=1.2
+
+.control
+* control window in 40 steps
+let step = (vhi - vlo) / 40
+dc vctrl $&vlo $&vhi $&step
+let idd = -1e3 * i(vdd)
+let worst = vecmax(idd)
+echo "idd_ma = $&worst"
+
+* control pin at both rails
+alter vctrl dc = 0
+op
+let low = -1e3 * i(vdd)
+echo "idd_rail_low_ma = $&low"
+alter vctrl dc = $&rail
+op
+let high = -1e3 * i(vdd)
+echo "idd_rail_high_ma = $&high"
+.endc
+.end

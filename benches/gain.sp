@@ -1,0 +1,36 @@
+* gain bench: differential gain at 1 MHz over the control window, 1 pF on each output
+.param vlo = 0.15
+.param vhi = 0.9
+.csparam vlo = vlo
+.csparam vhi = vhi
+
+vdd VDD 0 {vdd}
+vref VREF 0 1.2
+vctrl VCTRL 0 {vlo}
+vic inc 0 1.2
+vac in 0 dc 0 ac 1
+einp INP inc in 0 0.5
+einn INN inc in 0 -0.5
+cloadp OUTP 0 1p
+cloadn OUTN 0 1p
+
+xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
+
+* outputs of every cell near V_CM: without it ngspice finds, now and then, a false
+* operating point with the outputs of one cell below ground
+.nodeset v(xdut.out1p)=1.2 v(xdut.out1n)=1.2 v(xdut.out2p)=1.2 v(xdut.out2n)=1.2 v(OUTP)=1.2 v(OUTN)=1.2
+
+.control
+* 31 points, vlo to vhi
+foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  let vc = vlo + $point * (vhi - vlo) / 30
+  alter vctrl dc = $&vc
+  op
+  ac lin 1 1e6 1e6
+  let g = db(v(OUTP) - v(OUTN))
+  echo "vctrl = $&vc"
+  echo "gain_db = $&g"
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,35 @@
+* supply rejection bench: differential gain and supply gain at 1 MHz at the top of the control window
+.param vhi = 0.9
+
+vdd VDD 0 dc {vdd} ac 0
+vref VREF 0 1.2
+vctrl VCTRL 0 {vhi}
+vic inc 0 1.2
+vac in 0 dc 0 ac 1
+einp INP inc in 0 0.5
+einn INN inc in 0 -0.5
+cloadp OUTP 0 1p
+cloadn OUTN 0 1p
+
+xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
+
+* outputs of every cell near V_CM: without it ngspice finds, now and then, a false
+* operating point with the outputs of one cell below ground
+.nodeset v(xdut.out1p)=1.2 v(xdut.out1n)=1.2 v(xdut.out2p)=1.2 v(xdut.out2n)=1.2 v(OUTP)=1.2 v(OUTN)=1.2
+
+.control
+* differential gain
+ac lin 1 1e6 1e6
+let diff = db(v(OUTP) - v(OUTN))
+echo "diff_gain_db = $&diff"
+
+* supply to each output
+alter @vac[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 1e6 1e6
+let supply_p = db(v(OUTP))
+let supply_n = db(v(OUTN))
+echo "supply_p_db = $&supply_p"
+echo "supply_n_db = $&supply_n"
+.endc
+.end

@@ -1,0 +1,104 @@
+import json
+import os
+import re
+import subprocess
+
+import pytest
+
+from alegainsizer import devices, record
+from conftest import ROOT
+
+HDL_PYTHON = ROOT / ".venv-hdl" / "bin" / "python"
+
+
+def generate(record_path, out_path):
+    if not HDL_PYTHON.exists():
+        pytest.fail(f"{HDL_PYTHON} is missing: run make venvs")
+    return subprocess.run([str(HDL_PYTHON), str(ROOT / "generators" / "vga.py"), str(record_path), str(out_path)],
+                          capture_output=True, text=True, env={**os.environ, "PYTHONPATH": ""})
+
+
+def gain_cell_netlist(tmp_path, record_path):
+    out = tmp_path / "gain_cell.spice"
+    subprocess.run([str(HDL_PYTHON), str(ROOT / "generators" / "gain_cell.py"), str(record_path), str(out)],
+                   check=True, capture_output=True, env={**os.environ, "PYTHONPATH": ""})
+    return out.read_text()
+
+
+def fingers(text, instance):
+    found = re.search(rf"^{instance}\n(?:\+ [^\n]*\n)*?\+ w='[^']+' l='[^']+' nf='(\d+)'", text, re.M)
+    assert found, f"no {instance} in the netlist"
+    return int(found.group(1))
+
+
+def test_vga_uses_only_kit_devices_and_its_own_cells(tmp_path):
+    out = tmp_path / "vga.spice"
+    result = generate(ROOT / "design" / "vga.sizing.json", out)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert ".SUBCKT gain_cell" not in text
+    found = devices.check(gain_cell_netlist(tmp_path, ROOT / "design" / "vga.sizing.json") + text)
+    models = {model for _, model in found}
+    assert models <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_xhigh_po_0p69",
+                      "gain_cell", "vga_bias", "vga_controller"}
+    assert sum(model == "gain_cell" for _, model in found) == 3
+    assert not re.search(r"^\+ .*\bm='[^1']", text, re.M)
+
+
+def test_vga_ports_in_order(tmp_path):
+    out = tmp_path / "vga.spice"
+    assert generate(ROOT / "design" / "vga.sizing.json", out).returncode == 0
+    header = re.search(r"^\.SUBCKT vga\n\+ ([^\n]+)", out.read_text(), re.M).group(1).split()
+    assert header == ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCTRL", "VREF"]
+
+
+def test_load_share_follows_k_and_the_rest_does_not(tmp_path, record_dict):
+    """Input tail share 10 (1 + 1.2 + 0.5) = 27 units; load share 10 (K + 1.2 - 0.5), 27 at K = 2 and 17 at K = 1."""
+    shares = {}
+    for k in (2, 1):
+        record_dict["gain_cell"]["k"] = k
+        path = tmp_path / f"k{k}.json"
+        path.write_text(json.dumps(record_dict))
+        out = tmp_path / f"k{k}.spice"
+        assert generate(path, out).returncode == 0
+        text = out.read_text()
+        shares[k] = (fingers(text, "xpi1"), fingers(text, "xpl1"), fingers(text, "xpt1"))
+    assert shares[2] == (27, 27, 12)
+    assert shares[1] == (27, 17, 12)
+
+
+def test_fractional_share_fails(tmp_path, record_dict):
+    record_dict["controller"]["x_half"] = 1.25
+    path = tmp_path / "half.json"
+    path.write_text(json.dumps(record_dict))
+    result = generate(path, tmp_path / "half.spice")
+    assert result.returncode == 1 and "not a positive whole number" in result.stderr
+    with pytest.raises(record.RecordError, match="whole number of mirror units"):
+        record.check(record_dict)
+
+
+def test_record_without_controller_fails_in_the_generator(tmp_path, record_dict):
+    del record_dict["controller"]
+    path = tmp_path / "short.json"
+    path.write_text(json.dumps(record_dict))
+    result = generate(path, tmp_path / "short.spice")
+    assert result.returncode == 1 and "bias and controller" in result.stderr
+    with pytest.raises(record.RecordError, match="controller is missing"):
+        record.check(record_dict)
+
+
+@pytest.mark.parametrize("window", [[0.9, 0.15], [0.15], [0.15, 2.5], "0.15 0.9"])
+def test_bad_window_fails(record_dict, window):
+    record_dict["controller"]["window"] = window
+    with pytest.raises(record.RecordError, match="window"):
+        record.check(record_dict)
+
+
+def test_benches_use_the_record_window(record_dict):
+    low, high = record_dict["controller"]["window"]
+    for bench in ("gain", "bw", "dc", "psrr"):
+        deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+        found = dict(re.findall(r"^\.param (vlo|vhi) = (\S+)", deck, re.M))
+        assert float(found["vhi"]) == high, bench
+        if "vlo" in found:
+            assert float(found["vlo"]) == low, bench
