@@ -4,9 +4,9 @@ VENV := .venv
 HDL := .venv-hdl
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venvs tables theory predict netlist layout signoff test clean
+.PHONY: all venvs tables theory predict saturation netlist layout signoff test clean
 
-all: netlist layout predict signoff
+all: netlist layout predict saturation signoff
 
 venvs: $(VENV)/.done $(HDL)/.done
 
@@ -35,6 +35,10 @@ PREDICT_FLAGS ?= --check
 predict: tables netlist
 	$(VENV)/bin/alegainsizer predict gain_cell --record $(RECORD) --out design/gain_cell.prediction.csv \
 		$(PREDICT_FLAGS) --pole build/netlist/gain_cell.spice
+
+# stands in for the saturation row, which no bench can judge on renumbered extracted devices
+saturation: netlist $(VENV)/.done
+	$(VENV)/bin/alegainsizer prove vga --saturation
 
 netlist: build/netlist/gain_cell.spice build/netlist/vga.spice
 

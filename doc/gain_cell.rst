@@ -60,7 +60,7 @@ The sizing record (design/vga.sizing.json) holds K = 2, I_B = 50 uA and t = 1. F
      - 5 / 1
      - 6 per unit of current, 12 in each tail sink
    * - PMOS sources
-     - 4 / 1
+     - 8 / 1
      - 2 in the diode, 2(K + 1 + t) = 8 per side
    * - CMFB pair
      - 4 / 0.3
@@ -75,12 +75,12 @@ The sizing record (design/vga.sizing.json) holds K = 2, I_B = 50 uA and t = 1. F
      - 0.69 / 40
      - res_xhigh_po, about 116 kOhm each
 
-The first sizing was derived without the sizer from the architecture's probe table and one-cell ngspice probes. A wider input pair widens the span, because it runs deeper in moderate inversion at the low end of the window. The trim mirror is kept small because its gate capacitance sits inside the common-mode loop, and the CMFB PMOS diodes are at L = 0.3 um to keep the CMFB pair in saturation at ss and -40 C. benches/probes/cmfb_variants.py compares these choices with the sizing they replaced.
+The first sizing was derived without the sizer from the architecture's probe table and one-cell ngspice probes. The PMOS sources were widened from 4 um to 8 um per finger when the three cells were first run together (doc/vga.rst). At 4 um their diode needed about 1.4 V, which left the I_B sink that feeds it only 0.3 to 0.5 V, so that sink's output conductance passed the supply into every output at -20 dB. A wider input pair widens the span, because it runs deeper in moderate inversion at the low end of the window. The trim mirror is kept small because its gate capacitance sits inside the common-mode loop, and the CMFB PMOS diodes are at L = 0.3 um to keep the CMFB pair in saturation at ss and -40 C. benches/probes/cmfb_variants.py compares these choices with the sizing they replaced.
 
 Layout
 ------
 
-layout/gain_cell.tcl draws the cell with the kit's device generators in five rows, each inside a tap ring from the kit's guard-ring generator. From the top, the rows hold the PMOS devices in one n-well tied to VDD, the input pair with its dummies between the two diode loads (M3, dummy, M1, M2, M2, M1, dummy, M4), the tail mirrors, the CMFB pair with its bias and the trim sinks, and the two sense resistors. The substrate is tied only to VSS. Metal1 carries the gate rails and ring straps, metal2 the source and drain bars and the horizontal tracks, and metal3 the vertical drops and the side trunks. Every port is labelled on metal in the top cell. The cell measures 58.35 um by 45.72 um (2664.6 um2).
+layout/gain_cell.tcl draws the cell with the kit's device generators in five rows, each inside a tap ring from the kit's guard-ring generator. From the top, the rows hold the PMOS devices in one n-well tied to VDD, the input pair with its dummies between the two diode loads (M3, dummy, M1, M2, M2, M1, dummy, M4), the tail mirrors, the CMFB pair with its bias and the trim sinks, and the two sense resistors. The substrate is tied only to VSS. Metal1 carries the gate rails and ring straps, metal2 the source and drain bars and the horizontal tracks, and metal3 the vertical drops and the side trunks. Every port is labelled on metal in the top cell. The cell measures 58.35 um by 49.72 um (2898.0 um2).
 
 Stage bench
 -----------
@@ -126,7 +126,7 @@ benches/stage.sp drives the cell from ideal bias currents that set x and loads i
 Results
 -------
 
-The figures below come from ``signoff run signoff/vga.toml`` on the extracted netlist of the commit that adds this report (run logs in build/signoff/vga/spec/stage). The eq. (1) column is the square law from the bias currents.
+The figures below come from ``signoff run signoff/vga.toml`` on the extracted netlist, run on the commit that widened the PMOS sources to 8 um (run logs in build/signoff/vga/spec/stage). The eq. (1) column is the square law from the bias currents.
 
 .. list-table:: Stage gain at 1 MHz (dB), extracted
    :header-rows: 1
@@ -139,32 +139,32 @@ The figures below come from ``signoff run signoff/vga.toml`` on the extracted ne
      - ff_hot
      - eq. (1)
    * - -0.6
-     - -13.56
-     - -13.67
-     - -13.59
-     - -13.70
-     - -13.84
+     - -13.53
+     - -13.63
+     - -13.57
+     - -13.69
+     - -13.80
      - -11.14
    * - 0
-     - -6.36
-     - -6.40
+     - -6.33
      - -6.35
-     - -6.36
-     - -6.41
+     - -6.33
+     - -6.34
+     - -6.37
      - -6.02
    * - 0.5
-     - -2.53
-     - -2.55
-     - -2.47
-     - -2.42
-     - -2.46
+     - -2.49
+     - -2.49
+     - -2.45
+     - -2.40
+     - -2.40
      - -3.01
    * - 1.5
-     - 6.84
-     - 6.78
-     - 7.00
-     - 7.16
+     - 6.92
+     - 6.93
      - 7.06
+     - 7.21
+     - 7.19
      - 3.98
 
 .. list-table:: Stage figures, extracted
@@ -177,36 +177,36 @@ The figures below come from ``signoff run signoff/vga.toml`` on the extracted ne
      - ff_cold
      - ff_hot
    * - span (dB)
-     - 20.40
      - 20.45
-     - 20.59
-     - 20.86
-     - 20.90
+     - 20.56
+     - 20.63
+     - 20.89
+     - 20.99
    * - -3 dB frequency (MHz)
-     - 780
-     - 645
-     - 844
-     - 903
-     - 686
+     - 672
+     - 549
+     - 729
+     - 783
+     - 588
    * - worst common-mode error (mV)
-     - 8.4
-     - 3.1
-     - 19.3
-     - 12.1
-     - -9.3
+     - 11.7
+     - 9.0
+     - 21.5
+     - 13.8
+     - -4.6
    * - supply gain to the worse output (dB)
-     - -34.3
-     - -27.0
-     - -63.3
-     - -46.4
-     - -28.5
+     - -50.8
+     - -36.6
+     - -38.1
+     - -45.8
+     - -37.1
    * - common-mode ringing
-     - 0.00025
-     - 0.00040
-     - 0.00006
-     - 0.00007
-     - 0.00044
+     - 0.00015
+     - 0.00039
+     - 0
+     - 0
+     - 0.00029
 
-Over 20 mismatch samples at tt the span stays between 20.25 and 21.04 dB, the sigma of the top gain is 0.154 dB, and the common-mode error lies between -22.2 and 30.3 mV.
+Over 20 mismatch samples at tt the span stays between 20.39 and 20.78 dB, the sigma of the top gain is 0.110 dB, and the common-mode error lies between -13.4 and 25.6 mV.
 
-The simulated span of 20.4 dB lies between the 15.1 dB of eq. (1) and the 30.2 dB that the current ratio gives in weak inversion, because the input pair runs in moderate inversion at the low end of the window. Near the centre the simulated gain lies within 0.6 dB of eq. (1). tests/test_theory.py holds the tt curve to both bounds and to eq. (1) within 1 dB at x = 0 and x = 0.5.
+The simulated span of 20.45 dB lies between the 15.1 dB of eq. (1) and the 30.2 dB that the current ratio gives in weak inversion, because the input pair runs in moderate inversion at the low end of the window. Near the centre the simulated gain lies within 0.6 dB of eq. (1). tests/test_theory.py holds the tt curve to both bounds and to eq. (1) within 1 dB at x = 0 and x = 0.5.

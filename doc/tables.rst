@@ -1,7 +1,7 @@
 Device tables and the predicted gain cell
 =========================================
 
-alegainsizer sizes from tables of the kit's own models, not from the square law. ``make tables`` sweeps nfet_01v8 and pfet_01v8 in ngspice and saves every bias point, and the lookup module reads a device back by gm/ID and length. The gain cell's curve predicted from these tables lies within 0.13 dB of the extracted cell at all five sign-off corners, where the square law fitted to the same data is 3.6 to 4.0 dB off.
+alegainsizer sizes from tables of the kit's own models, not from the square law. ``make tables`` sweeps nfet_01v8 and pfet_01v8 in ngspice and saves every bias point, and the lookup module reads a device back by gm/ID and length. The gain cell's curve predicted from these tables lies within 0.12 dB of the extracted cell at all five sign-off corners, where the square law fitted to the same data is 3.6 to 4.0 dB off.
 
 Tables
 ------
@@ -173,35 +173,35 @@ The sign-off bench stage_curve (benches/stage_curve.sp) runs the same sweep on t
      - Span from the tables (dB)
    * - tt
      - 0.10
-     - 3.59
-     - 20.51
+     - 3.62
+     - 20.56
    * - ss_hot
      - 0.06
-     - 3.68
-     - 20.53
+     - 3.73
+     - 20.63
    * - ss_cold
-     - 0.13
-     - 3.65
-     - 20.73
+     - 0.12
+     - 3.67
+     - 20.76
    * - ff_cold
      - 0.11
-     - 3.84
-     - 20.95
+     - 3.86
+     - 20.97
    * - ff_hot
      - 0.05
-     - 3.97
-     - 20.96
+     - 4.01
+     - 21.05
 
-The differences come from ``signoff sim signoff/vga.toml stage_curve`` on the extracted netlist, and the spans from ``alegainsizer predict gain_cell``, both on the commit that adds this report. ``alegainsizer predict gain_cell --plot build/signoff/vga/spec/stage_curve`` draws both predictions and the extracted points per corner into build/predict/gain_cell_CORNER.png.
+The differences come from ``signoff run signoff/vga.toml`` on the extracted netlist and the spans from ``alegainsizer predict gain_cell``, both on the commit that widened the gain cell's PMOS sources to 8 um (doc/gain_cell.rst). ``alegainsizer predict gain_cell --plot build/signoff/vga/spec/stage_curve`` draws both predictions and the extracted points per corner into build/predict/gain_cell_CORNER.png.
 
-Three cells of the predicted curve give 47.85 dB within 2 dB of their own line at tt and 47.99 to 49.23 dB at the other corners, over x = -0.4 to 1.4.
+Three cells of the predicted curve give 47.97 dB within 2 dB of their own line at tt and 48.24 to 49.31 dB at the other corners, over x = -0.4 to 1.4.
 
 Output pole
 -----------
 
 The output node of one cell carries the drain of M1, the diode load M3 (cgg + cdd - cgd - cdg), the PMOS source and the trim sink. Junction capacitance of a device with nf fingers is scaled by its share of drain diffusion. Loaded by the next cell, the node also carries that cell's cgg plus its gain times cgd. The resistor's capacitance to substrate and the wiring are left out.
 
-``alegainsizer predict gain_cell --pole build/netlist/gain_cell.spice`` compares the unloaded pole at x = 1.5 at tt with an .ac run of the schematic cell (benches/pole.sp). The tables give 2117 MHz and ngspice 1940 MHz, 9.1% high, within the 15% that tests/test_predict.py::test_pole_against_an_ac_run holds. Loaded by the next cell the tables give 1389 MHz, against a -3 dB point of 1302 MHz in the schematic stage bench at tt (tests/cases/stage_tt_schematic.txt). The extracted cell's wiring lowers its -3 dB point to 780 MHz, which the tables cannot see.
+``alegainsizer predict gain_cell --pole build/netlist/gain_cell.spice`` compares the unloaded pole at x = 1.5 at tt with an .ac run of the schematic cell (benches/pole.sp). The tables give 1708 MHz and ngspice 1548 MHz, 10.3% high, within the 15% that tests/test_predict.py::test_pole_against_an_ac_run holds. Loaded by the next cell the tables give 1197 MHz, against a -3 dB point of 1111 MHz in the schematic stage bench at tt (tests/cases/stage_tt_schematic.txt). The extracted cell's wiring lowers its -3 dB point to 672 MHz, which the tables cannot see.
 
 Speed
 -----

@@ -60,8 +60,8 @@ def test_table_model_at_the_centre_by_hand(found, sizing):
 def test_table_model_beats_the_square_law_at_the_bottom(found, sizing):
     laws = predict.square_laws(sizing, found, TYPICAL)
     point = cells.GainCell(sizing, found, TYPICAL).at(-0.6, laws)
-    # the committed tt stage run gives -13.52 dB at x = -0.6
-    assert point.gain_db == pytest.approx(-13.52, abs=0.5)
+    # the committed tt stage run gives -13.49 dB at x = -0.6
+    assert point.gain_db == pytest.approx(-13.49, abs=0.5)
     assert point.square_law_db > point.gain_db + 1.5
 
 

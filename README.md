@@ -2,7 +2,7 @@
 
 alegainsizer sizes a three-stage linear-in-dB variable gain amplifier on SKY130 at 1.8 V and proves every sizing in ngspice. It fits its own device tables from ngspice sweeps of the kit's models, predicts the cells from them, reads a committed sizing record (design/vga.sizing.json), generates the netlists with Hdl21 and sky130-hdl21 and the layout with Magic, and hands both to the sign-off command.
 
-The design follows "10 MHz/77 dB dynamic range CMOS linear-in-dB variable gain amplifiers", section II, re-derived for SKY130. The first block built is the gain cell.
+The design follows "10 MHz/77 dB dynamic range CMOS linear-in-dB variable gain amplifiers", section II, re-derived for SKY130. The gain cell is built through layout; the whole VGA (three cells, the controller and the bias) is built at schematic level (doc/vga.rst).
 
 ## Set-up and use
 
@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine, from the project's root.
 
 | command | what it does |
 |---|---|
-| `make all` | makes both venvs, builds the device tables and the gain cell's netlist and layout, checks the committed prediction against the tables, and runs `signoff run signoff/vga.toml` |
+| `make all` | makes both venvs, builds the device tables, the netlists and the gain cell's layout, checks the committed prediction against the tables and every device for saturation, and runs `signoff run signoff/vga.toml` |
 | `make test` | makes both venvs and the netlist, and runs pytest |
 
 `.ci/run` runs the same steps, fails when a tool is missing, and prints signoff/pending at the end.
@@ -34,12 +34,14 @@ The kit is sky130A under `$PDK_ROOT`. Versions are pinned in pyproject.toml and 
 | device tables | `make tables` | build/tables/DEVICE_CORNER_TEMP.npz, pnp_05v5_CORNER.npz, res_xhigh_po_CORNER.npz |
 | theory | `make theory` (`.venv/bin/alegainsizer theory`) | nothing; prints eq. (1) to (3), the three-cell range at K and at K = 1, and the loop corner |
 | prediction | `make predict` | nothing; checks design/gain_cell.prediction.csv against the tables and the output pole against an .ac run (`make predict PREDICT_FLAGS=` writes the file afresh) |
-| netlist | `make netlist` | build/netlist/gain_cell.spice |
+| netlists | `make netlist` | build/netlist/gain_cell.spice, build/netlist/vga.spice |
 | layout | `make layout` | build/layout/gain_cell.gds |
 | sign-off | `make signoff` | build/signoff/vga/report.json |
 | stage curve | `.venv/bin/alegainsizer stage LOG` | the stage bench's curve beside eq. (1) |
 | plots | `.venv/bin/alegainsizer predict gain_cell --plot build/signoff/vga/spec/stage_curve` | build/predict/gain_cell_CORNER.png, the prediction beside the extracted curve |
 | device names | `.venv/bin/alegainsizer check-netlist NETLIST` | nothing; fails on a device outside the allowed kit set |
+| proof | `.venv/bin/alegainsizer prove vga` | build/signoff/vga.sim.BENCH; prints range, error, bandwidth, supply current, PSRR and slope per corner on the schematic |
+| saturation | `.venv/bin/alegainsizer prove vga --saturation` | build/saturation; fails when a device outside the start-up branch leaves saturation |
 
 While designing, `signoff sim signoff/vga.toml stage --schematic` runs the stage bench on the schematic at every corner.
 
