@@ -1,4 +1,5 @@
-PYTHON ?= python3
+# tools/pick-python reads PYTHON when it is set
+export PYTHON
 RECORD ?= design/vga.sizing.json
 VENV := .venv
 HDL := .venv-hdl
@@ -11,12 +12,12 @@ all: netlist layout predict saturation signoff
 venvs: $(VENV)/.done $(HDL)/.done
 
 $(VENV)/.done: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
+	python=$$(tools/pick-python) && $$python -m venv $(VENV)
 	$(VENV)/bin/pip install -q -e ".[test]"
 	touch $@
 
 $(HDL)/.done: requirements-hdl.txt
-	$(PYTHON) -m venv $(HDL)
+	python=$$(tools/pick-python) && $$python -m venv $(HDL)
 	$(HDL)/bin/pip install -q -r requirements-hdl.txt
 	touch $@
 

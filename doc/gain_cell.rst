@@ -126,7 +126,7 @@ benches/stage.sp drives the cell from ideal bias currents that set x and loads i
 Results
 -------
 
-The figures below come from ``signoff run signoff/vga.toml`` on the extracted netlist, run on the commit that widened the PMOS sources to 8 um (run logs in build/signoff/vga/spec/stage). The eq. (1) column is the square law from the bias currents.
+The cell is extracted with parasitics = "rc", so wire resistance is in the netlist that the rows judge. The figures below come from ``signoff run signoff/vga.toml`` on that netlist, run on the commit that turned on the resistance extraction (run logs in build/signoff/vga/spec/stage). The eq. (1) column is the square law from the bias currents.
 
 .. list-table:: Stage gain at 1 MHz (dB), extracted
    :header-rows: 1
@@ -139,32 +139,32 @@ The figures below come from ``signoff run signoff/vga.toml`` on the extracted ne
      - ff_hot
      - eq. (1)
    * - -0.6
-     - -13.53
+     - -13.34
+     - -13.46
+     - -13.35
+     - -13.45
      - -13.63
-     - -13.57
-     - -13.69
-     - -13.80
      - -11.14
    * - 0
-     - -6.33
-     - -6.35
-     - -6.33
-     - -6.34
-     - -6.37
+     - -6.21
+     - -6.25
+     - -6.19
+     - -6.20
+     - -6.26
      - -6.02
    * - 0.5
-     - -2.49
-     - -2.49
      - -2.45
+     - -2.46
      - -2.40
-     - -2.40
+     - -2.35
+     - -2.37
      - -3.01
    * - 1.5
-     - 6.92
-     - 6.93
-     - 7.06
-     - 7.21
-     - 7.19
+     - 6.75
+     - 6.78
+     - 6.86
+     - 7.01
+     - 7.03
      - 3.98
 
 .. list-table:: Stage figures, extracted
@@ -177,36 +177,36 @@ The figures below come from ``signoff run signoff/vga.toml`` on the extracted ne
      - ff_cold
      - ff_hot
    * - span (dB)
-     - 20.45
-     - 20.56
-     - 20.63
-     - 20.89
-     - 20.99
+     - 20.08
+     - 20.24
+     - 20.21
+     - 20.46
+     - 20.66
    * - -3 dB frequency (MHz)
-     - 672
-     - 549
-     - 729
-     - 783
-     - 588
+     - 668
+     - 547
+     - 726
+     - 779
+     - 585
    * - worst common-mode error (mV)
-     - 11.7
-     - 9.0
-     - 21.5
-     - 13.8
-     - -4.6
+     - 16.6
+     - 14.3
+     - 26.9
+     - 18.7
+     - 4.3
    * - supply gain to the worse output (dB)
-     - -50.8
+     - -54.4
+     - -36.1
+     - -34.0
+     - -41.4
      - -36.6
-     - -38.1
-     - -45.8
-     - -37.1
    * - common-mode ringing
      - 0.00015
-     - 0.00039
+     - 0.00033
+     - 0.00007
      - 0
-     - 0
-     - 0.00029
+     - 0.00022
 
-Over 20 mismatch samples at tt the span stays between 20.39 and 20.78 dB, the sigma of the top gain is 0.110 dB, and the common-mode error lies between -13.4 and 25.6 mV.
+Over 20 mismatch samples at tt the span stays between 20.02 and 20.42 dB, the sigma of the top gain is 0.105 dB, and the common-mode error lies between -10.0 and 30.6 mV. The wire resistance takes 0.37 dB off the span at tt: the same run with capacitance only gave 20.45 dB.
 
-The simulated span of 20.45 dB lies between the 15.1 dB of eq. (1) and the 30.2 dB that the current ratio gives in weak inversion, because the input pair runs in moderate inversion at the low end of the window. Near the centre the simulated gain lies within 0.6 dB of eq. (1). tests/test_theory.py holds the tt curve to both bounds and to eq. (1) within 1 dB at x = 0 and x = 0.5.
+The simulated span of 20.08 dB lies between the 15.1 dB of eq. (1) and the 30.2 dB that the current ratio gives in weak inversion, because the input pair runs in moderate inversion at the low end of the window. Near the centre the simulated gain lies within 0.6 dB of eq. (1). tests/test_theory.py holds the tt curve to both bounds and to eq. (1) within 1 dB at x = 0 and x = 0.5.

@@ -1,7 +1,7 @@
 Device tables and the predicted gain cell
 =========================================
 
-alegainsizer sizes from tables of the kit's own models, not from the square law. ``make tables`` sweeps nfet_01v8 and pfet_01v8 in ngspice and saves every bias point, and the lookup module reads a device back by gm/ID and length. The gain cell's curve predicted from these tables lies within 0.12 dB of the extracted cell at all five sign-off corners, where the square law fitted to the same data is 3.6 to 4.0 dB off.
+alegainsizer sizes from tables of the kit's own models, not from the square law. ``make tables`` sweeps nfet_01v8 and pfet_01v8 in ngspice and saves every bias point, and the lookup module reads a device back by gm/ID and length. The gain cell's curve predicted from these tables lies within 0.32 dB of the extracted cell at all five sign-off corners, where the square law fitted to the same data is 3.4 to 3.9 dB off.
 
 Tables
 ------
@@ -172,27 +172,27 @@ The sign-off bench stage_curve (benches/stage_curve.sp) runs the same sweep on t
      - Largest difference, square law (dB)
      - Span from the tables (dB)
    * - tt
-     - 0.10
-     - 3.62
+     - 0.27
+     - 3.45
      - 20.56
    * - ss_hot
-     - 0.06
-     - 3.73
+     - 0.22
+     - 3.58
      - 20.63
    * - ss_cold
-     - 0.12
-     - 3.67
+     - 0.31
+     - 3.47
      - 20.76
    * - ff_cold
-     - 0.11
-     - 3.86
+     - 0.31
+     - 3.66
      - 20.97
    * - ff_hot
-     - 0.05
-     - 4.01
+     - 0.20
+     - 3.85
      - 21.05
 
-The differences come from ``signoff run signoff/vga.toml`` on the extracted netlist and the spans from ``alegainsizer predict gain_cell``, both on the commit that widened the gain cell's PMOS sources to 8 um (doc/gain_cell.rst). ``alegainsizer predict gain_cell --plot build/signoff/vga/spec/stage_curve`` draws both predictions and the extracted points per corner into build/predict/gain_cell_CORNER.png.
+The differences come from ``signoff run signoff/vga.toml`` on the netlist extracted with wire resistance (parasitics = "rc"), run on the commit that turned that extraction on, and the spans from ``alegainsizer predict gain_cell`` on the commit that widened the gain cell's PMOS sources to 8 um (doc/gain_cell.rst). The tables know no wiring, and the wire resistance takes about 0.2 dB off the extracted curve. With capacitance only the largest difference was 0.12 dB. ``alegainsizer predict gain_cell --plot build/signoff/vga/spec/stage_curve`` draws both predictions and the extracted points per corner into build/predict/gain_cell_CORNER.png.
 
 Three cells of the predicted curve give 47.97 dB within 2 dB of their own line at tt and 48.24 to 49.31 dB at the other corners, over x = -0.4 to 1.4.
 
