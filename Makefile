@@ -36,6 +36,7 @@ PREDICT_FLAGS ?= --check
 predict: tables netlist
 	$(VENV)/bin/alegainsizer predict gain_cell --record $(RECORD) --out design/gain_cell.prediction.csv \
 		$(PREDICT_FLAGS) --pole build/netlist/gain_cell.spice
+	$(VENV)/bin/alegainsizer predict vga --record $(RECORD) --out design/vga.prediction.csv $(PREDICT_FLAGS)
 
 # stands in for the saturation row, which no bench can judge on renumbered extracted devices
 saturation: netlist $(VENV)/.done

@@ -1,6 +1,8 @@
 """Table models of the VGA's cells."""
 
 import math
+
+import numpy as np
 from dataclasses import dataclass
 from fractions import Fraction
 
@@ -124,21 +126,27 @@ class GainCell:
         return reference, copy(self.nmos, name, mirror["w"] * 2 * unit, mirror["l"], 2 * unit,
                                reference.vgs, vds)
 
-    def operating_point(self, x):
-        if not -1 < x < self.k:
+    def operating_point(self, x, itail=None, iload=None, ib=None):
+        """Every device at x, or at the given currents into ITAIL and ILOAD and the given I_B."""
+        if itail is None and not -1 < x < self.k:
             raise ValueError(f"x = {x} lies outside (-1, K = {self.k:g})")
+        ib = self.ib if ib is None else ib
+        itail = (1 + x) * ib if itail is None else itail
+        iload = (self.k - x) * ib if iload is None else iload
+        if itail <= 0 or iload <= 0:
+            raise TableError(f"no current into a tail ({itail:.3g} A, {iload:.3g} A) at {self.corner.name}")
         cell, vcm, vdd = self.cell, self.vcm, self.corner.vdd
         inp, src, trim = cell["input"], cell["source"], cell["trim_mirror"]
         width_in = inp["w"] * self.input_fingers
         width_load = inp["w"] * self.load_fingers
 
         # input pair on its tail mirror
-        vgs1, tail_current = 0.8, 2 * (1 + x) * self.ib
+        vgs1 = 0.8
         for _ in range(50):
             tail_node = vcm - vgs1
             if tail_node <= 0:
                 raise TableError(f"x = {x}: no headroom for the input tail at {self.corner.name}")
-            tail_diode, tail = self._tail("tail", (1 + x) * self.ib, tail_node)
+            tail_diode, tail = self._tail("tail", itail, tail_node)
             m1 = bias(self.nmos, "m1", width_in, inp["l"], 1, tail.current / 2, vcm - tail_node, tail_node)
             if abs(m1.vgs - vgs1) < 1e-6:
                 break
@@ -150,7 +158,7 @@ class GainCell:
             load_node = vcm - vgs3
             if load_node <= 0:
                 raise TableError(f"x = {x}: no headroom for the load tail at {self.corner.name}")
-            load_diode, load_tail = self._tail("load_tail", (self.k - x) * self.ib, load_node)
+            load_diode, load_tail = self._tail("load_tail", iload, load_node)
             m3 = bias(self.nmos, "m3", width_load, inp["l"], self.load_fingers, load_tail.current / 2,
                       vgs3, load_node)
             m3.vds = m3.vgs
@@ -159,7 +167,7 @@ class GainCell:
             vgs3 = m3.vgs
 
         # PMOS sources from their diode, trim sinks take the rest
-        source_diode = diode(self.pmos, "source_diode", src["w"] * 2, src["l"], 2, self.ib)
+        source_diode = diode(self.pmos, "source_diode", src["w"] * 2, src["l"], 2, ib)
         source = copy(self.pmos, "source", src["w"] * self.source_fingers, src["l"], self.source_fingers,
                       source_diode.vgs, vdd - vcm)
         trim_current = source.current - m1.current - m3.current
@@ -171,9 +179,9 @@ class GainCell:
         devices = [tail_diode, tail, m1, load_diode, load_tail, m3, source_diode, source, sink]
         return {part.name: part for part in devices}
 
-    def at(self, x, square_law=None):
+    def at(self, x, square_law=None, **currents):
         """Stage gain at low frequency, its output pole alone and loaded by the next cell."""
-        parts = self.operating_point(x)
+        parts = self.operating_point(x, **currents)
         m1, m3, source, sink = parts["m1"], parts["m3"], parts["source"], parts["trim_sink"]
         others = m3.gds + m1.gds + source.gds + sink.gds + 1 / self.r_load
         conductance = m3.gm + others
@@ -199,3 +207,145 @@ class GainCell:
 
 
 __all__ = ["Corner", "Device", "GainCell", "SquareLaw", "StagePoint"]
+
+
+class Controller:
+    """The V-to-I bias and the degenerated controller pair at one corner, from the tables.
+
+    The bias amplifier is taken as ideal, so I_B is the ladder's tap over R_B. The pair is
+    solved for the current in R_C, and each cell's input and load currents are the fixed
+    PMOS shares less the copies of the two sides.
+    """
+
+    SOURCE_VSD = 1.15
+    VSD_GRID = (0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 0.9, 1.1, 1.3)
+
+    def __init__(self, record, tables, corner):
+        self.record, self.corner = record, corner
+        bias, control = record["bias"], record["controller"]
+        self.nmos = tables.mos(NMOS, corner.process, corner.temp)
+        self.pmos = tables.mos(PMOS, corner.process, corner.temp)
+        resistors = tables.resistor(corner.res)
+        unit = bias["resistor"]
+        tap = bias["tap_units"] / bias["ladder_units"] * record["vref"]
+        self.v_mid = bias["mid_units"] / bias["ladder_units"] * record["vref"]
+        r_b = resistors.ohms(unit["w"], unit["l"], corner.temp, tap / 2) / bias["r_b_parallel"]
+        self.ib = tap / r_b
+        self.units_per_ib = round(record["gain_cell"]["ib_ua"] / bias["unit_ua"])
+        self.r_c = resistors.ohms(unit["w"], unit["l"], corner.temp, 1.3) * control["r_c"]["series"] \
+            / control["r_c"]["parallel"]
+        k = Fraction(str(record["gain_cell"]["k"]))
+        centre, half = Fraction(str(control["x_centre"])), Fraction(str(control["x_half"]))
+        self.punit, self.pair, self.diode = bias["pmos_unit"], control["pair"], control["diode"]
+        self.tail_fingers = int(half * self.units_per_ib)
+        self.input_fingers = int((1 + half + centre) * self.units_per_ib)
+        self.load_fingers = int((k + half - centre) * self.units_per_ib)
+        reference = diode(self.pmos, "pbias", self.punit["w"] * self.units_per_ib, self.punit["l"],
+                          self.units_per_ib, self.ib)
+        self.pbias_vsg = reference.vgs
+        self.tail = self._share(self.tail_fingers, 0.3)
+        self.mirror = record["gain_cell"]["mirror"]
+        self._grid()
+
+    def _share(self, fingers, vsd):
+        return copy(self.pmos, "share", self.punit["w"] * fingers, self.punit["l"], fingers, self.pbias_vsg,
+                    vsd).current
+
+    def _vsg(self, density, vsd):
+        """VSG of a pair device; below the table's gm/ID branch, the branch's first slope carries on."""
+        try:
+            return self.pmos.at_current_density(self.pair["l"], density, vsd).vgs
+        except TableError:
+            start = self.pmos.at_gm_id(self.pair["l"], self.pmos.gm_id_range(self.pair["l"], vsd)[1], vsd)
+            if density >= start.id:
+                raise
+            # the leakage floor of the table rises with VSD and temperature
+            return start.vgs + math.log(density / start.id) / start.gm_id
+
+    def _grid(self):
+        """VSG of a pair device against current and VSD, and VGS of its drain diode against current."""
+        width = self.pair["w"] * self.pair["fingers"]
+        self.currents_grid = np.geomspace(2e-3 * self.ib, 2.05 * self.tail, 48)
+        self.vsg = np.array([[self._vsg(current / width, vsd) for vsd in self.VSD_GRID]
+                             for current in self.currents_grid])
+        fingers = self.tail_fingers
+        self.drain = np.array([diode(self.nmos, "d", self.diode["w"] * fingers, self.diode["l"], fingers,
+                                     current).vgs for current in self.currents_grid])
+
+    def _source(self, gate, current):
+        current = float(np.clip(current, self.currents_grid[0], self.currents_grid[-1]))
+        where = np.log(current)
+        drain = np.interp(where, np.log(self.currents_grid), self.drain)
+        column = [np.interp(where, np.log(self.currents_grid), self.vsg[:, index]) for index in range(len(self.VSD_GRID))]
+        source = gate + column[len(column) // 2]
+        for _ in range(20):
+            vsg = np.interp(source - drain, self.VSD_GRID, column)
+            if abs(gate + vsg - source) < 1e-7:
+                break
+            source = gate + vsg
+        return source
+
+    def _copy(self, current, node):
+        """An NMOS copy of a pair side, whose drain sits at node."""
+        fingers = self.tail_fingers
+        reference = diode(self.nmos, "d", self.diode["w"] * fingers, self.diode["l"], fingers, current)
+        return copy(self.nmos, "copy", self.diode["w"] * fingers, self.diode["l"], fingers, reference.vgs,
+                    node).current
+
+    def _node(self, current):
+        """The gate of a cell's tail diode, which the share and the copy drive."""
+        fingers = int(self.mirror["fingers"])
+        return diode(self.nmos, "tail", self.mirror["w"] * fingers, self.mirror["l"], fingers, current).vgs
+
+    def currents(self, vctrl):
+        """I_B and the currents into one cell's ITAIL and ILOAD diodes at a control voltage."""
+        tails = [self.tail, self.tail]
+        for _ in range(3):
+            mid_tail, control_tail = tails
+
+            def mismatch(shift):
+                # shift flows from the V_MID side's source to the VCTRL side's source through R_C
+                return (self._source(self.v_mid, mid_tail - shift)
+                        - self._source(vctrl, control_tail + shift)) / self.r_c - shift
+
+            low, high = -control_tail * (1 - 1e-4), mid_tail * (1 - 1e-4)
+            if mismatch(low) < 0:
+                shift = low
+            elif mismatch(high) > 0:
+                shift = high
+            else:
+                for _ in range(40):
+                    middle = 0.5 * (low + high)
+                    if mismatch(middle) > 0:
+                        low = middle
+                    else:
+                        high = middle
+                shift = 0.5 * (low + high)
+            mid_current, control_current = mid_tail - shift, control_tail + shift
+            sources = (self._source(self.v_mid, mid_current), self._source(vctrl, control_current))
+            tails = [self._share(self.tail_fingers, max(self.corner.vdd - source, 0.0)) for source in sources]
+
+        result = {"ib": self.ib}
+        for name, fingers, side in (("itail", self.input_fingers, control_current),
+                                    ("iload", self.load_fingers, mid_current)):
+            node = 0.65
+            for _ in range(6):
+                current = self._share(fingers, self.corner.vdd - node) - self._copy(max(side, 1e-3 * self.ib), node)
+                if current <= 0:
+                    break
+                node = self._node(current)
+            result[name] = current
+        result["x"] = result["itail"] / self.ib - 1
+        return result
+
+
+def vga_gain_db(record, tables, corner, vctrls, cells=3):
+    """The three-cell gain at 1 MHz against VCTRL, from the controller and the gain cell models."""
+    control = Controller(record, tables, corner)
+    cell = GainCell(record, tables, corner)
+    found = []
+    for vctrl in vctrls:
+        currents = control.currents(vctrl)
+        point = cell.at(currents["x"], itail=currents["itail"], iload=currents["iload"], ib=currents["ib"])
+        found.append((vctrl, cells * point.gain_db, currents["x"]))
+    return found

@@ -3,9 +3,10 @@
 import argparse
 import shutil
 import sys
+import time
 from pathlib import Path
 
-from . import cells, curve, devices, figures, lookup, ngspice, predict, prove, record, saturation, stage, tables, theory
+from . import cells, curve, devices, figures, gain, lookup, ngspice, predict, prove, record, saturation, stage, tables, theory
 
 TABLES = Path("build/tables")
 
@@ -107,10 +108,53 @@ def theory_report(args):
     return 0
 
 
+def predict_vga(args):
+    """The VGA's gain against VCTRL at every corner, from the controller and gain cell models."""
+    sizing = record.load(args.record)
+    lookup.Tables(args.tables)
+    corner_list = predict.corners(args.limits)
+    out = args.out or str(gain.PREDICTION)
+    started = time.perf_counter()
+    rows = predict.vga_curves(sizing, args.tables, corner_list)
+    elapsed = time.perf_counter() - started
+    text = predict.render_vga(rows, args.record)
+    curves = gain.read_prediction(text)
+
+    print(f"VGA gain at 1 MHz from the tables, dB, for {args.record} ({elapsed:.1f} s for {len(corner_list)} corners)")
+    print(f"{'VCTRL':>6} " + " ".join(f"{corner.name:>8}" for corner in corner_list))
+    for index in range(0, gain.POINTS, 3):
+        print(f"{curves[corner_list[0].name][index][0]:6.3f} " + " ".join(
+            f"{curves[corner.name][index][1]:8.2f}" for corner in corner_list))
+    for corner in corner_list:
+        control, values = zip(*curves[corner.name])
+        span = figures.range_db(control, values)
+        print(f"{corner.name}: range {span.span_db:.2f} dB, error {abs(figures.error_db(control, values)):.2f} dB, "
+              f"slope {figures.line_fit(control, values)[0]:.1f} dB/V")
+
+    if args.check:
+        committed = gain.read_prediction(Path(out).read_text())
+        differences = [f"{corner}: {len(committed.get(corner, []))} points committed"
+                       for corner in curves if len(committed.get(corner, [])) != len(curves[corner])]
+        for corner, points in curves.items():
+            for (control, new), (_, old) in zip(points, committed.get(corner, [])):
+                if abs(new - old) > 0.01:
+                    differences.append(f"{corner} VCTRL = {control:.3f} V: {old:.3f} dB committed, {new:.3f} dB now")
+        if differences:
+            print(f"{out} differs from the tables:", *differences, sep="\n  ", file=sys.stderr)
+            return 1
+        print(f"{out} agrees with the tables within 0.01 dB")
+    else:
+        Path(out).write_text(text)
+        print(f"written {out}")
+    return 0
+
+
 def predict_cell(args):
     """Stage gain against x at every corner from the tables, beside the square law."""
+    if args.cell == "vga":
+        return predict_vga(args)
     if args.cell != "gain_cell":
-        raise lookup.TableError(f"no table model of {args.cell}; gain_cell is the one built")
+        raise lookup.TableError(f"no table model of {args.cell}; gain_cell and vga are the ones built")
     sizing = record.load(args.record)
     found = lookup.Tables(args.tables)
     corner_list = predict.corners(args.limits)
@@ -224,7 +268,7 @@ def main(argv=None):
     report.add_argument("--limits", default=str(predict.LIMITS))
     report.set_defaults(run=theory_report)
     model = commands.add_parser("predict", help="a cell's curve at every corner from the tables")
-    model.add_argument("cell", help="gain_cell")
+    model.add_argument("cell", help="gain_cell or vga")
     model.add_argument("--record", default=str(record.DEFAULT))
     model.add_argument("--tables", default=str(TABLES))
     model.add_argument("--limits", default=str(predict.LIMITS))
@@ -244,7 +288,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (OSError, record.RecordError, stage.FigureError, devices.NetlistError, lookup.TableError,
-            curve.CurveError, ngspice.SpiceError, ngspice.KitError, figures.FigureError, ValueError) as error:
+            curve.CurveError, gain.GainError, ngspice.SpiceError, ngspice.KitError, figures.FigureError, ValueError) as error:
         print(f"alegainsizer: {error}", file=sys.stderr)
         return 1
 

@@ -1,11 +1,20 @@
 """Range, gain error and slope of the gain bench, read from its ngspice log."""
 
+import csv
+import io
+import math
+import os
 import sys
+from pathlib import Path
 
 from . import post
 from .figures import FigureError, error_db, line_fit, range_db
 
 POINTS = 31
+PREDICTION = Path("design/vga.prediction.csv")
+VGA_COLUMNS = ("corner", "vctrl", "gain_db", "x")
+# VCTRL of the log and of the prediction must be the same points
+SAME_VCTRL = 1e-5
 
 
 class GainError(ValueError):
@@ -41,8 +50,52 @@ def figures(points):
     }
 
 
+def read_prediction(text):
+    """The predicted gain by corner: {corner: [(vctrl, gain_db)]}."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.DictReader(io.StringIO("\n".join(lines)))
+    if tuple(reader.fieldnames or ()) != VGA_COLUMNS:
+        raise GainError(f"prediction columns are {reader.fieldnames}, not {list(VGA_COLUMNS)}")
+    found = {}
+    for row in reader:
+        try:
+            vctrl, gain = float(row["vctrl"]), float(row["gain_db"])
+        except (TypeError, ValueError):
+            raise GainError(f"unreadable prediction row: {row}") from None
+        if not (math.isfinite(vctrl) and math.isfinite(gain)):
+            raise GainError(f"prediction row with a value that is not finite: {row}")
+        found.setdefault(row["corner"], []).append((vctrl, gain))
+    if not found:
+        raise GainError("the prediction holds no rows")
+    return found
+
+
+def model_error(points, predicted):
+    """Largest distance between the predicted and the simulated gain, with its sign (predicted less simulated)."""
+    differences = []
+    for vctrl, gain in points:
+        match = [value for control, value in predicted if abs(control - vctrl) < SAME_VCTRL]
+        if len(match) != 1:
+            raise GainError(f"no single prediction at VCTRL = {vctrl:g} V")
+        differences.append(match[0] - gain)
+    return max(differences, key=abs)
+
+
+def compute(log, corner):
+    points = parse(log.read_text())
+    result = figures(points)
+    if not corner:
+        raise GainError("no corner given, so no prediction to compare")
+    path = Path(os.environ.get("GAIN_PREDICTION", PREDICTION))
+    predicted = read_prediction(path.read_text())
+    if corner not in predicted:
+        raise GainError(f"{path} has no corner {corner}")
+    difference = model_error(points, predicted[corner])
+    return {**result, "model_error_db": abs(difference), "model_offset_db": difference}
+
+
 def main(argv=None):
-    return post.run("gain", argv, lambda log, corner: figures(parse(log.read_text())), (GainError, FigureError))
+    return post.run("gain", argv, compute, (GainError, FigureError))
 
 
 if __name__ == "__main__":

@@ -52,7 +52,7 @@ The same build writes pnp_05v5 tables for the bandgap (both drawn sizes, emitter
 
 In ngspice the kit's res_xhigh_po does not change with temperature, because its body is a resistor whose value is an expression of its own voltage, which ngspice turns into a behavioural source that drops the model's tc1 and tc2. The 0.69 um by 40 um resistor reads 126.1 kOhm at -40, 27 and 125 C alike (nominal corner, 1.2 V common mode), and sign-off simulates it the same way.
 
-Every deck runs single-threaded in its own folder, and the decks run in parallel up to the cores the process may use. The 38 decks took 42.7 s on the 8 cores of this machine and 140.3 s under ``taskset -c 0,1``, both with ``python -m alegainsizer.tables`` on the commit that adds this report.
+Every deck runs single-threaded in its own folder, and the decks run in parallel up to the cores the process may use. The 38 decks took 42.7 s on the 8 cores of this machine and 140.3 s under ``taskset -c 0,1``, both with ``python -m alegainsizer.tables`` on commit 20b3758.
 
 Lookups
 -------
@@ -206,4 +206,4 @@ The output node of one cell carries the drain of M1, the diode load M3 (cgg + cd
 Speed
 -----
 
-``alegainsizer predict gain_cell --timing build/netlist/gain_cell.spice`` predicts the stage curve at five corners (110 points) in 8.2 s and runs the ngspice sweep it stands for, benches/stage_curve.sp on the schematic at the five corners one after another, in 45.9 s, on this machine with nothing else running.
+``alegainsizer predict gain_cell --timing build/netlist/gain_cell.spice`` predicts the stage curve at five corners (110 points) and runs the ngspice sweep it stands for, benches/stage_curve.sp on the schematic at the five corners one after another. On commit 20b3758, with nothing else running, it took 8.2 s against 45.9 s. With the 8 um sources (commit 2b33bbd), while two other ngspice runs held two of the eight cores, it took 10.9 s against 54.2 s.

@@ -91,13 +91,22 @@ def test_repeated_vctrl_fails():
         gain.figures(gain.parse(log(control, line())))
 
 
-def test_main_prints_figures(tmp_path, capsys):
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     path = tmp_path / "run.log"
     path.write_text(log(CONTROL, bowed(-2.01)))
-    assert gain.main([str(path)]) == 0
+    (tmp_path / "prediction.csv").write_text(prediction([0] * 31))
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    assert gain.main([str(path), "tt"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["error_db"]) == pytest.approx(2.01, abs=1e-4)
     assert float(printed["error_signed_db"]) == pytest.approx(-2.01, abs=1e-4)
+
+
+def test_main_without_a_corner_fails(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log(CONTROL, line()))
+    assert gain.main([str(path)]) == 1
+    assert "no corner" in capsys.readouterr().err
 
 
 def test_main_fails_on_short_log(tmp_path):
@@ -144,3 +153,57 @@ def test_benches_use_the_record_window(record_dict):
         for param, value in window(name).items():
             wanted = low if param == "vlo" else high
             assert value == pytest.approx(wanted), f"{name}.sp has {param} = {value}, the record {wanted}"
+
+
+def prediction(shifts, corner="tt"):
+    rows = "".join(f"{corner},{vctrl:.6f},{value + shift:.4f},0\n"
+                   for vctrl, value, shift in zip(CONTROL, line(), shifts))
+    return "# generated for a test\ncorner,vctrl,gain_db,x\n" + rows
+
+
+def model(shifts, corner="tt"):
+    points = gain.parse(log(CONTROL, line()))
+    return gain.model_error(points, gain.read_prediction(prediction(shifts))[corner])
+
+
+def test_model_error_just_past_three_db():
+    assert model([0] * 30 + [3.01]) == pytest.approx(3.01, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, last", [(2.5, -2.6), (-2.6, 2.5)])
+def test_model_error_keeps_the_larger_in_both_orders(first, last):
+    # predicted less simulated: the larger size wins and keeps its sign
+    assert model([first] + [0] * 29 + [last]) == pytest.approx(-2.6, abs=1e-3)
+
+
+def test_model_error_needs_every_point():
+    text = prediction([0] * 31).splitlines()
+    del text[10]
+    points = gain.parse(log(CONTROL, line()))
+    with pytest.raises(gain.GainError, match="no single prediction"):
+        gain.model_error(points, gain.read_prediction("\n".join(text))["tt"])
+
+
+def test_garbled_prediction_fails():
+    with pytest.raises(gain.GainError, match="unreadable"):
+        gain.read_prediction("corner,vctrl,gain_db,x\ntt,0.2,minus,0\n")
+    with pytest.raises(gain.GainError, match="columns"):
+        gain.read_prediction("corner,vctrl,gain\ntt,0.2,-3\n")
+
+
+def test_main_compares_with_the_corner_of_the_run(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(log(CONTROL, line()))
+    (tmp_path / "prediction.csv").write_text(prediction([0.4] * 31, corner="ss_hot"))
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    assert gain.main([str(tmp_path / "run.log"), "ss_hot"]) == 0
+    assert "model_error_db = 0.4\n" in capsys.readouterr().out
+    assert gain.main([str(tmp_path / "run.log"), "tt"]) == 1
+    assert "no corner tt" in capsys.readouterr().err
+
+
+def test_committed_prediction_follows_the_bench_window(record_dict):
+    from alegainsizer import predict
+    committed = gain.read_prediction((ROOT / gain.PREDICTION).read_text())
+    assert set(committed) == {corner.name for corner in predict.corners(ROOT / predict.LIMITS)}
+    for points in committed.values():
+        assert [vctrl for vctrl, _ in points] == pytest.approx(predict.control_points(record_dict), abs=1e-6)
