@@ -266,7 +266,8 @@ class Controller:
         """VSG of a pair device against current and VSD, and VGS of its drain diode against current."""
         width = self.pair["w"] * self.pair["fingers"]
         self.currents_grid = np.geomspace(2e-3 * self.ib, 2.05 * self.tail, 48)
-        self.vsg = np.array([[self._vsg(current / width, vsd) for vsd in self.VSD_GRID]
+        self.vsd_grid = tuple(vsd for vsd in self.VSD_GRID if self.pmos.vds[0] <= vsd <= self.pmos.vds[-1])
+        self.vsg = np.array([[self._vsg(current / width, vsd) for vsd in self.vsd_grid]
                              for current in self.currents_grid])
         fingers = self.tail_fingers
         self.drain = np.array([diode(self.nmos, "d", self.diode["w"] * fingers, self.diode["l"], fingers,
@@ -276,10 +277,10 @@ class Controller:
         current = float(np.clip(current, self.currents_grid[0], self.currents_grid[-1]))
         where = np.log(current)
         drain = np.interp(where, np.log(self.currents_grid), self.drain)
-        column = [np.interp(where, np.log(self.currents_grid), self.vsg[:, index]) for index in range(len(self.VSD_GRID))]
+        column = [np.interp(where, np.log(self.currents_grid), self.vsg[:, index]) for index in range(len(self.vsd_grid))]
         source = gate + column[len(column) // 2]
         for _ in range(20):
-            vsg = np.interp(source - drain, self.VSD_GRID, column)
+            vsg = np.interp(source - drain, self.vsd_grid, column)
             if abs(gate + vsg - source) < 1e-7:
                 break
             source = gate + vsg
@@ -324,6 +325,7 @@ class Controller:
             mid_current, control_current = mid_tail - shift, control_tail + shift
             sources = (self._source(self.v_mid, mid_current), self._source(vctrl, control_current))
             tails = [self._share(self.tail_fingers, max(self.corner.vdd - source, 0.0)) for source in sources]
+        margins = self._margins(sources, (mid_current, control_current))
 
         result = {"ib": self.ib}
         for name, fingers, side in (("itail", self.input_fingers, control_current),
@@ -336,7 +338,25 @@ class Controller:
                 node = self._node(current)
             result[name] = current
         result["x"] = result["itail"] / self.ib - 1
+        result["margin"] = margins
         return result
+
+    def _margins(self, sources, currents):
+        """Smallest VDS - VDSAT of the pair and of its tails, in V."""
+        width = self.pair["w"] * self.pair["fingers"]
+        found = []
+        for source, current in zip(sources, currents):
+            current = max(current, 2e-3 * self.ib)
+            drain = np.interp(np.log(current), np.log(self.currents_grid), self.drain)
+            vsd = max(source - drain, 0.0)
+            try:
+                found.append(vsd - self.pmos.at_current_density(self.pair["l"], current / width, vsd).vdsat)
+            except TableError:
+                pass
+            tail = copy(self.pmos, "tail", self.punit["w"] * self.tail_fingers, self.punit["l"], self.tail_fingers,
+                        self.pbias_vsg, max(self.corner.vdd - source, 0.0))
+            found.append(tail.margin)
+        return min(found)
 
 
 def vga_gain_db(record, tables, corner, vctrls, cells=3):

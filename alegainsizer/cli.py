@@ -1,12 +1,13 @@
 """Command line of alegainsizer."""
 
 import argparse
+import json
 import shutil
 import sys
 import time
 from pathlib import Path
 
-from . import cells, curve, devices, figures, gain, lookup, ngspice, predict, prove, record, saturation, stage, tables, theory
+from . import cells, curve, devices, figures, gain, lookup, ngspice, predict, prove, record, saturation, size, stage, tables, theory
 
 TABLES = Path("build/tables")
 
@@ -234,6 +235,53 @@ def predict_cell(args):
     return 0
 
 
+def size_vga(args):
+    """Search of the controller and the window; writes the record and its prediction, and reports a change."""
+    if args.block != "vga":
+        raise size.SizeError(f"no search for {args.block}; vga is the one")
+    sizing = record.load(args.record)
+    found = lookup.Tables(args.tables)
+    corner_list = predict.corners(args.limits)
+    supply = size.read_supply(Path(args.supply).read_text())
+    started = time.perf_counter()
+    scores = size.search(sizing, args.tables, corner_list, supply)
+    chosen, tier = size.best(scores)
+    elapsed = time.perf_counter() - started
+    candidate = chosen.candidate
+    print(f"{len(scores)} candidates in {elapsed:.0f} s; chosen by the {tier}: R_C of {candidate.r_c_parallel} units in "
+          f"parallel, V_MID at {candidate.mid_units} of {sizing['bias']['ladder_units']} units, window "
+          f"{candidate.window[0]:g} to {candidate.window[1]:g} V")
+    names = ("range_db", "error_db", "top_gain_db", "psrr_db", "bandwidth_mhz", "current_ma", "margin_v", "slope_db_per_v")
+    print(f"{'figure':<16}" + "".join(f"{corner.name:>10}" for corner in corner_list))
+    for name in names:
+        print(f"{name:<16}" + "".join(f"{chosen.corners[corner.name][name]:10.3g}" for corner in corner_list))
+    for line in chosen.shortfalls(size.DESIGN):
+        print(f"short of the design budget: {line}")
+
+    generator = (f"alegainsizer size vga from {args.record}, the device tables and {args.supply}: R_C, V_MID and the "
+                 "window searched at every corner; the gain cell, K and I_B as given")
+    sized = size.sized_record(sizing, candidate, generator)
+    record.check(sized)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(sized, indent=2) + "\n")
+    rows = predict.vga_curves(sized, args.tables, corner_list)
+    prediction = out.with_name(out.name.replace(".sizing.json", ".prediction.csv"))
+    prediction.write_text(predict.render_vga(rows, str(out)))
+    print(f"written {out} and {prediction}")
+
+    committed = Path(args.record)
+    if out.resolve() != committed.resolve():
+        before, after = json.loads(committed.read_text()), sized
+        changes = [f"{path}: {old!r} committed, {new!r} now" for path, old, new in record.differences(before, after)
+                   if path != "generator"]
+        if changes:
+            print(f"{out} differs from {committed}:", *changes, sep="\n  ")
+            return 1 if args.check else 0
+        print(f"{out} agrees with {committed}")
+    return 0
+
+
 def tables_command(args):
     argv = ["--out", args.out, "--kit", args.kit] + (["--jobs", str(args.jobs)] if args.jobs else [])
     return tables.main(argv + (["--fixture"] if args.fixture else []))
@@ -284,11 +332,20 @@ def main(argv=None):
     check.add_argument("--saturation", action="store_true",
                        help="saturation margin of every MOS device at every corner instead of the benches")
     check.set_defaults(run=prove_block)
+    sizer = commands.add_parser("size", help="search the controller and the window from the tables")
+    sizer.add_argument("block", help="vga")
+    sizer.add_argument("--record", default=str(record.DEFAULT))
+    sizer.add_argument("--tables", default=str(TABLES))
+    sizer.add_argument("--limits", default=str(predict.LIMITS))
+    sizer.add_argument("--supply", default=str(size.SUPPLY), help="measured supply gain by corner")
+    sizer.add_argument("--out", default="build/sizing/vga.sizing.json")
+    sizer.add_argument("--check", action="store_true", help="exit 1 when the result differs from --record")
+    sizer.set_defaults(run=size_vga)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (OSError, record.RecordError, stage.FigureError, devices.NetlistError, lookup.TableError,
-            curve.CurveError, gain.GainError, ngspice.SpiceError, ngspice.KitError, figures.FigureError, ValueError) as error:
+            curve.CurveError, gain.GainError, size.SizeError, ngspice.SpiceError, ngspice.KitError, figures.FigureError, ValueError) as error:
         print(f"alegainsizer: {error}", file=sys.stderr)
         return 1
 

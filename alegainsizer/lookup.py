@@ -194,8 +194,8 @@ class MosTable:
         target = np.log(id_per_um)
 
         def density(gm_id):
-            return np.log(sum(weight * self._at_gm_id_on(axis, curves, gm_id)["id"]
-                              for weight, axis, curves in branches))
+            current = sum(weight * self._at_gm_id_on(axis, curves, gm_id)["id"] for weight, axis, curves in branches)
+            return np.log(max(current, FLOOR_A_PER_UM))
 
         if not density(low) >= target >= density(high):
             raise TableError(f"{self.path}: {id_per_um:.3g} A/um lies outside the table at L = {length:g} um, "

@@ -123,3 +123,13 @@ def stage_points(record):
     """The x values of the stage bench: -0.6, 0, the centre (K-1)/2 and K - 0.5."""
     k = record["gain_cell"]["k"]
     return [-0.6, 0.0, (k - 1) / 2, k - 0.5]
+
+
+def differences(before, after, path=""):
+    """(path, before, after) of every leaf that differs between two records."""
+    if isinstance(before, dict) and isinstance(after, dict):
+        found = []
+        for key in sorted(set(before) | set(after)):
+            found += differences(before.get(key), after.get(key), f"{path}.{key}" if path else key)
+        return found
+    return [] if before == after else [(path, before, after)]

@@ -51,8 +51,8 @@ PNP_VEB = steps(0.3, 1.0, 0.005)
 RESISTOR_VCM = steps(0.1, 1.7, 0.1)
 FULL = Grid(vgs=steps(0, 1.8, 0.025), vds=steps(0, 1.8, 0.05), vsb=steps(0, 1.0, 0.1))
 # the committed fixture of the unit tests
-FIXTURE = Grid(vgs=steps(0, 1.8, 0.025), vds=steps(0.2, 1.6, 0.2), vsb=(0.0, 0.3, 0.6),
-               lengths=(0.3, 0.5, 1.0))
+FIXTURE = Grid(vgs=steps(0, 1.8, 0.025), vds=steps(0, 1.6, 0.2), vsb=(0.0, 0.3, 0.6),
+               lengths=(0.15, 0.3, 0.5, 1.0, 2.0))
 
 
 class TableError(ValueError):

@@ -1,5 +1,5 @@
 * supply current bench: current into VDD over the control window and at both rails
-.param vlo = 0.2
+.param vlo = 0.25
 .param vhi = 0.9
 .csparam vlo = vlo
 .csparam vhi = vhi

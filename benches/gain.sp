@@ -1,5 +1,5 @@
 * gain bench: differential gain at 1 MHz over the control window, 1 pF on each output
-.param vlo = 0.2
+.param vlo = 0.25
 .param vhi = 0.9
 .csparam vlo = vlo
 .csparam vhi = vhi

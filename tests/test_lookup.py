@@ -40,7 +40,7 @@ def test_outside_the_table_fails(nfet):
     with pytest.raises(lookup.TableError, match="outside"):
         nfet.at_gm_id(0.3, 10.0, 1.7)
     with pytest.raises(lookup.TableError, match="outside"):
-        nfet.at_gm_id(2.0, 10.0, 0.6)
+        nfet.at_gm_id(3.0, 10.0, 0.6)
     with pytest.raises(lookup.TableError, match="outside"):
         nfet.at_gm_id(0.3, 40.0, 0.6)
     with pytest.raises(lookup.TableError, match="not positive"):
