@@ -5,9 +5,9 @@ VENV := .venv
 HDL := .venv-hdl
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venvs tables theory predict saturation netlist layout signoff test clean
+.PHONY: all venvs tables theory size predict saturation netlist layout signoff test clean
 
-all: netlist layout predict saturation signoff
+all: size netlist layout predict saturation signoff
 
 venvs: $(VENV)/.done $(HDL)/.done
 
@@ -30,6 +30,10 @@ build/tables/.done: alegainsizer/tables.py alegainsizer/ngspice.py $(VENV)/.done
 
 theory: tables
 	$(VENV)/bin/alegainsizer theory --record $(RECORD)
+
+# writes build/sizing and reports where it differs from the committed record, which it never writes over
+size: tables
+	$(VENV)/bin/alegainsizer size vga --record $(RECORD) --out build/sizing/vga.sizing.json
 
 # checks the committed prediction against the tables; PREDICT_FLAGS= writes it afresh
 PREDICT_FLAGS ?= --check

@@ -132,6 +132,12 @@ def predict_vga(args):
         print(f"{corner.name}: range {span.span_db:.2f} dB, error {abs(figures.error_db(control, values)):.2f} dB, "
               f"slope {figures.line_fit(control, values)[0]:.1f} dB/V")
 
+    if args.timing:
+        netlists = [Path(args.timing) / "gain_cell.spice", Path(args.timing) / "vga.spice"]
+        predicted, simulated = predict.vga_timing(sizing, args.tables, netlists, Path(args.png) / "runs", corner_list)
+        print(f"VGA curve at {len(corner_list)} corners, {gain.POINTS} points each, one process: {predicted:.1f} s "
+              f"from the tables, {simulated:.1f} s for benches/gain.sp in ngspice ({args.timing}, one thread)")
+
     if args.check:
         committed = gain.read_prediction(Path(out).read_text())
         differences = [f"{corner}: {len(committed.get(corner, []))} points committed"
@@ -323,7 +329,8 @@ def main(argv=None):
     model.add_argument("--out", default="", help="write the prediction here (design/gain_cell.prediction.csv)")
     model.add_argument("--check", action="store_true", help="compare with the prediction at --out instead")
     model.add_argument("--pole", metavar="NETLIST", help="check the output pole against an .ac run of NETLIST")
-    model.add_argument("--timing", metavar="NETLIST", help="time the prediction against the ngspice sweep")
+    model.add_argument("--timing", metavar="NETLIST", help="time the prediction against the ngspice sweep "
+                       "(gain_cell: the cell's netlist; vga: the folder of both netlists)")
     model.add_argument("--plot", metavar="RUNS", help="stage_curve runs by corner, to plot beside the prediction")
     model.add_argument("--png", default="build/predict", help="folder of the plots")
     model.set_defaults(run=predict_cell)

@@ -15,6 +15,9 @@ PREDICTION = Path("design/vga.prediction.csv")
 VGA_COLUMNS = ("corner", "vctrl", "gain_db", "x")
 # VCTRL of the log and of the prediction must be the same points
 SAME_VCTRL = 1e-5
+# the outputs sit at VREF; a point far from it is a false operating point of ngspice, not of the VGA
+VCM = 1.2
+CM_BAND = 0.15
 
 
 class GainError(ValueError):
@@ -26,6 +29,13 @@ def parse(text):
     points = post.pairs(text, "vctrl", "gain_db", GainError)
     if len(points) != POINTS:
         raise GainError(f"{len(points)} points; the bench sweeps the window at {POINTS}")
+    levels = [value for _, value in post.figure_lines(text, ("output_cm_v",), GainError)]
+    if len(levels) != len(points):
+        raise GainError(f"{len(levels)} output common modes for {len(points)} points")
+    for (vctrl, _), level in zip(points, levels):
+        if abs(level - VCM) > CM_BAND:
+            raise GainError(f"output common mode {level:g} V at VCTRL = {vctrl:g} V lies more than {CM_BAND:g} V "
+                            f"from {VCM:g} V: a false operating point")
     return points
 
 

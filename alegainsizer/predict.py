@@ -22,16 +22,17 @@ FIT_VDS = 0.6
 
 
 def corners(path=LIMITS):
-    """The sign-off corners of the limits file."""
+    """The sign-off corners of a configuration or limits file, those of its included file first."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise TableError(f"{path}: no limits file") from None
     except tomllib.TOMLDecodeError as error:
         raise TableError(f"{path}: not TOML ({error})") from None
-    found = [Corner(name=entry["name"], process=entry["process"], temp=float(entry["temp"]),
-                    vdd=float(entry["vdd"]), res=entry.get("res", "nom"))
-             for entry in data.get("corner", [])]
+    found = corners(data["include"]) if "include" in data else []
+    found += [Corner(name=entry["name"], process=entry["process"], temp=float(entry["temp"]),
+                     vdd=float(entry["vdd"]), res=entry.get("res", "nom"))
+              for entry in data.get("corner", [])]
     if not found:
         raise TableError(f"{path}: no [[corner]] entries")
     return found
@@ -209,3 +210,21 @@ def render_vga(rows, record_path):
     for corner, vctrl, gain, x in rows:
         lines.append(f"{corner},{vctrl:.6f},{gain:.4f},{x:.4f}")
     return "\n".join(lines) + "\n"
+
+
+def vga_timing(record, folder, netlists, work, corner_list, kit="sky130A"):
+    """Seconds to predict the VGA's curve at every corner on one process, and to run the gain bench in ngspice."""
+    started = time.perf_counter()
+    for corner in corner_list:
+        _vga_corner((record, folder, corner))
+    predicted = time.perf_counter() - started
+    library = ngspice.model_library(kit)
+    text = (ROOT / "benches" / "gain.sp").read_text().splitlines()
+    started = time.perf_counter()
+    for corner in corner_list:
+        deck = [text[0], f".lib {library} {corner.process}", f".temp {corner.temp:g}",
+                f".param vdd = {corner.vdd:g}", ".option rshunt=1e12 itl1=500 gminsteps=0"]
+        deck += [f".include {Path(netlist).resolve()}" for netlist in netlists] + text[1:]
+        ngspice.run(Path(work) / corner.name, "\n".join(deck) + "\n")
+    simulated = time.perf_counter() - started
+    return predicted, simulated

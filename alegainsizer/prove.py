@@ -9,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import post
+from . import gain, post
 
 BENCHES = ("gain", "bw", "dc", "psrr")
 
@@ -151,6 +151,62 @@ def prove(block):
     table, missing = assemble(values, logged, corners)
     print()
     print(render(table, corners), end="")
+    try:
+        curves = against_prediction(Path(f"build/signoff/{block}.sim.gain/spec/gain"), corners)
+    except (OSError, gain.GainError) as error:
+        failures.append(f"predicted against simulated gain: {error}")
+    else:
+        print()
+        print("gain at 1 MHz, predicted from the tables less simulated on the schematic (dB)")
+        print(f"{'VCTRL':>6} " + "".join(f"{corner:>10}" for corner in corners))
+        for index in range(0, gain.POINTS, 5):
+            print(f"{curves[corners[0]][index][0]:6.3f} " + "".join(
+                f"{curves[corner][index][1] - curves[corner][index][2]:10.2f}" for corner in corners))
+        for path in plot(curves, Path("build/prove")):
+            print(f"written {path}")
     for line in failures + [f"{item} missing" for item in missing]:
         print(f"prove: {line}", file=sys.stderr)
     return 1 if failures or missing else 0
+
+
+def against_prediction(folder, corners, prediction=gain.PREDICTION):
+    """(VCTRL, predicted, simulated) of every point of the gain bench, by corner."""
+    predicted = gain.read_prediction(Path(prediction).read_text())
+    found = {}
+    for corner in corners:
+        simulated = gain.parse((folder / corner / "run.log").read_text())
+        if corner not in predicted:
+            raise gain.GainError(f"{prediction} has no corner {corner}")
+        points = []
+        for vctrl, value in simulated:
+            match = [model for control, model in predicted[corner] if abs(control - vctrl) < gain.SAME_VCTRL]
+            if len(match) != 1:
+                raise gain.GainError(f"no single prediction at VCTRL = {vctrl:g} V at {corner}")
+            points.append((vctrl, match[0], value))
+        found[corner] = points
+    return found
+
+
+def plot(curves, folder):
+    """One PNG per corner with the predicted and the simulated gain."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner, points in curves.items():
+        control, predicted, simulated = zip(*points)
+        figure, axes = plt.subplots(figsize=(6, 4))
+        axes.plot(control, predicted, label="device tables")
+        axes.plot(control, simulated, "o", label="ngspice, schematic")
+        axes.set_xlabel("VCTRL (V)")
+        axes.set_ylabel("gain at 1 MHz (dB)")
+        axes.set_title(f"VGA at {corner}")
+        axes.grid(True)
+        axes.legend()
+        path = folder / f"vga_{corner}.png"
+        figure.savefig(path, dpi=100)
+        plt.close(figure)
+        written.append(path)
+    return written

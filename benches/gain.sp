@@ -26,6 +26,8 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   let vc = vlo + $point * (vhi - vlo) / 30
   alter vctrl dc = $&vc
   op
+  let cm = (v(OUTP) + v(OUTN)) / 2
+  echo "output_cm_v = $&cm"
   ac lin 1 1e6 1e6
   let g = db(v(OUTP) - v(OUTN))
   echo "vctrl = $&vc"

@@ -21,7 +21,7 @@ First review
      - A bare controller pair maps VCTRL to x on the scale of its overdrive, which moves 1.3 to 1.7 times from -40 to 125 C, so one fixed window gives only 30 to 33 dB within 2 dB over temperature.
      - high
      - Source-degenerated controller with res_xhigh_po R_C and I_B = VREF/R_B, so that x is a ratio of matched resistors.
-     - The gain bench at five corners on the schematic (alegainsizer prove vga, doc/vga.rst): one window of 0.2 to 0.9 V chosen at 27 C gives 47.5 to 66.3 dB of range and at most 1.59 dB of error. The pair's 1/gm next to R_C still moves the slope from 67.5 dB/V at ff and 125 C to 96.2 dB/V at ss and -40 C. The theory report of the controller at -40 and 125 C is not built; it needs the controller's table model. The rows stay pending until the VGA's layout exists.
+     - The gain bench at five corners on the schematic (alegainsizer prove vga, doc/vga.rst): the window of 0.25 to 0.9 V that ``alegainsizer size vga`` chose gives 48.7 to 67.5 dB of range and at most 1.56 dB of error. The pair's 1/gm next to R_C still moves the slope from 74.8 dB/V at ff and 125 C to 107.5 dB/V at ss and -40 C. The theory report of the controller at -40 and 125 C is not built; it needs the controller's table model. The rows stay pending until the VGA's layout exists.
    * - 2
      - With x from 0 the widest span within 2 dB is 36 to 38 dB, and a range taken as largest minus smallest lets K = 1 pass.
      - high
@@ -31,12 +31,12 @@ First review
      - Bandwidth, high-pass corner and PSRR budgeted at 27 C only. The top gain moves by +14 to -9 dB over temperature.
      - high
      - Every budget is judged at each corner's own top gain.
-     - The stage rows run at all five corners on the extracted netlist. The VGA's gain, bw and psrr benches judge each corner at its own top of the window on the schematic: top gains 18.6 to 28.2 dB, bandwidth at least 57.3 MHz, PSRR at least 45.9 dB (doc/vga.rst). The high-pass corner waits for the offset loop.
+     - The stage rows run at all five corners on the extracted netlist. The VGA's gain, bw and psrr benches judge each corner at its own top of the window on the schematic: bandwidth at least 64.3 MHz, PSRR at least 42.7 dB (doc/vga.rst). The high-pass corner waits for the offset loop.
    * - 4
      - CMFB on the PMOS source gates has no headroom at ss and -40 C, so the CMFB pair is in triode and PSRR falls to 27 to 33 dB.
      - high
      - CMFB steers NMOS sinks near 0.7 V. The PMOS sources stay long and biased from VDD.
-     - The cell's CMFB drives two NMOS trim sinks at the outputs (see the second review, case 1). Rows stage_common_mode and stage_common_mode_mismatch hold the common mode at five corners and over mismatch. The psrr bench of the VGA gives at least 45.9 dB at five corners after the PMOS sources were widened to 8 um. ``alegainsizer prove vga --saturation`` finds every device outside the start-up branch in saturation at five corners and both ends of the window (worst +12.3 mV); the dc bench's saturation figure is not built (vga:spec:saturation).
+     - The cell's CMFB drives two NMOS trim sinks at the outputs (see the second review, case 1). Rows stage_common_mode and stage_common_mode_mismatch hold the common mode at five corners and over mismatch. The psrr bench of the VGA gives at least 42.7 dB at five corners after the PMOS sources were widened to 8 um. ``alegainsizer prove vga --saturation`` finds every device outside the start-up branch in saturation at five corners and both ends of the window (worst +45.8 mV); the dc bench's saturation figure is not built (vga:spec:saturation).
    * - 5
      - Ripple bench with tone and toggle both at 1 MHz, and an inverter chain whose supply line sits at twice the toggle frequency, so measured over predicted comes out near 10^5.
      - high
@@ -109,7 +109,7 @@ The fresh reviewer got the specification and the plan of the second review's fir
      - The 200 uA PMOS sources' output conductance leaks the supply into each output, about -22 dB at ff and 125 C, so PSRR is about 34 dB against 40 dB at a 12 dB top gain.
      - medium
      - No change yet. The stage bench prints the single-ended supply gain at the top of the window as stage.supply_db, which the psrr bench of the whole VGA will judge.
-     - Fixed by the PMOS sources, widened from 4 um to 8 um per finger: the extracted stage bench now gives a supply gain of -36.6 to -50.8 dB, and the VGA's psrr bench at least 45.9 dB at five corners. Before the change the I_B sink feeding each cell's PMOS diode had only 0.3 to 0.5 V and passed the supply into every output at -20 dB.
+     - Fixed by the PMOS sources, widened from 4 um to 8 um per finger: the extracted stage bench now gives a supply gain of -36.6 to -50.8 dB, and the VGA's psrr bench at least 42.7 dB at five corners. Before the change the I_B sink feeding each cell's PMOS diode had only 0.3 to 0.5 V and passed the supply into every output at -20 dB.
 
 Review of the changed controller and bias
 -----------------------------------------
@@ -129,19 +129,54 @@ The cases of the review of the changed controller and bias, in the shared design
      - A controller whose tail and centre follow K turns K = 1 into a 3 dB lift per cell with the same straightness.
      - high
      - The controller's map has record fields of its own (x_centre, x_half); only the load share of each cell follows K.
-     - tests/test_vga.py::test_load_share_follows_k_and_the_rest_does_not. The gain bench at tt on a copy of the record at K = 1 gives 37.1 dB of range against 57.3 dB (doc/vga.rst). The fault entry comes with the VGA's layout.
+     - tests/test_vga.py::test_load_share_follows_k_and_the_rest_does_not. The gain bench at tt on a copy of the record at K = 1 gives 37.9 dB of range against 58.7 dB with the sizer's window (doc/vga.rst). The fault entry comes with the VGA's layout.
    * - 2
      - A compressive shape scaled by kT/q covers more x cold than hot.
      - high
      - Every scale of the shape is a ratio of res_xhigh_po resistors, except the pair's 1/gm next to R_C.
-     - Partly open. The 1/gm part moves the slope from 67.5 to 96.2 dB/V over temperature. Range and error hold at five corners (47.5 dB and 1.59 dB at worst), but the headroom of the PMOS pair at 1.8 V limits the window to 0.7 V, and so the share of R_C.
+     - Partly open. The 1/gm part moves the slope from 74.8 to 107.5 dB/V over temperature. Range and error hold at five corners (48.7 dB and 1.56 dB at worst), but the headroom of the PMOS pair at 1.8 V limits the window to 0.65 V, and so the share of R_C.
    * - 3
      - VCTRL above the window empties the load tail and gives 25 dB per cell.
      - high
      - x stops at x_centre + x_half = 1.7, where the load tail keeps (K - 1.7) I_B = 0.3 I_B per side.
-     - Probe runs of the whole VGA give 29 to 32 dB in all with VCTRL at 1.2 V and 1.8 V at five corners (doc/vga.rst). The loop settling rows wait for the offset loop.
+     - Probe runs of the whole VGA give 28 to 32 dB in all with VCTRL at 1.2 V and 1.8 V at five corners (doc/vga.rst). The loop settling rows wait for the offset loop.
    * - 4
      - The PSRR budget assumed -36 dB of supply gain.
      - medium
      - The psrr bench uses each corner's own top gain and supply gain.
-     - psrr bench at five corners, 45.9 to 53.3 dB.
+     - psrr bench at five corners, 42.7 to 49.8 dB. ``alegainsizer size vga`` takes the measured supply gain of each corner (design/vga.supply.csv), and tests/test_size.py::test_too_little_top_gain_hot_is_rejected holds a candidate with 14.9 dB of top gain at ff and 125 C short of the 46 dB budget.
+
+Fresh review of the VGA at schematic level
+------------------------------------------
+
+One fresh reviewer read the specification and the plan of doc/vga.rst (bias, controller and benches, with R_C of four units, V_MID at the seventh tap and a window of 0.2 to 0.9 V) and ran ngspice on the schematic. It found four faults, and checked without fault the start-up from supply ramps of 10 us to 1 ms at five corners, VCTRL from 0 to 1.8 V and a 100 mV step of VDD. The sizer's later choice (five units, eighth tap, 0.25 to 0.9 V) is what the last column judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The kit's ngspice model gives res_xhigh_po no temperature coefficient. With the model card's -2.5e-3 per K put back by hand through the sheet resistance, I_B at ff and 125 C rises to about 73 uA, the pair's 1/gm falls, and the range there drops from 47.3 to 44.3 dB.
+     - high
+     - None in the design yet. The sizer's window gives 48.7 dB there against 47.5 dB for the reviewed one, about 1.4 dB more than the reviewer's shortfall, but this was not run with the coefficient. A corner with the coefficient needs the sheet resistance set per temperature, which the kit's corner files do not do.
+     - Not covered. Listed as open in doc/vga.rst.
+   * - 2
+     - At ss and -40 C the top of the window sits near x = 1.7, so the gain error is 1.57 dB there and the stretch row of 1.5 dB fails. Moving the window 13 mV up gives 2.09 dB.
+     - medium
+     - The sizer judges the error at every corner. Its window gives 1.56 dB at ss and -40 C on the schematic, against 1.25 dB predicted: the model misses about 0.3 dB of the bend near the limit.
+     - gain_error row at five corners; gain_error_stretch is missed (1.56 dB).
+   * - 3
+     - An offset loop that nulls the output by injecting at cell 1's outputs needs up to 115 uA at the bottom of the window with mismatch, because cells 2 and 3 attenuate by about 25 dB there, and so overdrives cell 1 (gain error 10.2 dB in one ss sample at -40 C). The top of the window needs at most 5.6 uA.
+     - high
+     - Not built yet. The offset loop's transconductor gets a range set by the bias (a tail of 0.2 to 0.3 I_B), and a gain sweep over mismatch with the loop closed.
+     - Not covered. Passed to the offset loop's issue in doc/vga.rst.
+   * - 4
+     - In a 2.5 mV sweep at tt, at VCTRL = 0.8075 V, ngspice found a false operating point (supply current -96 mA, gain -307 dB) despite the nodeset and the options.
+     - low
+     - The gain bench prints each point's output common mode, and its post script refuses a point more than 0.15 V from V_CM.
+     - tests/test_gain.py::test_false_operating_point_fails, in both directions.

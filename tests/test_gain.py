@@ -17,10 +17,12 @@ def line(control=CONTROL):
     return [-20 + SLOPE * (vctrl - 0.1) for vctrl in control]
 
 
-def log(control, gains):
+def log(control, gains, levels=None):
     lines = ["Circuit: gain bench"]
-    for vctrl, gain_db in zip(control, gains):
-        lines += [f"vctrl = {vctrl:.6g}", "No. of Data Rows : 1", f"gain_db = {gain_db:.6g}"]
+    levels = levels or [1.2] * len(control)
+    for vctrl, gain_db, level in zip(control, gains, levels):
+        lines += [f"vctrl = {vctrl:.6g}", "No. of Data Rows : 1", f"gain_db = {gain_db:.6g}",
+                  f"output_cm_v = {level:.6g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -207,3 +209,22 @@ def test_committed_prediction_follows_the_bench_window(record_dict):
     assert set(committed) == {corner.name for corner in predict.corners(ROOT / predict.LIMITS)}
     for points in committed.values():
         assert [vctrl for vctrl, _ in points] == pytest.approx(predict.control_points(record_dict), abs=1e-6)
+
+
+@pytest.mark.parametrize("level", [1.351, 1.049])
+def test_false_operating_point_fails(level):
+    levels = [1.2] * 31
+    levels[17] = level
+    with pytest.raises(gain.GainError, match="false operating point"):
+        gain.parse(log(CONTROL, line(), levels))
+
+
+def test_common_mode_just_inside_passes():
+    levels = [1.2] * 30 + [1.349]
+    assert len(gain.parse(log(CONTROL, line(), levels))) == 31
+
+
+def test_missing_common_mode_fails():
+    text = log(CONTROL, line()).replace("output_cm_v = 1.2\n", "", 1)
+    with pytest.raises(gain.GainError, match="30 output common modes"):
+        gain.parse(text)

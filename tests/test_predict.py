@@ -93,3 +93,10 @@ def test_committed_prediction_covers_every_corner(sizing):
     assert set(committed) == {corner.name for corner in predict.corners(ROOT / predict.LIMITS)}
     for rows in committed.values():
         assert sorted(rows) == pytest.approx(predict.window(sizing))
+
+
+def test_corners_follow_the_include(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
+    (tmp_path / "study.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n\n[[corner]]\nname = "sf_cold"\n'
+                                         'process = "sf"\nvdd = 1.8\ntemp = -40\n')
+    assert [corner.name for corner in predict.corners(tmp_path / "study.toml")] == ["tt", "sf_cold"]

@@ -82,12 +82,26 @@ def project(tmp_path, monkeypatch):
         for corner in CORNERS:
             (folder / bench / corner).mkdir(parents=True, exist_ok=True)
             (folder / bench / corner / "post.log").write_text("range_db = 50\ndb_per_volt = 71.5\n")
+            (folder / bench / corner / "run.log").write_text(
+                "".join(f"vctrl = {v:.6g}\ngain_db = {10 * v:.6g}\noutput_cm_v = 1.2\n" for v in CONTROL))
         rows = {row: places for row, places in GOOD.items() if ROWS[row] == bench and bench not in failing}
         (folder / "values.csv").write_text(values_csv(rows))
         return (1 if bench in failing else 0), folder
 
     monkeypatch.setattr(prove, "simulate", simulate)
+    (tmp_path / "design").mkdir()
+    (tmp_path / "design" / "vga.prediction.csv").write_text(prediction_csv(CORNERS))
     return failing
+
+
+CONTROL = [0.25 + index * 0.65 / 30 for index in range(31)]
+
+
+def prediction_csv(corners, shift=0.5):
+    lines = ["# generated for a test", "corner,vctrl,gain_db,x"]
+    for corner in corners:
+        lines += [f"{corner},{v:.6f},{10 * v + shift:.4f},0" for v in CONTROL]
+    return "\n".join(lines) + "\n"
 
 
 def test_prove_prints_the_table(project, capsys):
@@ -104,3 +118,16 @@ def test_prove_fails_on_a_failed_bench(project, capsys):
     assert "signoff sim dc exited 1" in captured.err
     assert "idd_ma (dc) at tt missing" in captured.err
     assert "range_db" not in captured.err
+
+
+def test_prediction_against_the_gain_runs(tmp_path):
+    from alegainsizer import gain
+    for corner in ("tt", "ff_hot", "ss_hot"):
+        folder = tmp_path / "gain" / corner
+        folder.mkdir(parents=True)
+        folder.joinpath("run.log").write_text("".join(f"vctrl = {v:.6g}\ngain_db = {10 * v:.6g}\noutput_cm_v = 1.2\n" for v in CONTROL))
+    (tmp_path / "prediction.csv").write_text(prediction_csv(("tt", "ff_hot")))
+    curves = prove.against_prediction(tmp_path / "gain", ["tt", "ff_hot"], tmp_path / "prediction.csv")
+    assert all(abs(model - simulated - 0.5) < 1e-3 for _, model, simulated in curves["ff_hot"])
+    with pytest.raises(gain.GainError, match="no corner ss_hot"):
+        prove.against_prediction(tmp_path / "gain", ["ss_hot"], tmp_path / "prediction.csv")
