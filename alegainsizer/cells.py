@@ -369,3 +369,34 @@ def vga_gain_db(record, tables, corner, vctrls, cells=3):
         point = cell.at(currents["x"], itail=currents["itail"], iload=currents["iload"], ib=currents["ib"])
         found.append((vctrl, cells * point.gain_db, currents["x"]))
     return found
+
+
+# cap_mim_m3_1 at tt: 1.818 pF for 30 um by 30 um in an .ac run of the kit's model
+MIM_F_PER_UM2 = 2.02e-15
+
+
+def loop_highpass(record, tables, corner, vctrl):
+    """f_hp = f_int A_total gm_fb / gm1 of the built offset loop at one control voltage, with its parts."""
+    loop, bias = record["offset_loop"], record["bias"]
+    resistors = tables.resistor(corner.res)
+    resistance = resistors.ohms(loop["r"]["w"], loop["r"]["l"], corner.temp, record["vcm"])
+    capacitance = loop["c"]["units"] * loop["c"]["w"] * loop["c"]["l"] * MIM_F_PER_UM2
+    f_int = 1 / (2 * math.pi * resistance * capacitance)
+
+    control = Controller(record, tables, corner)
+    currents = control.currents(vctrl)
+    point = GainCell(record, tables, corner).at(currents["x"], itail=currents["itail"], iload=currents["iload"],
+                                                ib=currents["ib"])
+    a_total = 10 ** (3 * point.gain_db / 20)
+    gm1 = point.devices["m1"].gm
+
+    # each side of the transconductor sinks its tail, and the pair's sources sit near 0.33 V
+    gm_stage, pair = loop["gm"], loop["gm"]["pair"]
+    width = pair["w"] * pair["fingers"]
+    tail = gm_stage["tail_units"] * control.ib / control.units_per_ib
+    nmos = tables.mos(NMOS, corner.process, corner.temp)
+    gm_pair = nmos.at_current_density(pair["l"], tail / width, 0.85, 0.33).gm * width
+    unit = bias["resistor"]
+    degeneration = gm_stage["degeneration_units"] * resistors.ohms(unit["w"], unit["l"], corner.temp, 0.33)
+    gm_fb = 2 / (degeneration + 2 / gm_pair)
+    return {"f_int": f_int, "a_total": a_total, "gm1": gm1, "gm_fb": gm_fb, "f_hp": f_int * a_total * gm_fb / gm1}

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import shutil
 import sys
 import time
@@ -106,6 +107,16 @@ def theory_report(args):
         high = theory.highpass_hz(f_int, 10 ** (gains[(corner.name, x_high)] / 20), gm_fb, gm1[(corner.name, x_high)])
         print(f"{corner.name:>8} {gains[(corner.name, x_low)]:9.1f} dB {low / 1e3:7.2f} kHz "
               f"{gains[(corner.name, x_high)]:9.1f} dB {high / 1e3:7.2f} kHz")
+    if "offset_loop" in sizing:
+        low_v, high_v = sizing["controller"]["window"]
+        print(f"the built loop (the record's offset_loop) at VCTRL = {low_v:g} and {high_v:g} V; f_int from the "
+              "resistor table and the kit's MIM density")
+        print(f"{'corner':>8} {'f_int':>10} {'gm_fb':>9} {'A at low':>9} {'f_hp':>10} {'A at top':>9} {'f_hp':>10}")
+        for corner in corner_list:
+            low, high = (cells.loop_highpass(sizing, found, corner, value) for value in (low_v, high_v))
+            print(f"{corner.name:>8} {low['f_int'] / 1e3:6.2f} kHz {low['gm_fb'] * 1e6:6.1f} uS "
+                  f"{20 * math.log10(low['a_total']):6.1f} dB {low['f_hp']:7.1f} Hz "
+                  f"{20 * math.log10(high['a_total']):6.1f} dB {high['f_hp'] / 1e3:6.2f} kHz")
     return 0
 
 

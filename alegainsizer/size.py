@@ -106,7 +106,12 @@ def supply_units(record):
     # each cell: its I_B copy, its two shares, the PMOS diode, the sources and the CMFB branches
     cell_units = per_ib + round((1 + half + centre) * per_ib) + round((k + half - centre) * per_ib) \
         + per_ib * (1 + 2 * (k + 1 + trim) + 1)
-    return bias_units + controller_units + 3 * cell_units
+    loop_units = 0
+    if "offset_loop" in record:
+        # the integrator's amplifier, its two common-mode pairs and the transconductor's two tails
+        amp, gm = record["offset_loop"]["amp"], record["offset_loop"]["gm"]
+        loop_units = amp["tail_units"] + 2 * amp["cmfb_tail_units"] + 2 * gm["tail_units"]
+    return bias_units + controller_units + 3 * cell_units + loop_units
 
 
 def with_candidate(record, candidate):

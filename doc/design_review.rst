@@ -46,7 +46,7 @@ First review
      - An opened integrator resistor leaves a node with no DC path, so the run is voided or the loop works on one side and passes at 19 mV.
      - high
      - rshunt = 1e12 in [spice] options, and the offset limit held at 3 sigma and in every sample.
-     - rshunt = 1e12 is in signoff/vga.toml. The offset rows and the fault entries are not built yet (release1:fault:open_integrator_resistor).
+     - rshunt = 1e12 is in signoff/vga.toml. The offset rows hold at 3 sigma (8.3 mV) and in all 120 samples (within 11.3 mV) on the schematic. tests/test_vga.py::test_open_integrator_resistor_fails_the_offset_rows applies tests/faults/open_integrator_resistor.patch to a copy of the generator: the open node falls to ground and the offset at tt becomes +901 mV. The layout fault entry comes with the VGA's layout (release1:fault:open_integrator_resistor).
    * - 7
      - Tables that keep ngspice's intrinsic cgg and cgd miss overlap and junction parts, so a predicted 12 MHz is really 9.8 to 11.3 MHz.
      - medium
@@ -139,7 +139,7 @@ The cases of the review of the changed controller and bias, in the shared design
      - VCTRL above the window empties the load tail and gives 25 dB per cell.
      - high
      - x stops at x_centre + x_half = 1.7, where the load tail keeps (K - 1.7) I_B = 0.3 I_B per side.
-     - Probe runs of the whole VGA give 28 to 32 dB in all with VCTRL at 1.2 V and 1.8 V at five corners (doc/vga.rst). The loop settling rows wait for the offset loop.
+     - Probe runs of the whole VGA give 28 to 32 dB in all with VCTRL at 1.2 V and 1.8 V at five corners (doc/vga.rst). With the loop closed and VCTRL at 1.8 V the high-pass corner is 56 to 121 kHz and a 1 mV step settles without ringing (rows loop_ringing and loop_settling, benches/loop.sp, five corners). With VCTRL at 0 V the loop gain stays below one.
    * - 4
      - The PSRR budget assumed -36 dB of supply gain.
      - medium
@@ -173,8 +173,8 @@ One fresh reviewer read the specification and the plan of doc/vga.rst (bias, con
    * - 3
      - An offset loop that nulls the output by injecting at cell 1's outputs needs up to 115 uA at the bottom of the window with mismatch, because cells 2 and 3 attenuate by about 25 dB there, and so overdrives cell 1 (gain error 10.2 dB in one ss sample at -40 C). The top of the window needs at most 5.6 uA.
      - high
-     - Not built yet. The offset loop's transconductor gets a range set by the bias (a tail of 0.2 to 0.3 I_B), and a gain sweep over mismatch with the loop closed.
-     - Not covered. Passed to the offset loop's issue in doc/vga.rst.
+     - Each transconductor tail is 0.3 I_B, so the correction is bounded to 15 uA per side.
+     - The gain rows over 20 mismatch samples run with the loop closed: range 55.8 to 60.8 dB, gain error at most 0.68 dB, bandwidth at least 73.5 MHz. The bottom of the window at -40 C over mismatch was not run.
    * - 4
      - In a 2.5 mV sweep at tt, at VCTRL = 0.8075 V, ngspice found a false operating point (supply current -96 mA, gain -307 dB) despite the nodeset and the options.
      - low

@@ -142,6 +142,65 @@ def controller_module(record, ib_units):
     return m
 
 
+def loop_module(record):
+    """The offset loop: a Miller integrator on the outputs and a degenerated pair sinking at cell 1's outputs."""
+    bias, loop = record["bias"], record["offset_loop"]
+    nunit = bias["nmos_unit"]
+    amp, gm = loop["amp"], loop["gm"]
+
+    m = h.Module(name="vga_offset_loop")
+    for port in ("VDD", "VSS", "OUTP", "OUTN", "INJP", "INJN", "VCM", "NBIAS"):
+        m.add(h.Port(name=port))
+    for net in ("ainp", "ainn", "aoutp", "aoutn", "atail", "cmc", "cfold", "gs1", "gs2"):
+        m.add(h.Signal(name=net))
+    vdd, vss = m.VDD, m.VSS
+
+    def add(name, device, **conns):
+        m.add(device(**conns), name=name)
+
+    # integrator: R from each output into the amplifier, C from its input to the opposite output
+    add("rip", resistor(loop["r"]), p=m.OUTP, n=m.ainn, b=vss)
+    add("rin", resistor(loop["r"]), p=m.OUTN, n=m.ainp, b=vss)
+    cap = loop["c"]
+    for index in range(whole(cap["units"], "integrator capacitor units")):
+        add(f"cip{index}", sky.caps["MIM_M3"](sky.Sky130MimParams(w=cap["w"], l=cap["l"])), p=m.ainn, n=m.aoutp)
+        add(f"cin{index}", sky.caps["MIM_M3"](sky.Sky130MimParams(w=cap["w"], l=cap["l"])), p=m.ainp, n=m.aoutn)
+
+    # amplifier: NMOS pair on PMOS loads that its common-mode feedback steers
+    pair, load = amp["pair"], amp["load"]
+    add("ma1", nmos(pair["w"], pair["l"], pair["fingers"]), d=m.aoutn, g=m.ainp, s=m.atail, b=vss)
+    add("ma2", nmos(pair["w"], pair["l"], pair["fingers"]), d=m.aoutp, g=m.ainn, s=m.atail, b=vss)
+    add("mat", nmos(nunit["w"], nunit["l"], amp["tail_units"]), d=m.atail, g=m.NBIAS, s=vss, b=vss)
+    ratio = whole(amp["load_ratio"], "load ratio")
+    add("mal1", pmos(load["w"], load["l"], ratio * load["fingers"]), d=m.aoutn, g=m.cmc, s=vdd, b=vdd)
+    add("mal2", pmos(load["w"], load["l"], ratio * load["fingers"]), d=m.aoutp, g=m.cmc, s=vdd, b=vdd)
+
+    # common-mode feedback: each output against V_CM in a pair of its own, so nothing loads the outputs;
+    # the V_CM sides' diode sets the loads, and a high output common mode cuts them back
+    cmfb = amp["cmfb_pair"]
+    for side, output in (("p", m.aoutp), ("n", m.aoutn)):
+        tail = m.add(h.Signal(name=f"ctail{side}"))
+        add(f"mcs{side}", nmos(cmfb["w"], cmfb["l"]), d=m.cfold, g=output, s=tail, b=vss)
+        add(f"mcr{side}", nmos(cmfb["w"], cmfb["l"]), d=m.cmc, g=m.VCM, s=tail, b=vss)
+        add(f"mct{side}", nmos(nunit["w"], nunit["l"], amp["cmfb_tail_units"]), d=tail, g=m.NBIAS, s=vss, b=vss)
+    add("mcd", pmos(load["w"], load["l"], load["fingers"]), d=m.cmc, g=m.cmc, s=vdd, b=vdd)
+    add("mcf", pmos(load["w"], load["l"], load["fingers"]), d=m.cfold, g=m.cfold, s=vdd, b=vdd)
+
+    # transconductor: a rise of OUTP over OUTN sinks more from cell 1's positive output
+    pair = gm["pair"]
+    add("mg1", nmos(pair["w"], pair["l"], pair["fingers"]), d=m.INJP, g=m.aoutn, s=m.gs1, b=vss)
+    add("mg2", nmos(pair["w"], pair["l"], pair["fingers"]), d=m.INJN, g=m.aoutp, s=m.gs2, b=vss)
+    add("mgt1", nmos(nunit["w"], nunit["l"], gm["tail_units"]), d=m.gs1, g=m.NBIAS, s=vss, b=vss)
+    add("mgt2", nmos(nunit["w"], nunit["l"], gm["tail_units"]), d=m.gs2, g=m.NBIAS, s=vss, b=vss)
+    previous = m.gs1
+    count = whole(gm["degeneration_units"], "degeneration units")
+    for index in range(count):
+        following = m.gs2 if index == count - 1 else m.add(h.Signal(name=f"rd{index}"))
+        add(f"rd{index}x", resistor(bias["resistor"]), p=previous, n=following, b=vss)
+        previous = following
+    return m
+
+
 def vga_module(record):
     bias_cell, ib_units = bias_module(record)
     controller = controller_module(record, ib_units)
@@ -163,7 +222,6 @@ def vga_module(record):
                      **{f"ITAIL{n}": tails[f"itail{n}"] for n in range(1, CELLS + 1)},
                      **{f"ILOAD{n}": tails[f"iload{n}"] for n in range(1, CELLS + 1)}), name="xcontrol")
 
-    # the offset loop will inject at the outputs of cell 1
     inputs = (m.INP, m.INN)
     for n in range(1, CELLS + 1):
         if n == CELLS:
@@ -176,6 +234,11 @@ def vga_module(record):
                        ITAIL=tails[f"itail{n}"], ILOAD=tails[f"iload{n}"], IBP=tails[f"ibp{n}"],
                        IBN=tails[f"ibn{n}"], VCM=m.VREF), name=f"xcell{n}")
         inputs = outputs
+
+    # the offset loop senses the outputs and injects at the outputs of cell 1
+    if "offset_loop" in record:
+        m.add(loop_module(record)(VDD=vdd, VSS=vss, OUTP=m.OUTP, OUTN=m.OUTN, INJP=m.out1p, INJN=m.out1n,
+                                  VCM=m.VREF, NBIAS=m.nbias), name="xloop")
     return m
 
 

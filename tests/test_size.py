@@ -78,9 +78,12 @@ def test_too_little_top_gain_hot_is_rejected():
 
 
 def test_supply_current_by_hand(record_dict):
-    # bias 10 + 10 + 2, controller 2 x 12, each cell 10 + 27 + 27 + (1 + 8 + 1) x 10 = 164: 538 units of 5 uA
+    # bias 10 + 10 + 2, controller 2 x 12, each cell 10 + 27 + 27 + (1 + 8 + 1) x 10 = 164,
+    # offset loop 16 + 2 x 1 + 2 x 3 = 24: 562 units of 5 uA
+    assert size.supply_units(record_dict) == 562
+    assert size.supply_units(record_dict) * 5e-6 == pytest.approx(2.81e-3)
+    del record_dict["offset_loop"]
     assert size.supply_units(record_dict) == 538
-    assert size.supply_units(record_dict) * 5e-6 == pytest.approx(2.69e-3)
 
 
 @pytest.mark.parametrize("text, message", [

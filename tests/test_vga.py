@@ -39,8 +39,10 @@ def test_vga_uses_only_kit_devices_and_its_own_cells(tmp_path):
     assert ".SUBCKT gain_cell" not in text
     found = devices.check(gain_cell_netlist(tmp_path, ROOT / "design" / "vga.sizing.json") + text)
     models = {model for _, model in found}
-    assert models <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_xhigh_po_0p69",
-                      "gain_cell", "vga_bias", "vga_controller"}
+    assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_xhigh_po_0p69",
+                      "sky130_fd_pr__cap_mim_m3_1", "gain_cell", "vga_bias", "vga_controller", "vga_offset_loop"}
+    # 22 MIM units per side make the two 40 pF integrator capacitors
+    assert sum(model == "sky130_fd_pr__cap_mim_m3_1" for _, model in found) == 44
     assert sum(model == "gain_cell" for _, model in found) == 3
     assert not re.search(r"^\+ .*\bm='[^1']", text, re.M)
 
@@ -102,3 +104,46 @@ def test_benches_use_the_record_window(record_dict):
         assert float(found["vhi"]) == high, bench
         if "vlo" in found:
             assert float(found["vlo"]) == low, bench
+
+
+def offset_run(folder, netlists):
+    """benches/offset.sp at tt on the given netlists, with the options that sign-off uses."""
+    from alegainsizer import ngspice
+    text = (ROOT / "benches" / "offset.sp").read_text().splitlines()
+    deck = [text[0], f".lib {ngspice.model_library()} tt", ".temp 27", ".param vdd = 1.8",
+            ".option rshunt=1e12 itl1=500 gminsteps=0"] + [f".include {path}" for path in netlists] + text[1:]
+    return ngspice.run(folder, "\n".join(deck) + "\n")
+
+
+def test_open_integrator_resistor_fails_the_offset_rows(tmp_path):
+    import shutil
+    from alegainsizer import offset
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "generators", copy / "generators")
+    patched = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" /
+                                                                       "open_integrator_resistor.patch")],
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    netlists = []
+    for name in ("gain_cell", "vga"):
+        out = tmp_path / f"{name}.spice"
+        result = subprocess.run([str(HDL_PYTHON), str(copy / "generators" / f"{name}.py"),
+                                 str(ROOT / "design" / "vga.sizing.json"), str(out)], capture_output=True, text=True,
+                                env={**os.environ, "PYTHONPATH": ""})
+        assert result.returncode == 0, result.stderr
+        netlists.append(out)
+    assert "open_end" in netlists[1].read_text()
+    text = offset_run(tmp_path / "run", netlists)
+    try:
+        found = offset.figures(offset.parse(text))["vos_mv"]
+    except offset.OffsetError as error:
+        found = str(error)
+    # the row holds the offset within 20 mV; a false operating point is a failed run, which fails it too
+    assert isinstance(found, str) or abs(found) > 20, found
+
+
+def test_intact_loop_meets_the_offset_at_tt(tmp_path):
+    from alegainsizer import offset
+    text = offset_run(tmp_path / "run", [ROOT / "build" / "netlist" / "gain_cell.spice",
+                                         ROOT / "build" / "netlist" / "vga.spice"])
+    assert abs(offset.figures(offset.parse(text))["vos_mv"]) < 1

@@ -1,0 +1,119 @@
+"""High-pass corner and step response of the offset loop bench, read from the files it writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SWEEPS = ("bottom", "top", "rail_low", "rail_high")
+STEPS = ("top", "rail_high")
+# the bench steps its input at this time; the output before it is the settled offset
+STEP_S = 20e-6
+
+
+class LoopError(ValueError):
+    pass
+
+
+def read_columns(path):
+    """Two columns of numbers as wrdata writes them."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise LoopError(f"{path}: not written by the bench") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise LoopError(f"{path}:{number}: unreadable line {line!r}") from None
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise LoopError(f"{path}:{number}: not two finite numbers")
+        rows.append(values)
+    if len(rows) < 3:
+        raise LoopError(f"{path}: {len(rows)} points")
+    data = np.array(rows)
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise LoopError(f"{path}: the first column does not rise")
+    return data[:, 0], data[:, 1]
+
+
+def highpass_hz(frequency, gain_db, reference_hz=1e6):
+    """The highest frequency below reference_hz where the gain is 3 dB under its value there."""
+    logs = np.log10(frequency)
+    if not frequency[0] < reference_hz <= frequency[-1]:
+        raise LoopError(f"the sweep does not hold {reference_hz:g} Hz")
+    edge = float(np.interp(math.log10(reference_hz), logs, gain_db)) - 3.0103
+    below = np.flatnonzero((frequency < reference_hz) & (gain_db < edge))
+    if not below.size:
+        raise LoopError(f"the gain stays within 3 dB down to {frequency[0]:g} Hz")
+    index = int(below[-1])
+    fraction = (edge - gain_db[index]) / (gain_db[index + 1] - gain_db[index])
+    return float(10 ** (logs[index] + fraction * (logs[index + 1] - logs[index])))
+
+
+def step_response(time, output, step_s=STEP_S):
+    """Ringing past the final value and the part of the step left at the end, both over the initial jump."""
+    before = output[time < step_s]
+    after = time >= step_s
+    if not before.size or after.sum() < 3:
+        raise LoopError("the response does not hold both sides of the step")
+    start, response = float(before[-1]), output[after] - before[-1]
+    final = float(response[-1])
+    peak_index = int(np.argmax(np.abs(response)))
+    peak = float(response[peak_index])
+    jump = peak - final
+    if abs(peak) < 1e-6:
+        raise LoopError(f"the step moved the output by {abs(peak):.3g} V only")
+    # past the peak the output should fall towards its final value and not beyond it
+    beyond = (final - response[peak_index:]) * math.copysign(1.0, jump)
+    return {"ringing": max(float(beyond.max()), 0.0) / abs(jump), "residual": abs(final) / abs(peak),
+            "offset_before_v": start}
+
+
+def drop_db(frequency, gain_db, reference_hz=1e6):
+    """How far the gain at the lowest frequency lies below its value at reference_hz."""
+    return float(np.interp(math.log10(reference_hz), np.log10(frequency), gain_db) - gain_db[0])
+
+
+def figures(folder):
+    found = {}
+    for name in SWEEPS:
+        sweep = read_columns(Path(folder) / f"ac_{name}")
+        found[f"drop_{name}_db"] = drop_db(*sweep)
+        # where the loop gain stays below one the gain never falls 3 dB, and there is no corner
+        if name == "top" or found[f"drop_{name}_db"] > 3.0103:
+            found[f"fhp_{name}_khz"] = highpass_hz(*sweep) / 1e3
+    responses = {name: step_response(*read_columns(Path(folder) / f"step_{name}")) for name in STEPS}
+    for name, result in responses.items():
+        found[f"ringing_{name}"] = result["ringing"]
+        found[f"residual_{name}"] = result["residual"]
+    found["ringing"] = max(result["ringing"] for result in responses.values())
+    found["residual"] = max(result["residual"] for result in responses.values())
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not argv and "SIGNOFF_DIR" not in os.environ:
+        print("loop: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        result = figures(folder)
+    except LoopError as error:
+        print(f"loop: {folder}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+* offset loop bench: high-pass corner and step response at both ends of the window and at the rails
+.param vlo = 0.25
+.param vhi = 0.9
+.csparam vlo = vlo
+.csparam vhi = vhi
+
+vdd VDD 0 {vdd}
+vref VREF 0 1.2
+vctrl VCTRL 0 {vhi}
+vic inc 0 1.2
+vac in 0 dc 0 ac 1 pulse(0 1m 20u 0.1u 0.1u 1 2)
+einp INP inc in 0 0.5
+einn INN inc in 0 -0.5
+cloadp OUTP 0 1p
+cloadn OUTN 0 1p
+
+xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
+
+* outputs of every cell near V_CM: without it ngspice finds, now and then, a false
+* operating point with the outputs of one cell below ground
+.nodeset v(xdut.out1p)=1.2 v(xdut.out1n)=1.2 v(xdut.out2p)=1.2 v(xdut.out2n)=1.2 v(OUTP)=1.2 v(OUTN)=1.2
+
+.control
+* gain against frequency at the ends of the window and at the rails
+alter vctrl dc = $&vlo
+op
+ac dec 20 0.001 1e7
+let gain = db(v(OUTP) - v(OUTN))
+wrdata ac_bottom gain
+destroy all
+
+alter vctrl dc = $&vhi
+op
+ac dec 20 0.001 1e7
+let gain = db(v(OUTP) - v(OUTN))
+wrdata ac_top gain
+destroy all
+
+alter vctrl dc = 0
+op
+ac dec 20 0.001 1e7
+let gain = db(v(OUTP) - v(OUTN))
+wrdata ac_rail_low gain
+destroy all
+
+alter vctrl dc = 1.8
+op
+ac dec 20 0.001 1e7
+let gain = db(v(OUTP) - v(OUTN))
+wrdata ac_rail_high gain
+destroy all
+
+* a 1 mV step at the input, which the loop takes back out of the output
+alter vctrl dc = $&vhi
+tran 0.2u 400u
+let out = v(OUTP) - v(OUTN)
+wrdata step_top out
+destroy all
+
+alter vctrl dc = 1.8
+tran 0.2u 400u
+let out = v(OUTP) - v(OUTN)
+wrdata step_rail_high out
+destroy all
+echo "loop_runs = 6"
+.endc
+.end

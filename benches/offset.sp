@@ -1,0 +1,24 @@
+* offset bench: inputs shorted at their common mode, top of the control window, offset loop closed
+.param vhi = 0.9
+
+vdd VDD 0 {vdd}
+vref VREF 0 1.2
+vctrl VCTRL 0 {vhi}
+vic INP 0 1.2
+vshort INN INP 0
+cloadp OUTP 0 1p
+cloadn OUTN 0 1p
+
+xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
+
+* outputs of every cell near V_CM: without it ngspice finds, now and then, a false
+* operating point with the outputs of one cell below ground
+.nodeset v(xdut.out1p)=1.2 v(xdut.out1n)=1.2 v(xdut.out2p)=1.2 v(xdut.out2n)=1.2 v(OUTP)=1.2 v(OUTN)=1.2
+
+.control
+option reltol=1e-6
+op
+echo "outp_v = $&v(OUTP)"
+echo "outn_v = $&v(OUTN)"
+.endc
+.end

@@ -1,0 +1,92 @@
+import math
+
+import numpy as np
+import pytest
+
+from alegainsizer import loop
+
+FREQUENCY = np.logspace(-3, 7, 201)
+
+
+def first_order(corner_hz, gain_db=20.0):
+    # a high-pass R C of corner 1/(2 pi R C) under a flat gain
+    return gain_db + 20 * np.log10(FREQUENCY / np.sqrt(FREQUENCY ** 2 + corner_hz ** 2))
+
+
+def test_highpass_of_a_first_order_rc_by_hand():
+    # R = 1 kOhm and C = 1 uF: 1/(2 pi R C) = 159.15 Hz, and 1/(R C) = 1000 would be off by 2 pi
+    corner = 1 / (2 * math.pi * 1e3 * 1e-6)
+    assert loop.highpass_hz(FREQUENCY, first_order(corner)) == pytest.approx(159.15, rel=0.01)
+
+
+def test_highpass_just_past_the_reference():
+    assert loop.highpass_hz(FREQUENCY, first_order(90e3)) == pytest.approx(90e3, rel=0.01)
+
+
+def test_shallow_dip_has_no_corner():
+    shallow = 20 - 2.9 * (FREQUENCY < 100)
+    with pytest.raises(loop.LoopError, match="within 3 dB"):
+        loop.highpass_hz(FREQUENCY, shallow.astype(float))
+    assert loop.drop_db(FREQUENCY, shallow.astype(float)) == pytest.approx(2.9)
+
+
+def decay(time, tau, ringing=0.0, period=None):
+    after = time >= loop.STEP_S
+    shape = np.exp(-(time - loop.STEP_S) / tau)
+    if period:
+        shape = shape * np.cos(2 * math.pi * (time - loop.STEP_S) / period)
+    return np.where(after, 0.01 * shape, 0.0)
+
+
+def test_clean_decay_does_not_ring():
+    time = np.linspace(0, 400e-6, 2001)
+    result = loop.step_response(time, decay(time, 10e-6))
+    assert result["ringing"] == pytest.approx(0, abs=1e-9)
+    assert result["residual"] == pytest.approx(math.exp(-38), abs=1e-9)
+
+
+def test_damped_ringing_by_hand():
+    # exp(-t/tau) cos(w t) with w tau = 2 pi has its first trough where tan(w t) = -1/(w tau):
+    # w t = pi - atan(1/(2 pi)) = 2.9836, t/tau = 0.4749, so the trough is exp(-0.4749) cos(2.9836) = -0.6142
+    time = np.linspace(0, 400e-6, 40001)
+    result = loop.step_response(time, decay(time, 20e-6, period=20e-6))
+    assert result["ringing"] == pytest.approx(0.6142, rel=0.005)
+
+
+def test_step_without_a_jump_fails():
+    time = np.linspace(0, 400e-6, 101)
+    with pytest.raises(loop.LoopError, match="moved the output"):
+        loop.step_response(time, np.zeros_like(time))
+
+
+def write(folder, name, rows):
+    (folder / name).write_text("".join(f" {x:.8e}  {y:.8e} \n" for x, y in rows))
+
+
+def test_figures_of_a_run_folder(tmp_path):
+    for name in loop.SWEEPS:
+        write(tmp_path, f"ac_{name}", zip(FREQUENCY, first_order(20e3 if name != "rail_low" else 1e-5)))
+    time = np.linspace(0, 400e-6, 2001)
+    for name in loop.STEPS:
+        write(tmp_path, f"step_{name}", zip(time, decay(time, 8e-6)))
+    found = loop.figures(tmp_path)
+    assert found["fhp_top_khz"] == pytest.approx(20, rel=0.01)
+    assert "fhp_rail_low_khz" not in found and found["drop_rail_low_db"] < 3
+    assert found["ringing"] == pytest.approx(0, abs=1e-9)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(loop.LoopError, match="not written"):
+        loop.figures(tmp_path)
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "ac_top").write_text(" 1.0e-3  2.0e1 \n 1.0e-2  minus \n")
+    with pytest.raises(loop.LoopError, match="unreadable"):
+        loop.read_columns(tmp_path / "ac_top")
+
+
+def test_falling_first_column_fails(tmp_path):
+    write(tmp_path, "ac_top", [(3, 1), (2, 1), (1, 1)])
+    with pytest.raises(loop.LoopError, match="does not rise"):
+        loop.read_columns(tmp_path / "ac_top")
