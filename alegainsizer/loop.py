@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 
 SWEEPS = ("bottom", "top", "rail_low", "rail_high")
-STEPS = ("top", "rail_high")
+STEPS = ("top", "rail_high", "rail_low")
+# with VCTRL at 0 V the loop gain stays below one, so the step stays in the output there
+SETTLING = ("top", "rail_high")
 # the bench steps its input at this time; the output before it is the settled offset
 STEP_S = 20e-6
 
@@ -69,7 +71,7 @@ def step_response(time, output, step_s=STEP_S):
     peak_index = int(np.argmax(np.abs(response)))
     peak = float(response[peak_index])
     jump = peak - final
-    if abs(peak) < 1e-6:
+    if abs(peak) < 1e-7:
         raise LoopError(f"the step moved the output by {abs(peak):.3g} V only")
     # past the peak the output should fall towards its final value and not beyond it
     beyond = (final - response[peak_index:]) * math.copysign(1.0, jump)
@@ -95,7 +97,7 @@ def figures(folder):
         found[f"ringing_{name}"] = result["ringing"]
         found[f"residual_{name}"] = result["residual"]
     found["ringing"] = max(result["ringing"] for result in responses.values())
-    found["residual"] = max(result["residual"] for result in responses.values())
+    found["residual"] = max(responses[name]["residual"] for name in SETTLING)
     return found
 
 

@@ -62,6 +62,12 @@ tran 0.2u 400u
 let out = v(OUTP) - v(OUTN)
 wrdata step_rail_high out
 destroy all
-echo "loop_runs = 6"
+
+alter vctrl dc = 0
+tran 0.2u 400u
+let out = v(OUTP) - v(OUTN)
+wrdata step_rail_low out
+destroy all
+echo "loop_runs = 7"
 .endc
 .end
