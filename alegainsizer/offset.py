@@ -9,6 +9,7 @@ NAMES = ("outp_v", "outn_v")
 # the outputs sit at VREF; far from it is a false operating point of ngspice, not of the VGA
 VCM = 1.2
 CM_BAND = 0.15
+SUPPLY = 1.8
 
 
 class OffsetError(ValueError):
@@ -26,6 +27,9 @@ def parse(text):
         raise OffsetError(f"{', '.join(missing)} missing")
     if not all(math.isfinite(value) for value in found.values()):
         raise OffsetError("an output voltage is not finite")
+    for name, value in found.items():
+        if not -0.1 <= value <= SUPPLY + 0.1:
+            raise OffsetError(f"{name} = {value:g} V lies outside the supply: a false operating point")
     level = 0.5 * (found["outp_v"] + found["outn_v"])
     if abs(level - VCM) > CM_BAND:
         raise OffsetError(f"output common mode {level:g} V lies more than {CM_BAND:g} V from {VCM:g} V: "

@@ -15,9 +15,10 @@ cloadn OUTN 0 1p
 
 xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 
-* outputs of every cell near V_CM: without it ngspice finds, now and then, a false
-* operating point with the outputs of one cell below ground
+* outputs of every cell near V_CM and the integrator near its own: without it ngspice finds,
+* now and then, a false operating point with the outputs of one cell outside the supply
 .nodeset v(xdut.out1p)=1.2 v(xdut.out1n)=1.2 v(xdut.out2p)=1.2 v(xdut.out2n)=1.2 v(OUTP)=1.2 v(OUTN)=1.2
++ v(xdut.xxloop.ainp)=1.2 v(xdut.xxloop.ainn)=1.2 v(xdut.xxloop.aoutp)=1.14 v(xdut.xxloop.aoutn)=1.14
 
 .control
 * control window in 40 steps

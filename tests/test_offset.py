@@ -47,3 +47,10 @@ def test_main_prints_the_offset(tmp_path, capsys):
     (tmp_path / "run.log").write_text(log())
     assert offset.main([str(tmp_path / "run.log")]) == 0
     assert "vos_mv = 10\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("outp, outn", [("-1.616", "4.137"), ("1.95", "0.45")])
+def test_output_outside_the_supply_fails(outp, outn):
+    # both pairs centre near 1.2 V, so only the supply range tells them from a real offset
+    with pytest.raises(offset.OffsetError, match="outside the supply"):
+        offset.parse(log(outp, outn))

@@ -106,24 +106,22 @@ def test_benches_use_the_record_window(record_dict):
             assert float(found["vlo"]) == low, bench
 
 
-def offset_run(folder, netlists):
-    """benches/offset.sp at tt on the given netlists, with the options that sign-off uses."""
+def bench_run(folder, bench, netlists):
+    """A bench deck at tt on the given netlists, with the options that sign-off uses."""
     from alegainsizer import ngspice
-    text = (ROOT / "benches" / "offset.sp").read_text().splitlines()
+    text = (ROOT / "benches" / bench).read_text().splitlines()
     deck = [text[0], f".lib {ngspice.model_library()} tt", ".temp 27", ".param vdd = 1.8",
             ".option rshunt=1e12 itl1=500 gminsteps=0"] + [f".include {path}" for path in netlists] + text[1:]
     return ngspice.run(folder, "\n".join(deck) + "\n")
 
 
-def test_open_integrator_resistor_fails_the_offset_rows(tmp_path):
+def patched_netlists(tmp_path, patch):
     import shutil
-    from alegainsizer import offset
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "generators", copy / "generators")
-    patched = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" /
-                                                                       "open_integrator_resistor.patch")],
-                             capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / patch)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
     netlists = []
     for name in ("gain_cell", "vga"):
         out = tmp_path / f"{name}.spice"
@@ -132,8 +130,31 @@ def test_open_integrator_resistor_fails_the_offset_rows(tmp_path):
                                 env={**os.environ, "PYTHONPATH": ""})
         assert result.returncode == 0, result.stderr
         netlists.append(out)
+    return netlists
+
+
+def test_startup_at_tt(tmp_path):
+    from alegainsizer import startup
+    netlists = [ROOT / "build" / "netlist" / "gain_cell.spice", ROOT / "build" / "netlist" / "vga.spice"]
+    text = bench_run(tmp_path / "run", "startup.sp", netlists)
+    result, _ = startup.figures(tmp_path / "run", text)
+    assert result["settled"] == 1 and result["settle_us"] < 5
+
+
+def test_without_the_startup_kick(tmp_path):
+    from alegainsizer import startup
+    netlists = patched_netlists(tmp_path, "no_startup_kick.patch")
+    assert "xps3" not in netlists[1].read_text()
+    text = bench_run(tmp_path / "run", "startup.sp", netlists)
+    result, _ = startup.figures(tmp_path / "run", text)
+    assert result["settled"] == 0
+
+
+def test_open_integrator_resistor_fails_the_offset_rows(tmp_path):
+    from alegainsizer import offset
+    netlists = patched_netlists(tmp_path, "open_integrator_resistor.patch")
     assert "open_end" in netlists[1].read_text()
-    text = offset_run(tmp_path / "run", netlists)
+    text = bench_run(tmp_path / "run", "offset.sp", netlists)
     try:
         found = offset.figures(offset.parse(text))["vos_mv"]
     except offset.OffsetError as error:
@@ -144,6 +165,6 @@ def test_open_integrator_resistor_fails_the_offset_rows(tmp_path):
 
 def test_intact_loop_meets_the_offset_at_tt(tmp_path):
     from alegainsizer import offset
-    text = offset_run(tmp_path / "run", [ROOT / "build" / "netlist" / "gain_cell.spice",
-                                         ROOT / "build" / "netlist" / "vga.spice"])
+    text = bench_run(tmp_path / "run", "offset.sp", [ROOT / "build" / "netlist" / "gain_cell.spice",
+                                                      ROOT / "build" / "netlist" / "vga.spice"])
     assert abs(offset.figures(offset.parse(text))["vos_mv"]) < 1

@@ -1,0 +1,125 @@
+"""Input 1 dB compression point of the p1db bench, from the waveforms it writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .loop import LoopError, read_columns
+
+CASES = ("low", "high")
+NODES = ("out1", "out2", "out")
+TONE_HZ = 1e6
+# the first 2 us hold the start of the tone; 4 whole periods follow
+WINDOW_S = (2e-6, 6e-6)
+OHMS = 50.0
+
+
+class P1dbError(ValueError):
+    pass
+
+
+def dbm(peak_v, ohms=OHMS):
+    """Power of a sine of this peak into ohms, in dBm."""
+    if not peak_v > 0:
+        raise P1dbError(f"no tone ({peak_v!r} V)")
+    return 10 * math.log10(peak_v ** 2 / (2 * ohms) / 1e-3)
+
+
+def fundamental(time, wave, tone_hz=TONE_HZ, window=WINDOW_S):
+    """Peak amplitude of the tone over whole periods, on a uniform resampling of the waveform."""
+    start, stop = window
+    if time[0] > start or time[-1] < stop - 1e-12:
+        raise P1dbError(f"the waveform does not span {start:g} to {stop:g} s")
+    periods = round((stop - start) * tone_hz)
+    samples = 100 * periods
+    grid = start + np.arange(samples) * (stop - start) / samples
+    values = np.interp(grid, time, wave)
+    phase = np.exp(-2j * math.pi * tone_hz * grid)
+    return float(2 * abs(np.sum(values * phase)) / samples)
+
+
+def compression_point(points, drop_db=1.0):
+    """The input power at which the gain first falls drop_db below the lowest level's gain.
+
+    points are (input dBm, gain dB) in any order; the lowest input power gives the small-signal gain.
+    """
+    if len(points) < 2:
+        raise P1dbError(f"{len(points)} levels; compression needs two or more")
+    ordered = sorted(points)
+    if len({power for power, _ in ordered}) != len(ordered):
+        raise P1dbError("two levels share one input power")
+    edge = ordered[0][1] - drop_db
+    for (power_before, gain_before), (power, gain) in zip(ordered, ordered[1:]):
+        if gain <= edge:
+            return power_before + (edge - gain_before) / (gain - gain_before) * (power - power_before)
+    raise P1dbError(f"the gain never falls {drop_db:g} dB up to {ordered[-1][0]:.1f} dBm")
+
+
+def read_case(folder, case):
+    """Amplitudes at the termination and at each node, by level, until the files end."""
+    levels = []
+    index = 0
+    while (Path(folder) / f"tone_{case}_in_{index}").is_file():
+        try:
+            amplitudes = {name: fundamental(*read_columns(Path(folder) / f"tone_{case}_{name}_{index}"))
+                          for name in ("in",) + NODES}
+        except LoopError as error:
+            raise P1dbError(str(error)) from None
+        levels.append(amplitudes)
+        index += 1
+    if not levels:
+        raise P1dbError(f"{folder}: no waveforms of the {case} end")
+    return levels
+
+
+def figures(folder, expected_levels=None):
+    found = {}
+    for case in CASES:
+        levels = read_case(folder, case)
+        if expected_levels is not None and len(levels) != expected_levels:
+            raise P1dbError(f"{len(levels)} levels at the {case} end, the bench prints {expected_levels}")
+        powers = [dbm(level["in"]) for level in levels]
+        for node in NODES:
+            points = [(power, 20 * math.log10(level[node] / level["in"])) for power, level in zip(powers, levels)]
+            try:
+                found[f"ip1db_{case}_{node}_dbm"] = compression_point(points)
+            except P1dbError:
+                if node == "out":
+                    raise
+        found[f"ip1db_{case}_dbm"] = found.pop(f"ip1db_{case}_out_dbm")
+    # the figure is the bottom of the window's, where the gain is lowest; the top is printed beside it
+    found["ip1db_dbm"] = found["ip1db_low_dbm"]
+    return found
+
+
+def expected(text):
+    for line in text.splitlines():
+        if line.startswith("p1db_levels = "):
+            try:
+                return int(line.split("=")[1])
+            except ValueError:
+                raise P1dbError(f"unreadable line: {line!r}") from None
+    raise P1dbError("the log prints no p1db_levels")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not argv and "SIGNOFF_DIR" not in os.environ:
+        print("p1db: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        result = figures(folder, expected((folder / "run.log").read_text()))
+    except (OSError, P1dbError) as error:
+        print(f"p1db: {folder}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+"""Start-up of the VGA from a supply ramp, read from the start-up bench's log and waveforms."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import post
+from .loop import LoopError, read_columns
+
+CASES = ("low", "high")
+SIGNALS = ("pbias", "nbias", "outp", "outn", "idd")
+TOLERANCE = 0.01
+DEADLINE_S = 10e-6
+
+
+class StartupError(ValueError):
+    pass
+
+
+def settled_values(text):
+    """The operating point of every signal in both cases, as the log prints it."""
+    names = tuple(f"op_{case}_{signal}" for case in CASES for signal in SIGNALS)
+    found = {}
+    for name, value in post.figure_lines(text, names, StartupError):
+        if name in found:
+            raise StartupError(f"{name} is printed twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise StartupError(f"{', '.join(missing)} missing")
+    if any(value == 0 for value in found.values()):
+        raise StartupError("an operating point of 0 leaves no tolerance to settle into")
+    return found
+
+
+def settle_time(time, wave, target, tolerance=TOLERANCE):
+    """The time after which the wave stays within tolerance of target, or infinity if it ends outside."""
+    outside = np.flatnonzero(np.abs(wave - target) > tolerance * abs(target))
+    if not outside.size:
+        return float(time[0])
+    if outside[-1] == len(time) - 1:
+        return float("inf")
+    return float(time[outside[-1] + 1])
+
+
+def figures(folder, text):
+    targets = settled_values(text)
+    times = {}
+    for case in CASES:
+        for signal in SIGNALS:
+            try:
+                time, wave = read_columns(Path(folder) / f"ramp_{case}_{signal}")
+            except LoopError as error:
+                raise StartupError(str(error)) from None
+            times[(case, signal)] = settle_time(time, wave, targets[f"op_{case}_{signal}"])
+    worst = max(times, key=times.get)
+    result = {f"settle_{case}_us": max(times[(case, signal)] for signal in SIGNALS) * 1e6 for case in CASES}
+    result["settle_us"] = times[worst] * 1e6
+    result["settled"] = 1.0 if times[worst] <= DEADLINE_S else 0.0
+    return result, worst
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not argv and "SIGNOFF_DIR" not in os.environ:
+        print("startup: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        result, worst = figures(folder, (folder / "run.log").read_text())
+    except (OSError, StartupError) as error:
+        print(f"startup: {folder}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print(f"startup: last to settle is {worst[1]} with VCTRL at the {worst[0]} end", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
