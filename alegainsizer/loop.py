@@ -1,11 +1,12 @@
 """High-pass corner and step response of the offset loop bench, read from the files it writes."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from . import post
 
 SWEEPS = ("bottom", "top", "rail_low", "rail_high")
 STEPS = ("top", "rail_high", "rail_low")
@@ -102,19 +103,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not argv and "SIGNOFF_DIR" not in os.environ:
-        print("loop: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        result = figures(folder)
-    except LoopError as error:
-        print(f"loop: {folder}: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run_folder("loop", argv, figures, (LoopError,))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,11 @@ import sys
 
 from . import post
 
-NAMES = ("outp_v", "outn_v")
+SOLUTIONS = ("first_", "")
+NAMES = tuple(f"{solution}{node}_v" for solution in SOLUTIONS for node in ("outp", "outn", "ainp", "ainn"))
+# at DC no current flows in the integrator's resistors (OUTP to ainn, OUTN to ainp), so a drop across
+# one marks an unsettled solution; 20 uV is 0.2 nA in 100 kOhm, and a false one showed 8 mV
+DROP_LIMIT = 20e-6
 # the outputs sit at VREF; far from it is a false operating point of ngspice, not of the VGA
 VCM = 1.2
 CM_BAND = 0.15
@@ -27,20 +31,51 @@ def parse(text):
         raise OffsetError(f"{', '.join(missing)} missing")
     if not all(math.isfinite(value) for value in found.values()):
         raise OffsetError("an output voltage is not finite")
-    for name, value in found.items():
+    return choose(found)
+
+
+def drop(found, solution):
+    """The larger voltage across the two integrator resistors in one solution."""
+    return max(abs(found[f"{solution}outp_v"] - found[f"{solution}ainn_v"]),
+               abs(found[f"{solution}outn_v"] - found[f"{solution}ainp_v"]))
+
+
+def check(found, solution):
+    """Why this solution is no DC operating point of the VGA, or None."""
+    label = "refined" if solution == "" else "first"
+    for node in ("outp", "outn"):
+        value = found[f"{solution}{node}_v"]
         if not -0.1 <= value <= SUPPLY + 0.1:
-            raise OffsetError(f"{name} = {value:g} V lies outside the supply: a false operating point")
-    level = 0.5 * (found["outp_v"] + found["outn_v"])
+            return f"{label}: {node}_v = {value:g} V lies outside the supply: a false operating point"
+    level = 0.5 * (found[f"{solution}outp_v"] + found[f"{solution}outn_v"])
     if abs(level - VCM) > CM_BAND:
-        raise OffsetError(f"output common mode {level:g} V lies more than {CM_BAND:g} V from {VCM:g} V: "
-                          "a false operating point")
-    return found
+        return (f"{label}: output common mode {level:g} V lies more than {CM_BAND:g} V from {VCM:g} V: "
+                "a false operating point")
+    if drop(found, solution) > DROP_LIMIT:
+        return (f"{label}: {1e3 * drop(found, solution):.3g} mV across an integrator resistor, "
+                "which carries no current at DC: an unsettled solution")
+    return None
+
+
+def choose(found):
+    """The refined solution's outputs where it is a DC solution, else the first one's; neither fails."""
+    reasons = []
+    for solution in ("", "first_"):
+        reason = check(found, solution)
+        if reason is None:
+            return {"outp_v": found[f"{solution}outp_v"], "outn_v": found[f"{solution}outn_v"],
+                    "refined": 1.0 if solution == "" else 0.0}
+        reasons.append(reason)
+    raise OffsetError("; ".join(reasons))
 
 
 def figures(outputs):
     """OUTP less OUTN in mV, so a higher OUTP reads positive."""
-    return {"vos_mv": 1e3 * (outputs["outp_v"] - outputs["outn_v"]),
-            "output_cm_v": 0.5 * (outputs["outp_v"] + outputs["outn_v"])}
+    result = {"vos_mv": 1e3 * (outputs["outp_v"] - outputs["outn_v"]),
+              "output_cm_v": 0.5 * (outputs["outp_v"] + outputs["outn_v"])}
+    if "refined" in outputs:
+        result["refined"] = outputs["refined"]
+    return result
 
 
 def main(argv=None):

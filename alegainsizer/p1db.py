@@ -1,12 +1,12 @@
 """Input 1 dB compression point of the p1db bench, from the waveforms it writes."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import post
 from .loop import LoopError, read_columns
 
 CASES = ("low", "high")
@@ -41,17 +41,22 @@ def fundamental(time, wave, tone_hz=TONE_HZ, window=WINDOW_S):
     return float(2 * abs(np.sum(values * phase)) / samples)
 
 
-def compression_point(points, drop_db=1.0):
+def compression_point(points, drop_db=1.0, flat_db=0.1):
     """The input power at which the gain first falls drop_db below the lowest level's gain.
 
-    points are (input dBm, gain dB) in any order; the lowest input power gives the small-signal gain.
+    points are (input dBm, gain dB) in any order; the lowest input power gives the small-signal gain,
+    and the two lowest must agree within flat_db, or the lowest level is no small-signal reference.
     """
     if len(points) < 2:
         raise P1dbError(f"{len(points)} levels; compression needs two or more")
     ordered = sorted(points)
     if len({power for power, _ in ordered}) != len(ordered):
         raise P1dbError("two levels share one input power")
-    edge = ordered[0][1] - drop_db
+    reference = ordered[0][1]
+    if abs(ordered[1][1] - reference) > flat_db:
+        raise P1dbError(f"the gain moves {ordered[1][1] - reference:+.2f} dB between the two lowest levels, "
+                        f"so {ordered[0][0]:.1f} dBm is no small-signal reference")
+    edge = reference - drop_db
     for (power_before, gain_before), (power, gain) in zip(ordered, ordered[1:]):
         if gain <= edge:
             return power_before + (edge - gain_before) / (gain - gain_before) * (power - power_before)
@@ -76,6 +81,11 @@ def read_case(folder, case):
 
 
 def figures(folder, expected_levels=None):
+    """Compression points of every node at both ends, and the highest of the ends that have one.
+
+    An end whose lowest level is no small-signal reference (the gain already moves there) gets no
+    point; its reference_ok figure is 0 and it is left out of the highest. No end with a point fails.
+    """
     found = {}
     for case in CASES:
         levels = read_case(folder, case)
@@ -86,12 +96,15 @@ def figures(folder, expected_levels=None):
             points = [(power, 20 * math.log10(level[node] / level["in"])) for power, level in zip(powers, levels)]
             try:
                 found[f"ip1db_{case}_{node}_dbm"] = compression_point(points)
-            except P1dbError:
-                if node == "out":
-                    raise
-        found[f"ip1db_{case}_dbm"] = found.pop(f"ip1db_{case}_out_dbm")
-    # the figure is the bottom of the window's, where the gain is lowest; the top is printed beside it
-    found["ip1db_dbm"] = found["ip1db_low_dbm"]
+            except P1dbError as error:
+                print(f"p1db: {case} end, {node}: {error}", file=sys.stderr)
+        found[f"reference_ok_{case}"] = 1.0 if f"ip1db_{case}_out_dbm" in found else 0.0
+        if found[f"reference_ok_{case}"]:
+            found[f"ip1db_{case}_dbm"] = found.pop(f"ip1db_{case}_out_dbm")
+    ends = [found[f"ip1db_{case}_dbm"] for case in CASES if found[f"reference_ok_{case}"]]
+    if not ends:
+        raise P1dbError("neither end of the window has a small-signal reference at its lowest level")
+    found["ip1db_dbm"] = max(ends)
     return found
 
 
@@ -106,19 +119,8 @@ def expected(text):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not argv and "SIGNOFF_DIR" not in os.environ:
-        print("p1db: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        result = figures(folder, expected((folder / "run.log").read_text()))
-    except (OSError, P1dbError) as error:
-        print(f"p1db: {folder}: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run_folder("p1db", argv, lambda folder: figures(folder, expected((folder / "run.log").read_text())),
+                           (P1dbError,))
 
 
 if __name__ == "__main__":

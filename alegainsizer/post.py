@@ -58,3 +58,23 @@ def run(name, argv, compute, errors):
     for figure, value in result.items():
         print(f"{figure} = {value:.6g}")
     return 0
+
+
+def run_folder(name, argv, compute, errors):
+    """As run, for a post script that reads the whole run folder: its run.log and the waveforms beside it."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        folder = Path(argv[0])
+    elif "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        print(f"{name}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        result = compute(folder)
+    except (OSError, *errors) as error:
+        print(f"{name}: {folder}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -1,6 +1,5 @@
 """Start-up of the VGA from a supply ramp, read from the start-up bench's log and waveforms."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,6 +12,9 @@ CASES = ("low", "high")
 SIGNALS = ("pbias", "nbias", "outp", "outn", "idd")
 TOLERANCE = 0.01
 DEADLINE_S = 10e-6
+# the VGA draws 2.4 to 3.3 mA; an operating point far below that is the zero-current state itself,
+# and a ramp that settles into it would pass
+MIN_IDD_A = 0.5e-3
 
 
 class StartupError(ValueError):
@@ -32,6 +34,10 @@ def settled_values(text):
         raise StartupError(f"{', '.join(missing)} missing")
     if any(value == 0 for value in found.values()):
         raise StartupError("an operating point of 0 leaves no tolerance to settle into")
+    for case in CASES:
+        if found[f"op_{case}_idd"] < MIN_IDD_A:
+            raise StartupError(f"op_{case}_idd = {found[f'op_{case}_idd']:.3g} A is below {MIN_IDD_A:g} A: "
+                               "the operating point is the zero-current state")
     return found
 
 
@@ -62,21 +68,14 @@ def figures(folder, text):
     return result, worst
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not argv and "SIGNOFF_DIR" not in os.environ:
-        print("startup: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        result, worst = figures(folder, (folder / "run.log").read_text())
-    except (OSError, StartupError) as error:
-        print(f"startup: {folder}: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+def report(folder):
+    result, worst = figures(folder, (folder / "run.log").read_text())
     print(f"startup: last to settle is {worst[1]} with VCTRL at the {worst[0]} end", file=sys.stderr)
-    return 0
+    return result
+
+
+def main(argv=None):
+    return post.run_folder("startup", argv, report, (StartupError,))
 
 
 if __name__ == "__main__":

@@ -18,11 +18,19 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 
 .control
 * the tight tolerance alone lands some samples on a false solution outside the supply, so the
-* operating point is found at the default tolerance first and then refined
+* operating point is found at the default tolerance first and then refined. Where the refined run
+* falls back to ngspice's transient op, the integrator may not have settled; at DC its resistors
+* carry no current, so each prints the amplifier's inputs beside the outputs for the post script
 op
+echo "first_outp_v = $&v(OUTP)"
+echo "first_outn_v = $&v(OUTN)"
+echo "first_ainp_v = $&v(xdut.xxloop.ainp)"
+echo "first_ainn_v = $&v(xdut.xxloop.ainn)"
 option reltol=1e-6
 op
 echo "outp_v = $&v(OUTP)"
 echo "outn_v = $&v(OUTN)"
+echo "ainp_v = $&v(xdut.xxloop.ainp)"
+echo "ainn_v = $&v(xdut.xxloop.ainn)"
 .endc
 .end

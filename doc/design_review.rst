@@ -36,7 +36,7 @@ First review
      - CMFB on the PMOS source gates has no headroom at ss and -40 C, so the CMFB pair is in triode and PSRR falls to 27 to 33 dB.
      - high
      - CMFB steers NMOS sinks near 0.7 V. The PMOS sources stay long and biased from VDD.
-     - The cell's CMFB drives two NMOS trim sinks at the outputs (see the second review, case 1). Rows stage_common_mode and stage_common_mode_mismatch hold the common mode at five corners and over mismatch. The psrr bench of the VGA gives at least 42.7 dB at five corners after the PMOS sources were widened to 8 um. ``alegainsizer prove vga --saturation`` finds every device outside the start-up branch in saturation at five corners and both ends of the window (worst +45.8 mV); the dc bench's saturation figure is not built (vga:spec:saturation).
+     - The cell's CMFB drives two NMOS trim sinks at the outputs (see the second review, case 1). Rows stage_common_mode and stage_common_mode_mismatch hold the common mode at five corners and over mismatch. The psrr bench of the VGA gives at least 42.6 dB at five corners with the offset loop closed (signoff run on commit 74f5ac2), after the PMOS sources were widened to 8 um. ``alegainsizer prove vga --saturation`` finds every device outside the start-up branch in saturation at five corners and both ends of the window (worst +45.8 mV); the dc bench's saturation figure is not built (vga:spec:saturation).
    * - 5
      - Ripple bench with tone and toggle both at 1 MHz, and an inverter chain whose supply line sits at twice the toggle frequency, so measured over predicted comes out near 10^5.
      - high
@@ -46,7 +46,7 @@ First review
      - An opened integrator resistor leaves a node with no DC path, so the run is voided or the loop works on one side and passes at 19 mV.
      - high
      - rshunt = 1e12 in [spice] options, and the offset limit held at 3 sigma and in every sample.
-     - rshunt = 1e12 is in signoff/vga.toml. The offset rows hold at 3 sigma (8.3 mV) and in all 120 samples (within 11.3 mV) on the schematic. tests/test_vga.py::test_open_integrator_resistor_fails_the_offset_rows applies tests/faults/open_integrator_resistor.patch to a copy of the generator: the open node falls to ground and the offset at tt becomes +901 mV. The layout fault entry comes with the VGA's layout (release1:fault:open_integrator_resistor).
+     - rshunt = 1e12 is in signoff/vga.toml. The offset rows hold at 3 sigma (2.18 mV) and in all 120 samples (within 1.57 mV) on the schematic. tests/test_vga.py::test_open_integrator_resistor_fails_the_offset_rows applies tests/faults/open_integrator_resistor.patch to a copy of the generator: the open node falls to ground, the loop rails, and the offset post script refuses the run at tt, since 1.67 V stand between OUTP and the amplifier's input that the resistor no longer joins (before that check the offset read +901 mV). The layout fault entry comes with the VGA's layout (release1:fault:open_integrator_resistor).
    * - 7
      - Tables that keep ngspice's intrinsic cgg and cgd miss overlap and junction parts, so a predicted 12 MHz is really 9.8 to 11.3 MHz.
      - medium
@@ -74,7 +74,7 @@ Second review
      - The V-to-I stage's amplifier takes its tail from I_B, so the VGA can power up with every current at zero, and no bench starts from zero supply.
      - high
      - A start-up branch in the V-to-I stage, and a supply-ramp transient from 0 V without nodesets for the VGA and the bandgap.
-     - Not built yet. Row startup stands in signoff/vga.toml with vga:spec:startup pending. The bandgap's ramp is named in its bandgap:* pending row.
+     - The startup bench (benches/startup.sp, 1 us ramp, no nodeset) settles every node within 1% at five corners by 1.38 us on the schematic (signoff run on commit 74f5ac2, doc/vga.rst). tests/test_vga.py runs it at tt, and runs the copy without the kick device (tests/faults/no_startup_kick.patch), whose operating point is the zero-current state that the post script refuses. vga:spec:startup stays pending for the layout. The bandgap's ramp is named in its bandgap:* pending row.
    * - 3
      - 1.2 V across R_B from a 1.8 V supply leaves the V-to-I NMOS and its PMOS mirror diode without headroom at every corner.
      - high

@@ -3,12 +3,20 @@ import pytest
 from alegainsizer import offset
 
 
-def log(outp="1.205", outn="1.195"):
+def log(outp="1.205", outn="1.195", first=None, drop=0.0, first_drop=0.0):
+    """A bench log: the first and the refined solution, each with the integrator's inputs.
+
+    The first solution copies the refined one unless given; drop puts that many volts across the
+    OUTP resistor (ainn below OUTP).
+    """
     lines = ["Circuit: offset bench"]
-    if outp is not None:
-        lines.append(f"outp_v = {outp}")
-    if outn is not None:
-        lines.append(f"outn_v = {outn}")
+    for prefix, (p, n), d in (("first_", first or (outp, outn), first_drop), ("", (outp, outn), drop)):
+        if p is not None:
+            lines.append(f"{prefix}outp_v = {p}")
+            lines.append(f"{prefix}ainn_v = {p if d == 0 else f'{float(p) - d:.9f}'}")
+        if n is not None:
+            lines.append(f"{prefix}outn_v = {n}")
+            lines.append(f"{prefix}ainp_v = {n}")
     return "\n".join(lines) + "\n"
 
 
@@ -35,6 +43,24 @@ def test_garbled_output_fails():
 def test_printed_twice_fails():
     with pytest.raises(offset.OffsetError, match="twice"):
         offset.parse(log() + "outp_v = 1.2\n")
+
+
+def test_unsettled_refined_solution_gives_way_to_the_first():
+    # the refined run fell back to the transient op and left 8 mV across the OUTP resistor
+    found = offset.parse(log("1.21281", "1.20463", first=("1.20917", "1.20857"), drop=8.3e-3))
+    assert found["refined"] == 0
+    assert offset.figures(found)["vos_mv"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("drop, refined", [(21e-6, 0), (19e-6, 1)])
+def test_resistor_drop_just_past_the_limit(drop, refined):
+    found = offset.parse(log("1.2052", "1.1952", first=("1.205", "1.195"), drop=drop))
+    assert found["refined"] == refined
+
+
+def test_no_settled_solution_fails():
+    with pytest.raises(offset.OffsetError, match="unsettled"):
+        offset.parse(log(drop=1e-3, first_drop=1e-3))
 
 
 @pytest.mark.parametrize("level", ["2.4", "0.6"])

@@ -41,7 +41,7 @@ def test_just_short_of_one_db_never_compresses():
 @pytest.mark.parametrize("order", [1, -1])
 def test_unequal_steps_in_both_orders(order):
     # steps of 10, 3 and 1 dB; 1 dB down is crossed between -17 and -16 dBm, a quarter of the way
-    points = [(-30, 10.0), (-20, 9.9), (-17, 9.2), (-16, 8.4)][::order]
+    points = [(-30, 10.0), (-20, 9.95), (-17, 9.2), (-16, 8.4)][::order]
     assert p1db.compression_point(points) == pytest.approx(-17 + 0.2 / 0.8, abs=1e-6)
 
 
@@ -60,4 +60,55 @@ def test_garbled_waveform_fails(tmp_path):
 
 def test_missing_level_count_fails(tmp_path):
     (tmp_path / "run.log").write_text("Circuit: p1db bench\n")
+    assert p1db.main([str(tmp_path)]) == 1
+
+
+def test_expansion_is_not_compression():
+    # a gain that rises 1 dB and comes back to 20 dB has not compressed
+    with pytest.raises(p1db.P1dbError, match="never falls"):
+        p1db.compression_point([(-30, 20.0), (-20, 20.0), (-10, 21.5), (0, 20.0)])
+
+
+def test_lowest_level_already_moving_is_no_reference():
+    with pytest.raises(p1db.P1dbError, match="no small-signal reference"):
+        p1db.compression_point([(-30, 20.0), (-28, 20.11), (-10, 15.0)])
+
+
+def write_end(folder, case, gains_db, powers_dbm):
+    """Tone files of one end: the termination's tone at each power, every node at gain_db above it."""
+    time = np.linspace(0, 6e-6, 1201)
+    for index, (power, gain) in enumerate(zip(powers_dbm, gains_db)):
+        peak = math.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
+        for name, scale in (("in", 1.0),) + tuple((node, 10 ** (gain / 20)) for node in p1db.NODES):
+            wave = scale * peak * np.sin(2 * math.pi * 1e6 * time)
+            np.savetxt(folder / f"tone_{case}_{name}_{index}", np.column_stack([time, wave]))
+
+
+POWERS = [-30, -20, -10, 0]
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_highest_end_in_both_orders(tmp_path, low_first):
+    # one end compresses near -10 dBm, the other near 0 dBm; the figure is the higher, whichever end
+    early = [20.0, 20.0, 19.0, 15.0]
+    late = [-30.0, -30.0, -30.0, -31.0]
+    write_end(tmp_path, "low", late if low_first else early, POWERS)
+    write_end(tmp_path, "high", early if low_first else late, POWERS)
+    result = p1db.figures(tmp_path, expected_levels=4)
+    assert result["ip1db_dbm"] == pytest.approx(0.0, abs=0.05)
+    assert result["ip1db_dbm"] == max(result["ip1db_low_dbm"], result["ip1db_high_dbm"])
+
+
+def test_end_without_reference_is_left_out(tmp_path):
+    write_end(tmp_path, "low", [-30.0, -30.0, -30.5, -31.0], POWERS)
+    write_end(tmp_path, "high", [20.0, 23.0, 26.0, 15.0], POWERS)
+    result = p1db.figures(tmp_path, expected_levels=4)
+    assert result["reference_ok_high"] == 0.0
+    assert result["ip1db_dbm"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_no_end_with_a_reference_fails(tmp_path):
+    (tmp_path / "run.log").write_text("p1db_levels = 4\n")
+    for case in p1db.CASES:
+        write_end(tmp_path, case, [20.0, 23.0, 26.0, 15.0], POWERS)
     assert p1db.main([str(tmp_path)]) == 1

@@ -16,7 +16,7 @@ def run_folder(tmp_path, settles=None, errors=None):
     lines = ["Circuit: start-up bench"]
     for case in startup.CASES:
         for signal in startup.SIGNALS:
-            target = 1.2 if signal.startswith("out") else 0.6
+            target = {"outp": 1.2, "outn": 1.2, "idd": 2.7e-3}.get(signal, 0.6)
             lines.append(f"op_{case}_{signal} = {target}")
             values = wave(target, settles.get((case, signal), 1.3e-6), errors.get((case, signal), 0.0))
             (tmp_path / f"ramp_{case}_{signal}").write_text(
@@ -65,3 +65,14 @@ def test_garbled_operating_point_fails(tmp_path):
     text = run_folder(tmp_path).replace("op_low_pbias = 0.6", "op_low_pbias = 0.6V")
     with pytest.raises(startup.StartupError, match="unreadable"):
         startup.figures(tmp_path, text)
+
+
+@pytest.mark.parametrize("idd, fails", [(0.49e-3, True), (0.51e-3, False)])
+def test_operating_point_in_the_zero_current_state_fails(tmp_path, idd, fails):
+    text = run_folder(tmp_path).replace("op_low_idd = 0.0027", f"op_low_idd = {idd}")
+    if fails:
+        with pytest.raises(startup.StartupError, match="zero-current state"):
+            startup.figures(tmp_path, text)
+    else:
+        # the waves still settle to 2.7 mA, so only the refusal is at stake here
+        assert "settled" in startup.figures(tmp_path, text)[0]

@@ -98,7 +98,7 @@ def test_bad_window_fails(record_dict, window):
 
 def test_benches_use_the_record_window(record_dict):
     low, high = record_dict["controller"]["window"]
-    for bench in ("gain", "bw", "dc", "psrr"):
+    for bench in ("bw", "dc", "gain", "loop", "offset", "p1db", "psrr", "startup"):
         deck = (ROOT / "benches" / f"{bench}.sp").read_text()
         found = dict(re.findall(r"^\.param (vlo|vhi) = (\S+)", deck, re.M))
         assert float(found["vhi"]) == high, bench
@@ -146,8 +146,10 @@ def test_without_the_startup_kick(tmp_path):
     netlists = patched_netlists(tmp_path, "no_startup_kick.patch")
     assert "xps3" not in netlists[1].read_text()
     text = bench_run(tmp_path / "run", "startup.sp", netlists)
-    result, _ = startup.figures(tmp_path / "run", text)
-    assert result["settled"] == 0
+    # without the kick the operating point itself is the zero-current state, which the post script refuses;
+    # a refused run fails the row as settled = 0 would
+    with pytest.raises(startup.StartupError, match="zero-current state"):
+        startup.figures(tmp_path / "run", text)
 
 
 def test_open_integrator_resistor_fails_the_offset_rows(tmp_path):
