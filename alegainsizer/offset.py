@@ -6,7 +6,8 @@ import sys
 from . import post
 
 SOLUTIONS = ("first_", "")
-NAMES = tuple(f"{solution}{node}_v" for solution in SOLUTIONS for node in ("outp", "outn", "ainp", "ainn"))
+NAMES = tuple(f"{solution}{node}_v" for solution in SOLUTIONS for node in ("outp", "outn", "ainp", "ainn")) + \
+    tuple(f"{solution}{device}_a" for solution in SOLUTIONS for device in ("gmp", "gmn"))
 # at DC no current flows in the integrator's resistors (OUTP to ainn, OUTN to ainp), so a drop across
 # one marks an unsettled solution; 20 uV is 0.2 nA in 100 kOhm, and a false one showed 8 mV
 DROP_LIMIT = 20e-6
@@ -64,7 +65,8 @@ def choose(found):
         reason = check(found, solution)
         if reason is None:
             return {"outp_v": found[f"{solution}outp_v"], "outn_v": found[f"{solution}outn_v"],
-                    "refined": 1.0 if solution == "" else 0.0}
+                    "refined": 1.0 if solution == "" else 0.0,
+                    "correction_ua": 0.5e6 * abs(found[f"{solution}gmp_a"] - found[f"{solution}gmn_a"])}
         reasons.append(reason)
     raise OffsetError("; ".join(reasons))
 
@@ -73,8 +75,9 @@ def figures(outputs):
     """OUTP less OUTN in mV, so a higher OUTP reads positive."""
     result = {"vos_mv": 1e3 * (outputs["outp_v"] - outputs["outn_v"]),
               "output_cm_v": 0.5 * (outputs["outp_v"] + outputs["outn_v"])}
-    if "refined" in outputs:
-        result["refined"] = outputs["refined"]
+    for name in ("refined", "correction_ua"):
+        if name in outputs:
+            result[name] = outputs[name]
     return result
 
 

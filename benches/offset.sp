@@ -20,17 +20,26 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 * the tight tolerance alone lands some samples on a false solution outside the supply, so the
 * operating point is found at the default tolerance first and then refined. Where the refined run
 * falls back to ngspice's transient op, the integrator may not have settled; at DC its resistors
-* carry no current, so each prints the amplifier's inputs beside the outputs for the post script
+* carry no current, so each prints the amplifier's inputs beside the outputs for the post script,
+* and the drain currents of the transconductor pair, whose half difference is the correction
 op
 echo "first_outp_v = $&v(OUTP)"
 echo "first_outn_v = $&v(OUTN)"
 echo "first_ainp_v = $&v(xdut.xxloop.ainp)"
 echo "first_ainn_v = $&v(xdut.xxloop.ainn)"
+let gmp = @m.xdut.xxloop.xmg1.msky130_fd_pr__nfet_01v8[id]
+echo "first_gmp_a = $&gmp"
+let gmn = @m.xdut.xxloop.xmg2.msky130_fd_pr__nfet_01v8[id]
+echo "first_gmn_a = $&gmn"
 option reltol=1e-6
 op
 echo "outp_v = $&v(OUTP)"
 echo "outn_v = $&v(OUTN)"
 echo "ainp_v = $&v(xdut.xxloop.ainp)"
 echo "ainn_v = $&v(xdut.xxloop.ainn)"
+let gmp = @m.xdut.xxloop.xmg1.msky130_fd_pr__nfet_01v8[id]
+echo "gmp_a = $&gmp"
+let gmn = @m.xdut.xxloop.xmg2.msky130_fd_pr__nfet_01v8[id]
+echo "gmn_a = $&gmn"
 .endc
 .end

@@ -3,13 +3,15 @@ import pytest
 from alegainsizer import offset
 
 
-def log(outp="1.205", outn="1.195", first=None, drop=0.0, first_drop=0.0):
+def log(outp="1.205", outn="1.195", first=None, drop=0.0, first_drop=0.0, refined_currents=(15e-6, 15e-6)):
     """A bench log: the first and the refined solution, each with the integrator's inputs.
 
     The first solution copies the refined one unless given; drop puts that many volts across the
-    OUTP resistor (ainn below OUTP).
+    OUTP resistor (ainn below OUTP). The transconductor's drains carry 15 uA each in the first solution
+    and refined_currents in the refined one.
     """
     lines = ["Circuit: offset bench"]
+    currents = (15e-6, refined_currents)
     for prefix, (p, n), d in (("first_", first or (outp, outn), first_drop), ("", (outp, outn), drop)):
         if p is not None:
             lines.append(f"{prefix}outp_v = {p}")
@@ -17,6 +19,8 @@ def log(outp="1.205", outn="1.195", first=None, drop=0.0, first_drop=0.0):
         if n is not None:
             lines.append(f"{prefix}outn_v = {n}")
             lines.append(f"{prefix}ainp_v = {n}")
+        lines.append(f"{prefix}gmp_a = {currents[0] if prefix else currents[1][0]}")
+        lines.append(f"{prefix}gmn_a = {currents[0] if prefix else currents[1][1]}")
     return "\n".join(lines) + "\n"
 
 
@@ -80,3 +84,20 @@ def test_output_outside_the_supply_fails(outp, outn):
     # both pairs centre near 1.2 V, so only the supply range tells them from a real offset
     with pytest.raises(offset.OffsetError, match="outside the supply"):
         offset.parse(log(outp, outn))
+
+
+@pytest.mark.parametrize("currents", [(21e-6, 9e-6), (9e-6, 21e-6)])
+def test_correction_is_half_the_difference_in_both_orders(currents):
+    found = offset.parse(log(refined_currents=currents))
+    assert offset.figures(found)["correction_ua"] == pytest.approx(6.0)
+
+
+def test_correction_comes_from_the_chosen_solution():
+    # the refined solution is unsettled, so its 6 uA of correction is not the figure
+    found = offset.parse(log(drop=1e-3, refined_currents=(21e-6, 9e-6)))
+    assert found["refined"] == 0 and found["correction_ua"] == pytest.approx(0.0)
+
+
+def test_missing_current_fails():
+    with pytest.raises(offset.OffsetError, match="gmn_a missing"):
+        offset.parse(log().replace("\ngmn_a = 1.5e-05", ""))
