@@ -50,7 +50,8 @@ def steps(start, stop, step):
 PNP_VEB = steps(0.3, 1.0, 0.005)
 RESISTOR_VCM = steps(0.1, 1.7, 0.1)
 FULL = Grid(vgs=steps(0, 1.8, 0.025), vds=steps(0, 1.8, 0.05), vsb=steps(0, 1.0, 0.1))
-# the committed fixture of the unit tests
+# the small grid of the unit tests, which sweep it once per session
+FIXTURE_GENERATOR = "alegainsizer tables --fixture"
 FIXTURE = Grid(vgs=steps(0, 1.8, 0.025), vds=steps(0, 1.6, 0.2), vsb=(0.0, 0.3, 0.6),
                lengths=(0.15, 0.3, 0.5, 1.0, 2.0))
 
@@ -273,12 +274,12 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--jobs", type=int, default=None, help="parallel decks (default: one per core)")
     parser.add_argument("--fixture", action="store_true",
-                        help="the small tt, 27 C grid that the unit tests read")
+                        help="the small tt, 27 C grid that the unit tests sweep")
     args = parser.parse_args(argv)
     try:
         if args.fixture:
             count, elapsed = build(args.out, args.kit, FIXTURE, args.jobs, temps=(27,), corners=("tt",),
-                                   pnp=False, resistors=("nom",), generator="alegainsizer tables --fixture (tests/cases/tables)")
+                                   pnp=False, resistors=("nom",), generator=FIXTURE_GENERATOR)
         else:
             count, elapsed = build(args.out, args.kit, FULL, args.jobs)
     except (ngspice.KitError, ngspice.SpiceError, TableError) as error:

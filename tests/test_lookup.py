@@ -2,9 +2,10 @@ import numpy as np
 import pytest
 
 from alegainsizer import lookup
-from conftest import CASES
+from conftest import TABLES
 
-FIXTURE = CASES / "tables"
+FIXTURE = TABLES
+pytestmark = pytest.mark.usefixtures("fixture_tables")
 
 
 @pytest.fixture(scope="module")

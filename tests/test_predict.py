@@ -4,9 +4,10 @@ import re
 import pytest
 
 from alegainsizer import cells, curve, lookup, predict
-from conftest import CASES, ROOT
+from conftest import ROOT, TABLES
 
-FIXTURE = CASES / "tables"
+FIXTURE = TABLES
+pytestmark = pytest.mark.usefixtures("fixture_tables")
 TYPICAL = cells.Corner("tt", "tt", 27, 1.8, "nom")
 
 

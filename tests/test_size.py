@@ -3,11 +3,12 @@ import json
 import pytest
 
 from alegainsizer import cells, record, size
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, TABLES, tables_fixture
 
-FIXTURE = CASES / "tables"
+FIXTURE = TABLES
+pytestmark = pytest.mark.usefixtures("fixture_tables")
 EXPECTED = CASES / "size" / "expected.sizing.json"
-GENERATOR = "alegainsizer size vga on tests/cases/tables at tt; written by .venv/bin/python tests/test_size.py"
+GENERATOR = "alegainsizer size vga on the tables of alegainsizer tables --fixture at tt; written by .venv/bin/python tests/test_size.py"
 TYPICAL = cells.Corner("tt", "tt", 27, 1.8, "nom")
 SUPPLY = {"tt": -29.31, "ss_hot": -28.51, "ss_cold": -25.69, "ff_cold": -29.24, "ff_hot": -28.0}
 
@@ -120,6 +121,11 @@ def test_size_with_a_garbled_table_writes_nothing(tmp_path, capsys):
 
 
 if __name__ == "__main__":
-    sized, _ = regenerate()
+    import shutil
+    tables_fixture()
+    try:
+        sized, _ = regenerate()
+    finally:
+        shutil.rmtree(TABLES.parent, ignore_errors=True)
     EXPECTED.write_text(json.dumps(sized, indent=2) + "\n")
     print(f"written {EXPECTED}")

@@ -6,9 +6,10 @@ import numpy as np
 import pytest
 
 from alegainsizer import cli, lookup, ngspice, tables
-from conftest import CASES
+from conftest import TABLES
 
-FIXTURE = CASES / "tables"
+FIXTURE = TABLES
+pytestmark = pytest.mark.usefixtures("fixture_tables")
 
 
 def test_deck_holds_every_length_at_one_width():
