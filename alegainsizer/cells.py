@@ -126,6 +126,23 @@ class GainCell:
         return reference, copy(self.nmos, name, mirror["w"] * 2 * unit, mirror["l"], 2 * unit,
                                reference.vgs, vds)
 
+    def _on_tail(self, x, label, name, current, pair):
+        """A pair on its tail mirror, with the source node where pair(current / 2, vgs, node) agrees.
+
+        pair gives one side of the pair for half the tail current at that VGS and source node.
+        """
+        vgs = 0.8
+        for _ in range(50):
+            node = self.vcm - vgs
+            if node <= 0:
+                raise TableError(f"x = {x}: no headroom for the {label} at {self.corner.name}")
+            reference, tail = self._tail(name, current, node)
+            device = pair(tail.current / 2, vgs, node)
+            if abs(device.vgs - vgs) < 1e-6:
+                return reference, tail, device
+            vgs = device.vgs
+        raise TableError(f"x = {x}: the {label}'s source node does not settle in 50 steps at {self.corner.name}")
+
     def operating_point(self, x, itail=None, iload=None, ib=None):
         """Every device at x, or at the given currents into ITAIL and ILOAD and the given I_B."""
         if itail is None and not -1 < x < self.k:
@@ -140,31 +157,16 @@ class GainCell:
         width_in = inp["w"] * self.input_fingers
         width_load = inp["w"] * self.load_fingers
 
-        # input pair on its tail mirror
-        vgs1 = 0.8
-        for _ in range(50):
-            tail_node = vcm - vgs1
-            if tail_node <= 0:
-                raise TableError(f"x = {x}: no headroom for the input tail at {self.corner.name}")
-            tail_diode, tail = self._tail("tail", itail, tail_node)
-            m1 = bias(self.nmos, "m1", width_in, inp["l"], 1, tail.current / 2, vcm - tail_node, tail_node)
-            if abs(m1.vgs - vgs1) < 1e-6:
-                break
-            vgs1 = m1.vgs
+        # input pair on its tail mirror, diode loads on theirs
+        tail_diode, tail, m1 = self._on_tail(
+            x, "input tail", "tail", itail,
+            lambda current, vgs, node: bias(self.nmos, "m1", width_in, inp["l"], 1, current, vgs, node))
 
-        # diode loads on theirs
-        vgs3 = 0.8
-        for _ in range(50):
-            load_node = vcm - vgs3
-            if load_node <= 0:
-                raise TableError(f"x = {x}: no headroom for the load tail at {self.corner.name}")
-            load_diode, load_tail = self._tail("load_tail", iload, load_node)
-            m3 = bias(self.nmos, "m3", width_load, inp["l"], self.load_fingers, load_tail.current / 2,
-                      vgs3, load_node)
-            m3.vds = m3.vgs
-            if abs(m3.vgs - vgs3) < 1e-6:
-                break
-            vgs3 = m3.vgs
+        def load(current, vgs, node):
+            device = bias(self.nmos, "m3", width_load, inp["l"], self.load_fingers, current, vgs, node)
+            device.vds = device.vgs
+            return device
+        load_diode, load_tail, m3 = self._on_tail(x, "load tail", "load_tail", iload, load)
 
         # PMOS sources from their diode, trim sinks take the rest
         source_diode = diode(self.pmos, "source_diode", src["w"] * 2, src["l"], 2, ib)

@@ -20,33 +20,6 @@ class LoopError(ValueError):
     pass
 
 
-def read_columns(path):
-    """Two columns of numbers as wrdata writes them."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise LoopError(f"{path}: not written by the bench") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise LoopError(f"{path}:{number}: unreadable line {line!r}") from None
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
-            raise LoopError(f"{path}:{number}: not two finite numbers")
-        rows.append(values)
-    if len(rows) < 3:
-        raise LoopError(f"{path}: {len(rows)} points")
-    data = np.array(rows)
-    if not np.all(np.diff(data[:, 0]) > 0):
-        raise LoopError(f"{path}: the first column does not rise")
-    return data[:, 0], data[:, 1]
-
-
 def highpass_hz(frequency, gain_db, reference_hz=1e6):
     """The highest frequency below reference_hz where the gain is 3 dB under its value there."""
     logs = np.log10(frequency)
@@ -88,12 +61,13 @@ def drop_db(frequency, gain_db, reference_hz=1e6):
 def figures(folder):
     found = {}
     for name in SWEEPS:
-        sweep = read_columns(Path(folder) / f"ac_{name}")
+        sweep = post.read_columns(Path(folder) / f"ac_{name}", LoopError)
         found[f"drop_{name}_db"] = drop_db(*sweep)
         # where the loop gain stays below one the gain never falls 3 dB, and there is no corner
         if name == "top" or found[f"drop_{name}_db"] > 3.0103:
             found[f"fhp_{name}_khz"] = highpass_hz(*sweep) / 1e3
-    responses = {name: step_response(*read_columns(Path(folder) / f"step_{name}")) for name in STEPS}
+    responses = {name: step_response(*post.read_columns(Path(folder) / f"step_{name}", LoopError))
+                 for name in STEPS}
     for name, result in responses.items():
         found[f"ringing_{name}"] = result["ringing"]
         found[f"residual_{name}"] = result["residual"]

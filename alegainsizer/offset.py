@@ -22,14 +22,7 @@ class OffsetError(ValueError):
 
 
 def parse(text):
-    found = {}
-    for name, value in post.figure_lines(text, NAMES, OffsetError):
-        if name in found:
-            raise OffsetError(f"{name} is printed twice")
-        found[name] = value
-    missing = [name for name in NAMES if name not in found]
-    if missing:
-        raise OffsetError(f"{', '.join(missing)} missing")
+    found = post.single_figures(text, NAMES, OffsetError)
     if not all(math.isfinite(value) for value in found.values()):
         raise OffsetError("an output voltage is not finite")
     return choose(found)

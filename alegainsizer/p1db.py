@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 from . import post
-from .loop import LoopError, read_columns
 
 CASES = ("low", "high")
 NODES = ("out1", "out2", "out")
@@ -68,11 +67,8 @@ def read_case(folder, case):
     levels = []
     index = 0
     while (Path(folder) / f"tone_{case}_in_{index}").is_file():
-        try:
-            amplitudes = {name: fundamental(*read_columns(Path(folder) / f"tone_{case}_{name}_{index}"))
-                          for name in ("in",) + NODES}
-        except LoopError as error:
-            raise P1dbError(str(error)) from None
+        amplitudes = {name: fundamental(*post.read_columns(Path(folder) / f"tone_{case}_{name}_{index}", P1dbError))
+                      for name in ("in",) + NODES}
         levels.append(amplitudes)
         index += 1
     if not levels:

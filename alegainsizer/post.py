@@ -1,9 +1,12 @@
 """The frame of the post scripts that signoff runs after a bench."""
 
+import math
 import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -40,8 +43,59 @@ def pairs(text, first, second, error):
     return points
 
 
+def single_figures(text, names, error):
+    """{name: value} of a log that prints each of names exactly once."""
+    found = {}
+    for name, value in figure_lines(text, names, error):
+        if name in found:
+            raise error(f"{name} is printed twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"{', '.join(missing)} missing")
+    return found
+
+
+def read_columns(path, error):
+    """Time (or frequency) and value, the two columns that wrdata writes for one vector."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise error(f"{path}: not written by the bench") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise error(f"{path}:{number}: unreadable line {line!r}") from None
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise error(f"{path}:{number}: not two finite numbers")
+        rows.append(values)
+    if len(rows) < 3:
+        raise error(f"{path}: {len(rows)} points")
+    data = np.array(rows)
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise error(f"{path}: the first column does not rise")
+    return data[:, 0], data[:, 1]
+
+
+def report(name, where, compute, errors):
+    """Print the figures that compute() returns as "name = value"; 1 on any error, named with where."""
+    try:
+        result = compute()
+    except (OSError, *errors) as error:
+        print(f"{name}: {where}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
 def run(name, argv, compute, errors):
-    """Find the bench log, compute its figures and print them as "name = value"; 1 on any error."""
+    """Find the bench log, compute its figures and print them; 1 on any error."""
     argv = sys.argv[1:] if argv is None else argv
     if argv:
         log, corner = Path(argv[0]), argv[1] if len(argv) > 1 else None
@@ -50,14 +104,7 @@ def run(name, argv, compute, errors):
     else:
         print(f"{name}: give the log or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    try:
-        result = compute(log, corner)
-    except (OSError, *errors) as error:
-        print(f"{name}: {log}: {error}", file=sys.stderr)
-        return 1
-    for figure, value in result.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return report(name, log, lambda: compute(log, corner), errors)
 
 
 def run_folder(name, argv, compute, errors):
@@ -70,11 +117,4 @@ def run_folder(name, argv, compute, errors):
     else:
         print(f"{name}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    try:
-        result = compute(folder)
-    except (OSError, *errors) as error:
-        print(f"{name}: {folder}: {error}", file=sys.stderr)
-        return 1
-    for figure, value in result.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return report(name, folder, lambda: compute(folder), errors)

@@ -13,15 +13,7 @@ class PsrrError(ValueError):
 
 def parse(text):
     """The differential gain and the supply gain to each output, in dB."""
-    found = {}
-    for name, value in post.figure_lines(text, NAMES, PsrrError):
-        if name in found:
-            raise PsrrError(f"{name} is printed twice")
-        found[name] = value
-    missing = [name for name in NAMES if name not in found]
-    if missing:
-        raise PsrrError(f"{', '.join(missing)} missing")
-    return found
+    return post.single_figures(text, NAMES, PsrrError)
 
 
 def figures(run):

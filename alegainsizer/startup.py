@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 from . import post
-from .loop import LoopError, read_columns
 
 CASES = ("low", "high")
 SIGNALS = ("pbias", "nbias", "outp", "outn", "idd")
@@ -24,14 +23,7 @@ class StartupError(ValueError):
 def settled_values(text):
     """The operating point of every signal in both cases, as the log prints it."""
     names = tuple(f"op_{case}_{signal}" for case in CASES for signal in SIGNALS)
-    found = {}
-    for name, value in post.figure_lines(text, names, StartupError):
-        if name in found:
-            raise StartupError(f"{name} is printed twice")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise StartupError(f"{', '.join(missing)} missing")
+    found = post.single_figures(text, names, StartupError)
     if any(value == 0 for value in found.values()):
         raise StartupError("an operating point of 0 leaves no tolerance to settle into")
     for case in CASES:
@@ -56,10 +48,7 @@ def figures(folder, text):
     times = {}
     for case in CASES:
         for signal in SIGNALS:
-            try:
-                time, wave = read_columns(Path(folder) / f"ramp_{case}_{signal}")
-            except LoopError as error:
-                raise StartupError(str(error)) from None
+            time, wave = post.read_columns(Path(folder) / f"ramp_{case}_{signal}", StartupError)
             times[(case, signal)] = settle_time(time, wave, targets[f"op_{case}_{signal}"])
     worst = max(times, key=times.get)
     result = {f"settle_{case}_us": max(times[(case, signal)] for signal in SIGNALS) * 1e6 for case in CASES}

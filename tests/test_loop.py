@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from alegainsizer import loop
+from alegainsizer import loop, post
 
 FREQUENCY = np.logspace(-3, 7, 201)
 
@@ -83,10 +83,10 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "ac_top").write_text(" 1.0e-3  2.0e1 \n 1.0e-2  minus \n")
     with pytest.raises(loop.LoopError, match="unreadable"):
-        loop.read_columns(tmp_path / "ac_top")
+        post.read_columns(tmp_path / "ac_top", loop.LoopError)
 
 
 def test_falling_first_column_fails(tmp_path):
     write(tmp_path, "ac_top", [(3, 1), (2, 1), (1, 1)])
     with pytest.raises(loop.LoopError, match="does not rise"):
-        loop.read_columns(tmp_path / "ac_top")
+        post.read_columns(tmp_path / "ac_top", loop.LoopError)
