@@ -1,8 +1,5 @@
 """Predicted stage curve against the stage curve bench, read from its ngspice log."""
 
-import csv
-import io
-import math
 import os
 import sys
 from pathlib import Path
@@ -32,21 +29,10 @@ def parse(text):
 
 def read_prediction(text):
     """Rows of the prediction file by corner: {corner: {x: row}}."""
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(io.StringIO("\n".join(lines)))
-    if tuple(reader.fieldnames or ()) != COLUMNS:
-        raise CurveError(f"prediction columns are {reader.fieldnames}, not {list(COLUMNS)}")
     found = {}
-    for row in reader:
-        try:
-            values = {name: float(row[name]) for name in COLUMNS[1:]}
-        except (TypeError, ValueError):
-            raise CurveError(f"unreadable prediction row: {row}") from None
-        if not all(math.isfinite(value) for value in values.values()):
-            raise CurveError(f"prediction row with a value that is not finite: {row}")
-        found.setdefault(row["corner"], {})[values["x"]] = values
-    if not found:
-        raise CurveError("the prediction holds no rows")
+    for row in post.read_table(text, COLUMNS, CurveError, "prediction"):
+        corner = row.pop("corner")
+        found.setdefault(corner, {})[row["x"]] = row
     return found
 
 

@@ -1,8 +1,5 @@
 """Range, gain error and slope of the gain bench, read from its ngspice log."""
 
-import csv
-import io
-import math
 import os
 import sys
 from pathlib import Path
@@ -62,21 +59,9 @@ def figures(points):
 
 def read_prediction(text):
     """The predicted gain by corner: {corner: [(vctrl, gain_db)]}."""
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(io.StringIO("\n".join(lines)))
-    if tuple(reader.fieldnames or ()) != VGA_COLUMNS:
-        raise GainError(f"prediction columns are {reader.fieldnames}, not {list(VGA_COLUMNS)}")
     found = {}
-    for row in reader:
-        try:
-            vctrl, gain = float(row["vctrl"]), float(row["gain_db"])
-        except (TypeError, ValueError):
-            raise GainError(f"unreadable prediction row: {row}") from None
-        if not (math.isfinite(vctrl) and math.isfinite(gain)):
-            raise GainError(f"prediction row with a value that is not finite: {row}")
-        found.setdefault(row["corner"], []).append((vctrl, gain))
-    if not found:
-        raise GainError("the prediction holds no rows")
+    for row in post.read_table(text, VGA_COLUMNS, GainError, "prediction"):
+        found.setdefault(row["corner"], []).append((row["vctrl"], row["gain_db"]))
     return found
 
 

@@ -1,5 +1,7 @@
 """The frame of the post scripts that signoff runs after a bench."""
 
+import csv
+import io
 import math
 import os
 import re
@@ -41,6 +43,27 @@ def pairs(text, first, second, error):
     if pending is not None:
         raise error(f"{first} = {pending} has no {second}")
     return points
+
+
+def read_table(text, columns, error, what):
+    """Rows of a CSV file with these columns, "#" lines left out: the first column as text, the rest as
+    finite numbers. A wrong header, an unreadable or infinite value and an empty table fail."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.DictReader(io.StringIO("\n".join(lines)))
+    if tuple(reader.fieldnames or ()) != tuple(columns):
+        raise error(f"{what} columns are {reader.fieldnames}, not {list(columns)}")
+    rows = []
+    for row in reader:
+        try:
+            values = {name: float(row[name]) for name in columns[1:]}
+        except (TypeError, ValueError):
+            raise error(f"unreadable {what} row: {row}") from None
+        if not all(math.isfinite(value) for value in values.values()):
+            raise error(f"{what} row with a value that is not finite: {row}")
+        rows.append({columns[0]: row[columns[0]], **values})
+    if not rows:
+        raise error(f"the {what} holds no rows")
+    return rows
 
 
 def single_figures(text, names, error):

@@ -1,8 +1,6 @@
 """Search of the controller's R_C, its centre and the control window from the device tables."""
 
 import copy
-import csv
-import io
 import itertools
 import math
 import sys
@@ -12,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import figures, ngspice
+from . import figures, ngspice, post
 from .cells import Controller, GainCell
 from .gain import POINTS
 from .lookup import Tables, TableError
@@ -78,21 +76,11 @@ class SizeError(ValueError):
 
 def read_supply(text):
     """The single-ended supply gain of the VGA at the top of the window, by corner, in dB."""
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(io.StringIO("\n".join(lines)))
-    if tuple(reader.fieldnames or ()) != SUPPLY_COLUMNS:
-        raise SizeError(f"supply gain columns are {reader.fieldnames}, not {list(SUPPLY_COLUMNS)}")
     found = {}
-    for row in reader:
-        try:
-            value = float(row["supply_db"])
-        except (TypeError, ValueError):
-            raise SizeError(f"unreadable supply gain row: {row}") from None
-        if not math.isfinite(value) or value >= 0:
-            raise SizeError(f"supply gain {row['supply_db']} dB at {row['corner']} is not a loss")
-        found[row["corner"]] = value
-    if not found:
-        raise SizeError("the supply gain table holds no rows")
+    for row in post.read_table(text, SUPPLY_COLUMNS, SizeError, "supply gain table"):
+        if row["supply_db"] >= 0:
+            raise SizeError(f"supply gain {row['supply_db']:g} dB at {row['corner']} is not a loss")
+        found[row["corner"]] = row["supply_db"]
     return found
 
 
