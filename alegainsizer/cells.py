@@ -19,6 +19,7 @@ class Corner:
     temp: float
     vdd: float
     res: str = "nom"
+    cap: str = "nom"
 
 
 @dataclass

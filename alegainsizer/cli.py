@@ -307,7 +307,9 @@ def tables_command(args):
 def prove_block(args):
     """Every bench of the block at every corner, through signoff sim, in one table."""
     if args.saturation:
-        return saturation.prove(args.block)
+        folder = Path(args.netlists)
+        return saturation.prove(args.block, record_path=args.record, limits=args.limits,
+                                netlists=(folder / "gain_cell.spice", folder / "vga.spice"))
     return prove.prove(args.block)
 
 
@@ -349,6 +351,11 @@ def main(argv=None):
     check.add_argument("block", help="vga")
     check.add_argument("--saturation", action="store_true",
                        help="saturation margin of every MOS device at every corner instead of the benches")
+    check.add_argument("--limits", default=str(saturation.LIMITS),
+                       help="corners of the saturation check; the crossings' file holds the locked five and six more")
+    check.add_argument("--record", default=str(record.DEFAULT), help="the window of the saturation check")
+    check.add_argument("--netlists", default=str(saturation.NETLISTS[0].parent),
+                       help="folder of gain_cell.spice and vga.spice for the saturation check")
     check.set_defaults(run=prove_block)
     sizer = commands.add_parser("size", help="search the controller and the window from the tables")
     sizer.add_argument("block", help="vga")

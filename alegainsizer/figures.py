@@ -6,6 +6,8 @@ import numpy as np
 
 # a part that meets the limit exactly must not fail on rounding in the fit
 ROUNDING_DB = 1e-9
+# a part of two or three points always lies near some line, so a step between neighbours would count as range
+MIN_POINTS = 5
 
 
 class FigureError(ValueError):
@@ -63,15 +65,17 @@ def error_db(control, gain_db):
     return float(deviation[np.argmax(np.abs(deviation))])
 
 
-def range_db(control, gain_db, limit_db=2.0):
-    """Widest span of a contiguous part that stays within limit_db of its own line.
+def range_db(control, gain_db, limit_db=2.0, min_points=MIN_POINTS):
+    """Widest span of a contiguous part of at least min_points points that stays within limit_db of its own line.
 
-    Ties go to the longer part, then to the lower start.
+    Ties go to the longer part, then to the lower start. Where no such part holds, the span is 0 at the first point.
     """
     control, gain_db = checked(control, gain_db)
     count = control.size
-    best_key, best = None, None
-    for first in range(count - 1):
+    if count < min_points:
+        raise FigureError(f"{count} points; a range needs a part of {min_points}")
+    best_key, best = (0.0, 0), (0, 0)
+    for first in range(count - min_points + 1):
         # shifted so the running sums keep their precision
         shifted = control[first:] - control[first]
         gains = gain_db[first:]
@@ -94,13 +98,16 @@ def range_db(control, gain_db, limit_db=2.0):
         miss[outside] = 0.0
         inside = miss.max(axis=1) <= limit_db + ROUNDING_DB
 
-        # widest, then longest, among the parts that pass
+        # widest, then longest, among the parts of min_points or more that pass; entry k holds k + 2 points
         span = (np.maximum.accumulate(gains) - np.minimum.accumulate(gains))[1:]
         passing = np.flatnonzero(inside)
+        passing = passing[passing >= min_points - 2]
+        if not passing.size:
+            continue
         widest = passing[span[passing] == span[passing].max()]
         end = int(widest.max()) + 1
         key = (float(span[end - 1]), end)
-        if best_key is None or key > best_key:
+        if key > best_key:
             best_key, best = key, (first, first + end)
 
     first, last = best

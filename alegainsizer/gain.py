@@ -76,17 +76,30 @@ def model_error(points, predicted):
     return max(differences, key=abs)
 
 
+def operating_points(folder, count=POINTS):
+    """Every point's operating point (op_N.raw beside the log) within the supply."""
+    for point in range(count):
+        post.within_supply(Path(folder) / f"op_{point}.raw", GainError)
+
+
+def retries(text):
+    """Points that the bench solved a second time after a supply current that no operating point of the VGA has."""
+    return len(list(post.figure_lines(text, ("retried_vctrl",), GainError)))
+
+
 def compute(log, corner):
-    points = parse(log.read_text())
-    result = figures(points)
+    text = log.read_text()
+    points = parse(text)
     if not corner:
         raise GainError("no corner given, so no prediction to compare")
+    operating_points(log.parent)
+    result = figures(points)
     path = Path(os.environ.get("GAIN_PREDICTION", PREDICTION))
     predicted = read_prediction(path.read_text())
     if corner not in predicted:
         raise GainError(f"{path} has no corner {corner}")
     difference = model_error(points, predicted[corner])
-    return {**result, "model_error_db": abs(difference), "model_offset_db": difference}
+    return {**result, "model_error_db": abs(difference), "model_offset_db": difference, "retries": retries(text)}
 
 
 def main(argv=None):

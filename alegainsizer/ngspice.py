@@ -38,6 +38,24 @@ def model_library(kit="sky130A"):
     return kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+def corner_models(process, res="nom", cap="nom", kit="sky130A"):
+    """The include lines of one process, resistor and capacitor corner, as the kit's combined library lists them."""
+    folder = kit_root(kit) / "libs.tech" / "combined"
+    rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
+    paths = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    paths += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
+                                                             "capacitors")]
+    paths += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice", f"rescap/{rescap}.spice",
+              f"rescap/{rescap}__lin.spice"]
+    lines = [".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for path in paths:
+        if not (folder / path).is_file():
+            raise KitError(f"{kit} has no {path}: no models for {process} with {res} resistors and {cap} capacitors")
+        lines.append(f".include {folder / path}")
+    return lines
+
+
 def cores():
     """Cores this process may run on, so that taskset limits the parallel runs too."""
     return len(os.sched_getaffinity(0))

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import ngspice
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -77,6 +79,31 @@ def single_figures(text, names, error):
     if missing:
         raise error(f"{', '.join(missing)} missing")
     return found
+
+
+# no node of a circuit fed from 0 V and VDD can sit outside that range at DC, so a solution that puts one
+# there is false; the kit's res_xhigh_po model has such solutions, with tens of volts across its body
+SUPPLY_MARGIN_V = 0.05
+
+
+def within_supply(path, error, supply="v(vdd)", margin=SUPPLY_MARGIN_V):
+    """Refuse an operating point, written by ngspice as a binary raw file, with a node outside 0 V to VDD."""
+    try:
+        vectors = ngspice.read_raw(path)
+    except ngspice.SpiceError as problem:
+        raise error(str(problem)) from None
+    if supply not in vectors:
+        raise error(f"{path}: no {supply} among the node voltages")
+    top = float(vectors[supply][0])
+    voltages = {name: float(values[0]) for name, values in vectors.items() if name.startswith("v(")}
+    if not all(math.isfinite(value) for value in voltages.values()):
+        raise error(f"{path}: a node voltage that is not finite")
+    outside = {name: value for name, value in voltages.items() if not -margin <= value <= top + margin}
+    if outside:
+        name = max(outside, key=lambda node: max(-outside[node], outside[node] - top))
+        raise error(f"{path}: {len(outside)} of {len(voltages)} nodes lie outside 0 to {top:g} V, "
+                    f"{name} at {outside[name]:g} V: a false operating point")
+    return len(voltages)
 
 
 def read_columns(path, error):

@@ -31,7 +31,7 @@ def corners(path=LIMITS):
         raise TableError(f"{path}: not TOML ({error})") from None
     found = corners(data["include"]) if "include" in data else []
     found += [Corner(name=entry["name"], process=entry["process"], temp=float(entry["temp"]),
-                     vdd=float(entry["vdd"]), res=entry.get("res", "nom"))
+                     vdd=float(entry["vdd"]), res=entry.get("res", "nom"), cap=entry.get("cap", "nom"))
               for entry in data.get("corner", [])]
     if not found:
         raise TableError(f"{path}: no [[corner]] entries")

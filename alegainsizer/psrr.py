@@ -21,8 +21,14 @@ def figures(run):
     return {"psrr_db": run["diff_gain_db"] - worse, "worse_supply_db": worse}
 
 
+def compute(log):
+    run = parse(log.read_text())
+    post.within_supply(log.parent / "op.raw", PsrrError)
+    return figures(run)
+
+
 def main(argv=None):
-    return post.run("psrr", argv, lambda log, corner: figures(parse(log.read_text())), (PsrrError,))
+    return post.run("psrr", argv, lambda log, corner: compute(log), (PsrrError,))
 
 
 if __name__ == "__main__":

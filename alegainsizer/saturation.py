@@ -8,10 +8,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ngspice, predict, record
+from . import ngspice, post, predict, record
 from .devices import positional, statements
 
 NETLISTS = (Path("build/netlist/gain_cell.spice"), Path("build/netlist/vga.spice"))
+# the locked corners and the crossings of the specification's ranges
+LIMITS = Path("signoff/crossings.toml")
 FOLDER = Path("build/saturation")
 TOP = "vga"
 INSTANCE = "xdut"
@@ -58,15 +60,14 @@ class Device:
 
 
 # deck
-def deck(corner, vctrl, netlists=NETLISTS, library=None):
-    library = library or ngspice.model_library()
+def deck(corner, vctrl, netlists=NETLISTS):
     includes = [f".include {Path(path).resolve()}" for path in netlists]
     return "\n".join([
         f"* saturation of the vga at {corner.name}, VCTRL = {vctrl:g} V",
-        f".lib {library} {corner.process}",
+        *ngspice.corner_models(corner.process, corner.res, corner.cap),
         f".temp {corner.temp:g}",
         *includes,
-        ".option rshunt=1e12 itl1=500",
+        ".option rshunt=1e12 itl1=500 gminsteps=0",
         "",
         f"vdd VDD 0 {corner.vdd:g}",
         "vref VREF 0 1.2",
@@ -83,6 +84,15 @@ def deck(corner, vctrl, netlists=NETLISTS, library=None):
         "",
         ".control",
         "op",
+        # a supply current outside 0 to 10 mA marks a false operating point: solve again by source stepping
+        "let idd_op = -i(vdd)",
+        "let suspect = (idd_op lt 0) or (idd_op gt 10m)",
+        "if suspect",
+        "reset",
+        "option noopiter",
+        "op",
+        "end",
+        "write op.raw",
         # altshow prints one device per block under its full name; the table form cuts names at 21 characters
         "set altshow",
         f"echo {BEGIN}",
@@ -240,9 +250,8 @@ def simulate(jobs, workers=WORKERS):
 
 def sweep(ends, expected, limits, netlists, folder):
     """(corner, VCTRL, devices) of every run that reads cleanly, and (corner, VCTRL, reason) of the others."""
-    library = ngspice.model_library()
     cases = [(corner, vctrl) for corner in predict.corners(limits) for vctrl in ends]
-    jobs = [(Path(folder) / folder_name(corner, vctrl), deck(corner, vctrl, netlists, library))
+    jobs = [(Path(folder) / folder_name(corner, vctrl), deck(corner, vctrl, netlists))
             for corner, vctrl in cases]
     shutil.rmtree(folder, ignore_errors=True)
     results = simulate(jobs)
@@ -252,6 +261,7 @@ def sweep(ends, expected, limits, netlists, folder):
         if error is None:
             try:
                 devices = parse(output)
+                post.within_supply(run_folder / "op.raw", SaturationError)
                 problems = compare(devices, expected)
                 if problems:
                     raise SaturationError("; ".join(problems))
@@ -269,12 +279,13 @@ def sweep(ends, expected, limits, netlists, folder):
 def report(rows, failures, count, ends, netlist, folder):
     print(f"saturation margin vds - vdsat at the operating point, {count} MOS devices of {netlist}, "
           f"VCTRL at the ends of the window {ends[0]:g} V and {ends[1]:g} V")
-    print(f"{'corner':<8} {'VCTRL':>6}  {'worst device':<22} {'margin':>10} {'below 0 mV':>11}")
+    width = max([8] + [len(name) for name, _, _ in rows + failures])
+    print(f"{'corner':<{width}} {'VCTRL':>6}  {'worst device':<22} {'margin':>10} {'below 0 mV':>11}")
     for name, vctrl, devices in rows:
         least = worst(devices)
-        print(f"{name:<8} {vctrl:6.2f}  {least.short:<22} {least.margin * 1e3:7.1f} mV {len(below(devices)):11d}")
+        print(f"{name:<{width}} {vctrl:6.2f}  {least.short:<22} {least.margin * 1e3:7.1f} mV {len(below(devices)):11d}")
     for name, vctrl, _ in failures:
-        print(f"{name:<8} {vctrl:6.2f}  run failed")
+        print(f"{name:<{width}} {vctrl:6.2f}  run failed")
     if not rows:
         return
 
@@ -284,27 +295,29 @@ def report(rows, failures, count, ends, netlist, folder):
 
     print()
     print("start-up devices, kept out of the worst margin")
-    print(f"{'corner':<8} {'VCTRL':>6}  " + " ".join(f"{path.removeprefix(INSTANCE + '.'):>26}" for path in STARTUP))
+    print(f"{'corner':<{width}} {'VCTRL':>6}  " + " ".join(f"{path.removeprefix(INSTANCE + '.'):>26}"
+                                                         for path in STARTUP))
     for name, vctrl, devices in rows:
         found = {device.path: device for device in devices}
         columns = [f"{found[path].margin * 1e3:7.1f} mV at {found[path].id:9.2e} A" if path in found else "absent"
                    for path in STARTUP]
-        print(f"{name:<8} {vctrl:6.2f}  " + " ".join(f"{column:>26}" for column in columns))
+        print(f"{name:<{width}} {vctrl:6.2f}  " + " ".join(f"{column:>26}" for column in columns))
 
     print()
     failing = [(name, vctrl, device) for name, vctrl, devices in rows for device in below(devices)]
     if failing:
         print("devices out of saturation")
-        print(f"{'corner':<8} {'VCTRL':>6}  {'device':<22} {'vds':>8} {'vdsat':>8} {'vgs':>8} {'id':>10} {'margin':>10}")
+        print(f"{'corner':<{width}} {'VCTRL':>6}  {'device':<22} {'vds':>8} {'vdsat':>8} {'vgs':>8} {'id':>10} "
+              f"{'margin':>10}")
         for name, vctrl, device in failing:
-            print(f"{name:<8} {vctrl:6.2f}  {device.short:<22} {device.vds:8.4f} {device.vdsat:8.4f} "
+            print(f"{name:<{width}} {vctrl:6.2f}  {device.short:<22} {device.vds:8.4f} {device.vdsat:8.4f} "
                   f"{device.vgs:8.4f} {device.id:10.2e} {device.margin * 1e3:7.1f} mV")
     else:
         print("every device outside the start-up is in saturation")
     print(f"every device of each run is listed in {Path(folder)}/<corner>_vctrl<V>/margins.txt")
 
 
-def prove(block=TOP, record_path=record.DEFAULT, limits=predict.LIMITS, netlists=NETLISTS, folder=FOLDER):
+def prove(block=TOP, record_path=record.DEFAULT, limits=LIMITS, netlists=NETLISTS, folder=FOLDER):
     """Margin of every device at every corner and both ends of the control window; 1 if any falls short."""
     if block != TOP:
         raise SaturationError(f"no saturation check for {block}; {TOP} is the one")

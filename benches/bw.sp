@@ -19,6 +19,19 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 + v(xdut.xxloop.ainp)=1.2 v(xdut.xxloop.ainn)=1.2 v(xdut.xxloop.aoutp)=1.14 v(xdut.xxloop.aoutn)=1.14
 
 .control
+op
+* a supply current outside 0 to 10 mA marks a false operating point (the kit's res_xhigh_po has
+* solutions with tens of volts inside it): solve again from scratch, by source stepping
+let idd_op = -i(vdd)
+let suspect = (idd_op lt 0) or (idd_op gt 10m)
+if suspect
+  echo "retried = 1"
+  reset
+  option noopiter
+  op
+  option noopiter = 0
+end
+
 ac dec 50 1e5 1e9
 let g = db(v(OUTP) - v(OUTN))
 meas ac gain_1meg find g at=1e6

@@ -27,6 +27,19 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   let vc = vlo + $point * (vhi - vlo) / 30
   alter vctrl dc = $&vc
   op
+  * a supply current outside 0 to 10 mA marks a false operating point (the kit's res_xhigh_po has
+  * solutions with tens of volts inside it): solve again from scratch, by source stepping
+  let idd_op = -i(vdd)
+  let suspect = (idd_op lt 0) or (idd_op gt 10m)
+  if suspect
+    echo "retried_vctrl = $&vc"
+    reset
+    alter vctrl dc = $&vc
+    option noopiter
+    op
+    option noopiter = 0
+  end
+  write op_{$point}.raw
   let cm = (v(OUTP) + v(OUTN)) / 2
   echo "output_cm_v = $&cm"
   ac lin 1 1e6 1e6

@@ -23,6 +23,17 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 * carry no current, so each prints the amplifier's inputs beside the outputs for the post script,
 * and the drain currents of the transconductor pair, whose half difference is the correction
 op
+* a supply current outside 0 to 10 mA marks a false operating point (the kit's res_xhigh_po has
+* solutions with tens of volts inside it): solve again from scratch, by source stepping
+let idd_op = -i(vdd)
+let suspect = (idd_op lt 0) or (idd_op gt 10m)
+if suspect
+  echo "retried = 1"
+  reset
+  option noopiter
+  op
+  option noopiter = 0
+end
 echo "first_outp_v = $&v(OUTP)"
 echo "first_outn_v = $&v(OUTN)"
 echo "first_ainp_v = $&v(xdut.xxloop.ainp)"

@@ -28,7 +28,9 @@ let op_outn = v(OUTN)
 echo "op_low_outn = $&op_outn"
 let op_idd = -i(vdd)
 echo "op_low_idd = $&op_idd"
-tran 20n 20u
+* steps of at most 5 ns through the ramp: with 20 ns, at ss and -40 C one cell's sense midpoint ran off
+* to -2.5e6 V, a state of the kit's res_xhigh_po model that ngspice accepts, and the outputs stayed at 2.19 V
+tran 20n 20u 0 5n
 let ramp_pbias = v(xdut.pbias)
 wrdata ramp_low_pbias ramp_pbias
 let ramp_nbias = v(xdut.nbias)
@@ -54,7 +56,7 @@ let op_outn = v(OUTN)
 echo "op_high_outn = $&op_outn"
 let op_idd = -i(vdd)
 echo "op_high_idd = $&op_idd"
-tran 20n 20u
+tran 20n 20u 0 5n
 let ramp_pbias = v(xdut.pbias)
 wrdata ramp_high_pbias ramp_pbias
 let ramp_nbias = v(xdut.nbias)

@@ -1,6 +1,7 @@
 import json
 import os
 import shutil
+import struct
 import tempfile
 from pathlib import Path
 
@@ -31,3 +32,29 @@ def tables_fixture():
 def fixture_tables():
     yield tables_fixture()
     shutil.rmtree(TABLES.parent, ignore_errors=True)
+
+
+def write_raw(path, vectors):
+    """A binary ngspice raw file of one operating point from {name: value}, names as ngspice writes them."""
+    names = list(vectors)
+    header = ["Title: test operating point", "Plotname: Operating Point", "Flags: real",
+              f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'current' if name.startswith('i(') else 'voltage'}"
+               for index, name in enumerate(names)]
+    body = struct.pack(f"<{len(names)}d", *(float(vectors[name]) for name in names))
+    Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode("ascii") + body)
+    return Path(path)
+
+
+def read_listing(path):
+    """{name: value} of an operating point kept as "name value" text, "#" lines left out."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split()
+            found[name] = float(value)
+    return found
+
+
+def sane_point(vdd=1.8):
+    return {"v(vdd)": vdd, "v(outp)": 1.2, "v(outn)": 1.2, "i(vdd)": -2.8e-3, "v(xdut.tail)": 0.0}

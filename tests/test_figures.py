@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from alegainsizer import figures
+from alegainsizer import figures, gain
+from conftest import CASES
 
 
 def test_straight_line():
@@ -28,25 +29,70 @@ def test_kink_keeps_the_steep_piece():
 
 
 def wiggle(size):
-    # deviations c (1, -1, -1, 1) sum to zero and have no first moment over x = 0..3,
+    # deviations c (1, -1, 0, -1, 1) sum to zero and have no first moment over x = 0..4,
     # so the fitted line stays 10 x and every point misses it by c exactly
-    control = [0, 1, 2, 3]
-    return control, [10 * x + size * sign for x, sign in zip(control, (1, -1, -1, 1))]
+    control = [0, 1, 2, 3, 4]
+    return control, [10 * x + size * sign for x, sign in zip(control, (1, -1, 0, -1, 1))]
 
 
 def test_deviation_just_inside_the_limit():
-    # 31.99 - 1.99 = 30 dB over the whole window
+    # 41.99 - 1.99 = 40 dB over the whole window
     found = figures.range_db(*wiggle(1.99))
-    assert (found.first, found.last) == (0, 3)
-    assert found.span_db == pytest.approx(30)
+    assert (found.first, found.last) == (0, 4)
+    assert found.span_db == pytest.approx(40)
 
 
 def test_deviation_just_past_the_limit():
-    # the whole window misses by 2.01. x = 1..3 has deviations (-c, -c, c), which
-    # its own line takes to (1, -2, 1) * 2c / 6, at most 1.34 dB, and spans 32.01 - 7.99 = 24.02 dB
+    # the whole window misses by 2.01, and no shorter part has the five points a range needs
     found = figures.range_db(*wiggle(2.01))
-    assert (found.first, found.last) == (1, 3)
-    assert found.span_db == pytest.approx(24.02)
+    assert found.span_db == 0
+    assert (found.first, found.last) == (0, 0)
+
+
+def steps(ramp):
+    """Flat at 0 dB, a straight ramp of len(ramp) points that starts 100 dB up, then flat at 300 dB."""
+    gains = [0.0] * 10 + list(ramp)
+    gains += [300.0] * (31 - len(gains))
+    return [0.02 * index for index in range(31)], gains
+
+
+def test_ramp_of_exactly_five_points_counts():
+    found = figures.range_db(*steps([100, 110, 120, 130, 140]))
+    assert found.span_db == pytest.approx(40)
+    assert (found.first, found.last) == (10, 14)
+
+
+def test_ramp_of_exactly_four_points_does_not_count():
+    # only the flat parts hold five points within 2 dB of a line
+    found = figures.range_db(*steps([100, 110, 120, 130]))
+    assert found.span_db == pytest.approx(0)
+
+
+def test_one_point_glitch_is_not_range():
+    # 2 dB per step over 31 points, point 6 at -240 dB: the straight part after it spans 2 * 23 = 46 dB,
+    # where a two-point part across the glitch would have counted 250 dB
+    control = [0.02 * index for index in range(31)]
+    gains = [2.0 * index for index in range(31)]
+    gains[6] = -240.0
+    found = figures.range_db(control, gains)
+    assert found.span_db == pytest.approx(46)
+    assert (found.first, found.last) == (7, 30)
+
+
+def test_three_point_runaway_of_the_k_equals_one_curve_is_not_range():
+    # the gain bench at tt on the record with K = 1: the load tail empties and the gain jumps
+    # 9.5 dB per step near 0.7 V, which the two-point parts used to count
+    points = gain.parse((CASES / "gain_k1_tt.txt").read_text())
+    control, gains = zip(*points)
+    found = figures.range_db(control, gains)
+    assert found.span_db < 45
+    assert found.last - found.first + 1 >= 5
+    assert found.stop < 0.7
+
+
+def test_fewer_points_than_a_range_needs_fail():
+    with pytest.raises(figures.FigureError, match="a range needs a part of 5"):
+        figures.range_db([0, 1, 2, 3], [0, 10, 20, 30])
 
 
 def test_error_keeps_the_sign_of_the_larger_deviation():

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from alegainsizer import figures, gain
-from conftest import ROOT
+from conftest import CASES, ROOT, read_listing, sane_point, write_raw
 
 CONTROL = [0.1 + index * 0.8 / 30 for index in range(31)]
 SLOPE = 75.0
@@ -28,6 +28,12 @@ def log(control, gains, levels=None):
 
 def result(gains, control=CONTROL):
     return gain.figures(gain.parse(log(control, gains)))
+
+
+def operating_points(folder, point=sane_point(), others=None):
+    """op_N.raw of every point of the bench; others gives some points a different operating point."""
+    for index in range(gain.POINTS):
+        write_raw(folder / f"op_{index}.raw", (others or {}).get(index, point))
 
 
 def bowed(size_db):
@@ -96,6 +102,7 @@ def test_repeated_vctrl_fails():
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     path = tmp_path / "run.log"
     path.write_text(log(CONTROL, bowed(-2.01)))
+    operating_points(tmp_path)
     (tmp_path / "prediction.csv").write_text(prediction([0] * 31))
     monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
     assert gain.main([str(path), "tt"]) == 0
@@ -157,9 +164,9 @@ def test_benches_use_the_record_window(record_dict):
             assert value == pytest.approx(wanted), f"{name}.sp has {param} = {value}, the record {wanted}"
 
 
-def prediction(shifts, corner="tt"):
+def prediction(shifts, corner="tt", control=CONTROL):
     rows = "".join(f"{corner},{vctrl:.6f},{value + shift:.4f},0\n"
-                   for vctrl, value, shift in zip(CONTROL, line(), shifts))
+                   for vctrl, value, shift in zip(control, line(control), shifts))
     return "# generated for a test\ncorner,vctrl,gain_db,x\n" + rows
 
 
@@ -195,6 +202,7 @@ def test_garbled_prediction_fails():
 
 def test_main_compares_with_the_corner_of_the_run(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(log(CONTROL, line()))
+    operating_points(tmp_path)
     (tmp_path / "prediction.csv").write_text(prediction([0.4] * 31, corner="ss_hot"))
     monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
     assert gain.main([str(tmp_path / "run.log"), "ss_hot"]) == 0
@@ -228,3 +236,53 @@ def test_missing_common_mode_fails():
     text = log(CONTROL, line()).replace("output_cm_v = 1.2\n", "", 1)
     with pytest.raises(gain.GainError, match="30 output common modes"):
         gain.parse(text)
+
+
+def test_point_outside_the_supply_is_refused(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(log(CONTROL, line()))
+    (tmp_path / "prediction.csv").write_text(prediction([0] * 31))
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    operating_points(tmp_path, others={30: {**sane_point(), "v(xdut.out2p)": 2.6}})
+    assert gain.main([str(tmp_path / "run.log"), "tt"]) == 1
+    assert "op_30.raw" in capsys.readouterr().err
+
+
+def test_missing_operating_point_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(log(CONTROL, line()))
+    (tmp_path / "prediction.csv").write_text(prediction([0] * 31))
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    operating_points(tmp_path)
+    (tmp_path / "op_12.raw").unlink()
+    assert gain.main([str(tmp_path / "run.log"), "tt"]) == 1
+    assert "op_12.raw: no raw file" in capsys.readouterr().err
+
+
+def test_false_point_at_tt_and_85_c_is_refused(tmp_path, monkeypatch, capsys):
+    # the run's log keeps its -242.6 dB point; only the operating point behind it tells it apart
+    case = CASES / "false_point"
+    (tmp_path / "run.log").write_text((case / "run.txt").read_text())
+    (tmp_path / "prediction.csv").write_text(prediction([0] * 31, control=[0.25 + index * 0.65 / 30
+                                                                             for index in range(31)]))
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    sane, false = read_listing(case / "op_5.txt"), read_listing(case / "op_6.txt")
+    operating_points(tmp_path, point=sane, others={6: false})
+    assert gain.main([str(tmp_path / "run.log"), "tt"]) == 1
+    assert "op_6.raw: 26 of 513 nodes" in capsys.readouterr().err
+
+    # judged on its figures alone, the glitch no longer counts as range either
+    points = gain.parse((case / "run.txt").read_text())
+    found = gain.figures(points)
+    assert 40 < found["range_db"] < 45
+    assert found["range_start_v"] > 0.38
+
+
+def test_retried_points_are_counted(tmp_path, monkeypatch, capsys):
+    text = log(CONTROL, line())
+    text = text.replace("vctrl = 0.1\n", "retried_vctrl = 0.1\nvctrl = 0.1\n", 1)
+    (tmp_path / "run.log").write_text(text)
+    (tmp_path / "prediction.csv").write_text(prediction([0] * 31))
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    operating_points(tmp_path)
+    assert gain.main([str(tmp_path / "run.log"), "tt"]) == 0
+    assert "retries = 1\n" in capsys.readouterr().out
+    assert gain.retries(log(CONTROL, line())) == 0

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from alegainsizer import psrr
+from conftest import sane_point, write_raw
 
 
 def db(magnitude):
@@ -45,6 +46,20 @@ def test_figure_printed_twice_fails():
 def test_main_prints_figures(tmp_path, capsys):
     path = tmp_path / "run.log"
     path.write_text(log())
+    write_raw(tmp_path / "op.raw", sane_point())
     assert psrr.main([str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["psrr_db"]) == pytest.approx(46.0206, abs=1e-3)
+
+
+def test_operating_point_outside_the_supply_is_refused(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(log())
+    write_raw(tmp_path / "op.raw", {**sane_point(), "v(xdut.xxcontrol.s1)": -19.8})
+    assert psrr.main([str(tmp_path / "run.log")]) == 1
+    assert "false operating point" in capsys.readouterr().err
+
+
+def test_missing_operating_point_fails(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(log())
+    assert psrr.main([str(tmp_path / "run.log")]) == 1
+    assert "no raw file" in capsys.readouterr().err

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from alegainsizer import cells, ngspice, saturation
+from alegainsizer import cells, ngspice, post, saturation
 from alegainsizer.saturation import Device, SaturationError
 from conftest import ROOT
 
@@ -141,3 +141,21 @@ def test_every_device_reported_at_tt(tmp_path):
     found = by_path(devices)
     for half in ("xm1_0", "xm2_0", "xm1_1", "xm2_1"):
         assert found[f"xdut.xxcell1.{half}"].margin > 0
+    assert post.within_supply(tmp_path / "op.raw", SaturationError) > 100
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit")
+def test_deck_loads_the_resistor_and_capacitor_corner():
+    low = saturation.deck(cells.Corner("ss_cold_low_rc", "ss", -40, 1.8, "low", "low"), 0.9)
+    assert "parameters_res_low.spice" in low and "rescap/res_low__cap_low.spice" in low
+    assert "parameters_fet_ss.spice" in low and "corners/ss.spice" in low
+    typical = saturation.deck(cells.Corner("tt", "tt", 27, 1.8), 0.9)
+    assert "rescap/res_typical__cap_typical.spice" in typical and "parameters_res_nom.spice" in typical
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit")
+@pytest.mark.parametrize("process, res, cap, kit", [("xx", "nom", "nom", "sky130A"), ("ss", "low", "high2", "sky130A"),
+                                                    ("tt", "nom", "nom", "nokit")])
+def test_unknown_corner_or_kit_fails(process, res, cap, kit):
+    with pytest.raises(ngspice.KitError):
+        ngspice.corner_models(process, res, cap, kit)
