@@ -180,3 +180,48 @@ One fresh reviewer read the specification and the plan of doc/vga.rst (bias, con
      - low
      - The gain bench prints each point's output common mode, and its post script refuses a point more than 0.15 V from V_CM.
      - tests/test_gain.py::test_false_operating_point_fails, in both directions.
+
+Probe of the supply rejection on the schematic
+----------------------------------------------
+
+A probe of the schematic VGA gave each group of devices its own supply source and read each group's share of the supply gain at the outputs, and ran the saturation check at a crossing that it did not cover. These are findings of measurement, not of a reviewer. The changes are sizes within the planned circuit (doc/vga.rst, section Supply rejection), so no fresh review of a changed plan was run. The last two rows were found while the fixes were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - PSRR 38.7 dB at ss, -40 C with low resistors and capacitors: the controller's VCTRL-side tail (xpt2) has 28 mV above its saturation voltage and 42.5 uS of output conductance, and its current reaches every cell's input tail, so the supply comes out as common mode. A mismatch draw there spreads PSRR from 33.9 to 41.5 dB. At ff and 125 C the cells' PMOS sources set it (42.6 dB).
+     - high
+     - PMOS mirror unit 16 / 2 in place of 8 / 2 (69 mV of margin at that crossing), cell sources 16 / 2 in place of 8 / 1, CMFB pair of two fingers per side.
+     - psrr at five corners (48.4 to 56.5 dB, ``signoff run signoff/vga.toml`` on commit c389968) and at six crossings (at least 47.6 dB, ``signoff sim signoff/crossings.toml psrr --schematic``, same commit); row psrr_mismatch at tt (51.1 to 56.0 dB in 20 samples); 20 samples at the cold crossing, 42.3 to 53.3 dB.
+   * - 2
+     - Each cell's common-mode impedance is 2.6 to 3.0 kOhm, the inverse of its common-mode loop's transconductance, flat from 10 kHz to 10 MHz, so capacitors on PBIAS or IBP win nothing. The what-if of a trim share t = 2 doubled that transconductance (44.8 dB at the crossing), but the common-mode loop then oscillates in the stage bench (ringing 36.8 against 0.02), and t = 1.5 rings at 0.18.
+     - high
+     - The trim share stays at 1. The CMFB pair's second finger raises its gm/ID at the same current (ringing at most 0.008 extracted).
+     - stage_cm_settling at five corners on the extracted cell; benches/probes/psrr_variants.py --stage with the variants of doc/vga.rst.
+   * - 3
+     - The loop's CMFB sense device (xmcsn) is out of saturation at sf, -40 C (-8.5 mV at both ends of the window), a crossing that the saturation check did not run. The check also loaded nominal resistors and capacitors at every corner.
+     - medium
+     - The loop's loads go from 16 / 2 to 16 / 1, so their diodes need less voltage. ``alegainsizer prove vga --saturation`` runs the five corners and the six crossings, each with its own resistor and capacitor corner.
+     - ``alegainsizer prove vga --saturation`` on commit c389968: every device outside the start-up branch saturated at eleven corners, worst +14.0 mV; tests/test_saturation.py::test_deck_loads_the_resistor_and_capacitor_corner.
+   * - 4
+     - At tt and 85 C the gain bench lands at VCTRL = 0.38 V on a false operating point (-242.6 dB, output common mode 1.251 V inside the guard), and range_db reads 218 dB from two points. The state is one of the kit's res_xhigh_po model, whose resistance turns negative beyond about 34 V across a unit: R_C's inner nodes at -24.6 V. Over 20 mismatch samples at tt such states appeared in 1 to 9 of 21 gain runs, depending on the design and the nodesets, in the sense resistors, the transconductor's degeneration and R_B as well.
+     - high
+     - The benches solve a point again by source stepping when the supply current lies outside 0 to 10 mA, the gain and psrr post scripts refuse an operating point with any node more than 50 mV outside the supply, and range_db counts only parts of at least five points. Nodesets of the controller's nodes made such states more frequent and are not used.
+     - tests/test_gain.py::test_false_point_at_tt_and_85_c_is_refused on the committed copy of that run (tests/cases/false_point); tests/test_post.py; tests/test_figures.py (a one-point glitch of -240 dB, the K = 1 run, parts of exactly four and five points); no false point in 42 gain runs at tt, 27 and 85 C, with the retry (doc/vga.rst, section False operating points).
+   * - 5
+     - With the new sizes the start-up bench failed at ss and -40 C: during the ramp one cell's sense midpoint ran off to -2.5e6 V and the outputs stayed at 2.19 V.
+     - high
+     - The start-up transient takes steps of at most 5 ns.
+     - row startup at five corners, settled 1.31 to 1.57 us (signoff run on commit c389968).
+   * - 6
+     - The gain error at ss and -40 C rose from 1.56 to 1.64 dB with the PMOS unit of 16 / 2, and the loop's offset 3 sigma from 2.18 to 3.15 mV with the shorter loads.
+     - low
+     - None: both keep their limits (2 dB, 20 mV). gain_error_stretch (1.5 dB) was missed before as well.
+     - gain_error and offset rows at five corners and 120 samples (signoff run on commit c389968).

@@ -1,7 +1,7 @@
 Gain cell
 =========
 
-The gain cell is a folded source-coupled pair with diode loads. The NMOS input pair M1, M2 sits on a tail sink of 2(I_B + I_C), and the NMOS diode loads M3, M4 are K times the input pair and sit on a second tail sink of 2(K I_B - I_C). PMOS sources at L = 1 um deliver (K + 1 + t) I_B into each output. The stage gain is gm1/gm3, which the square law writes as eq. (1), sqrt((1/K)(1 + x)/(K - x)) with x = I_C/I_B.
+The gain cell is a folded source-coupled pair with diode loads. The NMOS input pair M1, M2 sits on a tail sink of 2(I_B + I_C), and the NMOS diode loads M3, M4 are K times the input pair and sit on a second tail sink of 2(K I_B - I_C). PMOS sources at L = 2 um deliver (K + 1 + t) I_B into each output. The stage gain is gm1/gm3, which the square law writes as eq. (1), sqrt((1/K)(1 + x)/(K - x)) with x = I_C/I_B.
 
 Two res_xhigh_po resistors R_L from the outputs to a midpoint sense the common mode and set the gain ceiling. The load tail carries only the controller's current. Two matched NMOS trim sinks at OUTP and OUTN carry t I_B each when the common mode sits at V_CM, so a PMOS mirror error is taken up by the trim sinks and never passes through M3 and M4. The CMFB pair compares the midpoint with V_CM. The current of its midpoint side is copied through a PMOS mirror into an NMOS diode, whose gate drives the trim sinks at a ratio of 2t.
 
@@ -60,11 +60,11 @@ The sizing record (design/vga.sizing.json) holds K = 2, I_B = 50 uA and t = 1. F
      - 5 / 1
      - 6 per unit of current, 12 in each tail sink
    * - PMOS sources
-     - 8 / 1
+     - 16 / 2
      - 2 in the diode, 2(K + 1 + t) = 8 per side
    * - CMFB pair
      - 4 / 0.3
-     - 1 per side
+     - 2 per side
    * - CMFB PMOS diodes and copy
      - 4 / 0.3
      - 1 each
@@ -75,12 +75,12 @@ The sizing record (design/vga.sizing.json) holds K = 2, I_B = 50 uA and t = 1. F
      - 0.69 / 40
      - res_xhigh_po, about 116 kOhm each
 
-The first sizing was derived without the sizer from the architecture's probe table and one-cell ngspice probes. The PMOS sources were widened from 4 um to 8 um per finger when the three cells were first run together (doc/vga.rst). At 4 um their diode needed about 1.4 V, which left the I_B sink that feeds it only 0.3 to 0.5 V, so that sink's output conductance passed the supply into every output at -20 dB. A wider input pair widens the span, because it runs deeper in moderate inversion at the low end of the window. The trim mirror is kept small because its gate capacitance sits inside the common-mode loop, and the CMFB PMOS diodes are at L = 0.3 um to keep the CMFB pair in saturation at ss and -40 C. benches/probes/cmfb_variants.py compares these choices with the sizing they replaced.
+The first sizing was derived without the sizer from the architecture's probe table and one-cell ngspice probes. The PMOS sources were widened from 4 um to 8 um per finger when the three cells were first run together (doc/vga.rst), and taken from 8 / 1 to 16 / 2 and the CMFB pair from one finger to two per side for the VGA's supply rejection (doc/vga.rst, section Supply rejection). The longer sources pass less of the supply into the outputs at ff and 125 C, and the wider pair raises the common-mode loop's transconductance at the same current, which lowers the outputs' common-mode impedance. A larger trim share t would raise it more, but t = 1.5 and t = 2 made the common-mode loop ring (stage_cm_settling 0.09 to 74). At 4 um their diode needed about 1.4 V, which left the I_B sink that feeds it only 0.3 to 0.5 V, so that sink's output conductance passed the supply into every output at -20 dB. A wider input pair widens the span, because it runs deeper in moderate inversion at the low end of the window. The trim mirror is kept small because its gate capacitance sits inside the common-mode loop, and the CMFB PMOS diodes are at L = 0.3 um to keep the CMFB pair in saturation at ss and -40 C. benches/probes/cmfb_variants.py compares these choices with the sizing they replaced.
 
 Layout
 ------
 
-layout/gain_cell.tcl draws the cell with the kit's device generators in five rows, each inside a tap ring from the kit's guard-ring generator. From the top, the rows hold the PMOS devices in one n-well tied to VDD, the input pair with its dummies between the two diode loads (M3, dummy, M1, M2, M2, M1, dummy, M4), the tail mirrors, the CMFB pair with its bias and the trim sinks, and the two sense resistors. The substrate is tied only to VSS. Metal1 carries the gate rails and ring straps, metal2 the source and drain bars and the horizontal tracks, and metal3 the vertical drops and the side trunks. Every port is labelled on metal in the top cell. The cell measures 58.35 um by 49.72 um (2898.0 um2).
+layout/gain_cell.tcl draws the cell with the kit's device generators in five rows, each inside a tap ring from the kit's guard-ring generator. From the top, the rows hold the PMOS devices in one n-well tied to VDD, the input pair with its dummies between the two diode loads (M3, dummy, M1, M2, M2, M1, dummy, M4), the tail mirrors, the CMFB pair with its bias and the trim sinks, and the two sense resistors. The substrate is tied only to VSS. Metal1 carries the gate rails and ring straps, metal2 the source and drain bars and the horizontal tracks, and metal3 the vertical drops and the side trunks. Every port is labelled on metal in the top cell. The cell measures 58.35 um by 57.72 um (3364.8 um2, the figure gain_cell.area_um2 of ``signoff run signoff/vga.toml`` on commit c389968).
 
 Stage bench
 -----------
@@ -126,7 +126,7 @@ benches/stage.sp drives the cell from ideal bias currents that set x and loads i
 Results
 -------
 
-The cell is extracted with parasitics = "rc", so wire resistance is in the netlist that the rows judge. The figures below come from ``signoff run signoff/vga.toml`` on that netlist, run on the commit that turned on the resistance extraction (run logs in build/signoff/vga/spec/stage). The eq. (1) column is the square law from the bias currents.
+The cell is extracted with parasitics = "rc", so wire resistance is in the netlist that the rows judge. The figures below come from ``signoff run signoff/vga.toml`` on that netlist, run on commit c389968 (run logs in build/signoff/vga/spec/stage). The eq. (1) column is the square law from the bias currents.
 
 .. list-table:: Stage gain at 1 MHz (dB), extracted
    :header-rows: 1
@@ -139,32 +139,32 @@ The cell is extracted with parasitics = "rc", so wire resistance is in the netli
      - ff_hot
      - eq. (1)
    * - -0.6
-     - -13.34
-     - -13.46
-     - -13.35
-     - -13.45
-     - -13.63
+     - -13.31
+     - -13.43
+     - -13.33
+     - -13.43
+     - -13.60
      - -11.14
    * - 0
+     - -6.18
      - -6.21
-     - -6.25
-     - -6.19
-     - -6.20
-     - -6.26
+     - -6.17
+     - -6.18
+     - -6.23
      - -6.02
    * - 0.5
-     - -2.45
-     - -2.46
-     - -2.40
-     - -2.35
+     - -2.42
+     - -2.41
      - -2.37
+     - -2.32
+     - -2.33
      - -3.01
    * - 1.5
-     - 6.75
-     - 6.78
-     - 6.86
-     - 7.01
-     - 7.03
+     - 6.83
+     - 6.88
+     - 6.93
+     - 7.08
+     - 7.13
      - 3.98
 
 .. list-table:: Stage figures, extracted
@@ -177,36 +177,36 @@ The cell is extracted with parasitics = "rc", so wire resistance is in the netli
      - ff_cold
      - ff_hot
    * - span (dB)
-     - 20.08
-     - 20.24
-     - 20.21
-     - 20.46
-     - 20.66
+     - 20.14
+     - 20.31
+     - 20.26
+     - 20.51
+     - 20.73
    * - -3 dB frequency (MHz)
-     - 668
+     - 502
+     - 406
      - 547
-     - 726
-     - 779
-     - 585
+     - 592
+     - 438
    * - worst common-mode error (mV)
-     - 16.6
-     - 14.3
-     - 26.9
-     - 18.7
-     - 4.3
+     - 21.1
+     - 19.8
+     - 30.3
+     - 22.9
+     - 10.8
    * - supply gain to the worse output (dB)
-     - -54.4
-     - -36.1
-     - -34.0
-     - -41.4
-     - -36.6
+     - -35.3
+     - -42.6
+     - -26.5
+     - -31.1
+     - -43.3
    * - common-mode ringing
-     - 0.00015
-     - 0.00033
-     - 0.00007
-     - 0
-     - 0.00022
+     - 0.0039
+     - 0.0080
+     - 0.0015
+     - 0.0021
+     - 0.0069
 
-Over 20 mismatch samples at tt the span stays between 20.02 and 20.42 dB, the sigma of the top gain is 0.105 dB, and the common-mode error lies between -10.0 and 30.6 mV. The wire resistance takes 0.37 dB off the span at tt: the same run with capacitance only gave 20.45 dB.
+Over 20 mismatch samples at tt the span stays between 20.05 and 20.55 dB, the sigma of the top gain is 0.124 dB, and the worst common-mode error of each sample lies between 4.0 and 39.7 mV. The stage bench feeds the cell from ideal bias currents, so its supply gain is that of the cell alone. In the VGA the cell's bias comes from the mirrors, and the VGA's own psrr bench judges the supply (doc/vga.rst).
 
-The simulated span of 20.08 dB lies between the 15.1 dB of eq. (1) and the 30.2 dB that the current ratio gives in weak inversion, because the input pair runs in moderate inversion at the low end of the window. Near the centre the simulated gain lies within 0.6 dB of eq. (1). tests/test_theory.py holds the tt curve to both bounds and to eq. (1) within 1 dB at x = 0 and x = 0.5.
+The simulated span of 20.14 dB lies between the 15.1 dB of eq. (1) and the 30.2 dB that the current ratio gives in weak inversion, because the input pair runs in moderate inversion at the low end of the window. Near the centre the simulated gain lies within 0.6 dB of eq. (1). tests/test_theory.py holds the tt curve to both bounds and to eq. (1) within 1 dB at x = 0 and x = 0.5.

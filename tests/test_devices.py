@@ -72,9 +72,10 @@ def test_generator_follows_k(tmp_path, record_dict):
     text = out.read_text()
     # K = 1: loads as wide as the input pair, sources 2 (1 + 1 + trim) fingers
     fingers = round(2 * (2 + record_dict["gain_cell"]["trim"]))
-    width = fingers * record_dict["gain_cell"]["source"]["w"]
+    source = record_dict["gain_cell"]["source"]
+    width = fingers * source["w"]
     assert "xm3\n+ OUTN OUTN ltail VSS \n+ sky130_fd_pr__nfet_01v8\n+ w='8' l='0.3' nf='2'" in text
-    assert f"xmpn\n+ OUTN IBP VDD VDD \n+ sky130_fd_pr__pfet_01v8\n+ w='{width}' l='1' nf='{fingers}'" in text
+    assert f"xmpn\n+ OUTN IBP VDD VDD \n+ sky130_fd_pr__pfet_01v8\n+ w='{width}' l='{source['l']}' nf='{fingers}'" in text
 
 
 def test_generator_refuses_missing_and_garbled_records(tmp_path):

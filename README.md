@@ -42,7 +42,7 @@ The kit is sky130A under `$PDK_ROOT`. Versions are pinned in pyproject.toml and 
 | plots | `.venv/bin/alegainsizer predict gain_cell --plot build/signoff/vga/spec/stage_curve` | build/predict/gain_cell_CORNER.png, the prediction beside the extracted curve |
 | device names | `.venv/bin/alegainsizer check-netlist NETLIST` | nothing; fails on a device outside the allowed kit set |
 | proof | `.venv/bin/alegainsizer prove vga` | build/signoff/vga.sim.BENCH and build/prove/vga_CORNER.png; prints range, error, bandwidth, supply current, PSRR and slope per corner on the schematic, and the predicted against the simulated gain |
-| saturation | `.venv/bin/alegainsizer prove vga --saturation` | build/saturation; fails when a device outside the start-up branch leaves saturation |
+| saturation | `.venv/bin/alegainsizer prove vga --saturation` | build/saturation; fails when a device outside the start-up branch leaves saturation at one of the five corners or the six crossings of signoff/crossings.toml, or when an operating point has a node outside the supply |
 
 While designing, `signoff sim signoff/vga.toml stage --schematic` runs the stage bench on the schematic at every corner.
 
