@@ -1,11 +1,13 @@
 """Supply rejection of record variants at the eleven corners, on the schematic.
 
-Each variant changes fields of design/vga.sizing.json, has both generators write
-its netlists into build/probe/NAME, and runs the psrr bench (and, with --gain,
-the gain bench) through signoff sim at the locked corners and the crossings.
-With --samples N the psrr bench also runs N mismatch samples at tt.
+Each variant changes fields of design/vga.sizing.json, or of the record of the commit
+that --base names, has both generators write its netlists into build/probe/NAME, and
+runs the psrr bench through signoff sim at the locked corners and the crossings.
+--samples N adds N mismatch samples at tt, --gain the gain bench, --stage the gain
+cell's stage bench, --saturation the saturation check, and --false-points counts the
+gain runs at tt over 20 samples that refuse a false operating point.
 
-    .venv/bin/python benches/probes/psrr_variants.py [--gain] [--samples 20] [NAME ...]
+    .venv/bin/python benches/probes/psrr_variants.py [--base COMMIT] [--gain] [--stage] [NAME ...]
 """
 
 import argparse
@@ -40,9 +42,6 @@ VARIANTS = {
         "offset_loop.amp.load.l": 1},
     "trim 2, cmfb loads 8 / 0.3, loop loads 16 / 1": {
         "gain_cell.trim": 2, "gain_cell.cmfb_load.w": 8, "offset_loop.amp.load.l": 1},
-    "tail 16 / 2": {"offset_loop.amp.load.l": 1},
-    "tail 16 / 2, cmfb pair 2": {"gain_cell.cmfb_pair.fingers": 2, "offset_loop.amp.load.l": 1},
-    "tail 24 / 2, cmfb pair 2": {"gain_cell.cmfb_pair.fingers": 2, "offset_loop.amp.load.l": 1},
     "loop loads 16 / 1": {"offset_loop.amp.load.l": 1},
     "unit 16": {"bias.pmos_unit.w": 16},
     "sources 16 / 2": {"gain_cell.source.l": 2, "gain_cell.source.w": 16},
@@ -122,22 +121,6 @@ def config(name, folder):
     return path
 
 
-# a device of the vga netlist resized to (w per finger, l, fingers), for what the record cannot say yet
-EDITS = {
-    "tail 16 / 2": {"xpt1": (16, 2, 12), "xpt2": (16, 2, 12)},
-    "tail 16 / 2, cmfb pair 2": {"xpt1": (16, 2, 12), "xpt2": (16, 2, 12)},
-    "tail 24 / 2, cmfb pair 2": {"xpt1": (24, 2, 12), "xpt2": (24, 2, 12)},
-}
-
-
-def resize(netlist, instance, w, l, nf):
-    pattern = re.compile(rf"(^{instance}\n\+ [^\n]*\n\+ sky130_fd_pr__[np]fet_01v8\n\+ )w='[^']*' l='[^']*' nf='[^']*'", re.M)
-    changed, count = pattern.subn(lambda m: f"{m.group(1)}w='{w * nf:g}' l='{l:g}' nf='{nf}'", netlist)
-    if count != 1:
-        raise SystemExit(f"psrr_variants: {instance} not found")
-    return changed
-
-
 def base_record(commit):
     """The record as committed, or as it stood at an earlier commit."""
     if not commit:
@@ -154,9 +137,6 @@ def build(name, fields, commit=None):
     for cell in ("gain_cell", "vga"):
         subprocess.run([str(HDL), str(ROOT / "generators" / f"{cell}.py"), str(folder / "vga.sizing.json"),
                         str(folder / f"{cell}.spice")], check=True, cwd=ROOT / "generators")
-    netlist = folder / "vga.spice"
-    for instance, size in EDITS.get(name, {}).items():
-        netlist.write_text(resize(netlist.read_text(), instance, *size))
     return folder, config(slug(name), folder)
 
 
