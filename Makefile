@@ -5,9 +5,9 @@ VENV := .venv
 HDL := .venv-hdl
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venvs tables theory size predict saturation netlist layout signoff test clean
+.PHONY: all venvs tables theory size predict saturation netlist layout guard-ring signoff test clean
 
-all: size netlist layout predict saturation signoff
+all: size netlist layout guard-ring predict saturation signoff
 
 venvs: $(VENV)/.done $(HDL)/.done
 
@@ -46,7 +46,7 @@ predict: tables netlist
 saturation: netlist $(VENV)/.done
 	$(VENV)/bin/alegainsizer prove vga --saturation
 
-netlist: build/netlist/gain_cell.spice build/netlist/vga.spice
+netlist: build/netlist/gain_cell.spice build/netlist/vga.spice build/netlist/vga_offset_loop.spice
 
 build/netlist/gain_cell.spice: generators/gain_cell.py $(RECORD) $(HDL)/.done
 	$(HDL)/bin/python generators/gain_cell.py $(RECORD) $@
@@ -54,12 +54,25 @@ build/netlist/gain_cell.spice: generators/gain_cell.py $(RECORD) $(HDL)/.done
 build/netlist/vga.spice: generators/vga.py generators/gain_cell.py $(RECORD) $(HDL)/.done
 	$(HDL)/bin/python generators/vga.py $(RECORD) $@
 
-layout: build/layout/gain_cell.gds
+build/netlist/vga_offset_loop.spice: generators/offset_loop.py generators/vga.py generators/gain_cell.py $(RECORD) $(HDL)/.done
+	$(HDL)/bin/python generators/offset_loop.py $(RECORD) $@
 
-build/layout/gain_cell.gds: layout/gain_cell.tcl $(RECORD)
+layout: build/layout/gain_cell.gds build/layout/vga_offset_loop.gds
+
+build/layout/gain_cell.gds: layout/gain_cell.tcl layout/geometry.tcl $(RECORD)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/layout
 	GAIN_CELL_RECORD=$(RECORD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/gain_cell.tcl < /dev/null
+
+build/layout/vga_offset_loop.gds: layout/offset_loop.tcl layout/geometry.tcl $(RECORD)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/layout
+	OFFSET_LOOP_RECORD=$(RECORD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/offset_loop.tcl < /dev/null
+
+# the project's own check of the ring around the integrator, which the kit's DRC deck does not ask for
+guard-ring: build/layout/vga_offset_loop.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/guard_ring.py build/layout/vga_offset_loop.gds
 
 signoff: netlist layout $(VENV)/.done
 	signoff run signoff/vga.toml

@@ -3,11 +3,12 @@
 import math
 import sys
 
-from . import post
+from . import post, record
 
 SOLUTIONS = ("first_", "")
-NAMES = tuple(f"{solution}{node}_v" for solution in SOLUTIONS for node in ("outp", "outn", "ainp", "ainn")) + \
-    tuple(f"{solution}{device}_a" for solution in SOLUTIONS for device in ("gmp", "gmn"))
+NAMES = tuple(f"{solution}{node}_v" for solution in SOLUTIONS
+              for node in ("outp", "outn", "ainp", "ainn", "gsp", "gsn")) + \
+    tuple(f"{solution}ladder_a" for solution in SOLUTIONS)
 # at DC no current flows in the integrator's resistors (OUTP to ainn, OUTN to ainp), so a drop across
 # one marks an unsettled solution; 20 uV is 0.2 nA in 100 kOhm, and a false one showed 8 mV
 DROP_LIMIT = 20e-6
@@ -21,11 +22,11 @@ class OffsetError(ValueError):
     pass
 
 
-def parse(text):
+def parse(text, units=None):
     found = post.single_figures(text, NAMES, OffsetError)
     if not all(math.isfinite(value) for value in found.values()):
         raise OffsetError("an output voltage is not finite")
-    return choose(found)
+    return choose(found, units or record_units())
 
 
 def drop(found, solution):
@@ -51,7 +52,21 @@ def check(found, solution):
     return None
 
 
-def choose(found):
+def correction(found, solution, units):
+    """The current in uA that the transconductor's degeneration carries from one side to the other.
+
+    Half the difference of the pair's drain currents is this current plus half the mismatch of
+    their tails. The degeneration is units ladder units in series, and the ladder's ladder_units
+    units carry the ladder current from VREF.
+    """
+    ladder = found[f"{solution}ladder_a"]
+    if ladder <= 0:
+        raise OffsetError(f"ladder current {ladder:g} A: the bias is off")
+    degeneration = units["degeneration"] * VCM / (units["ladder"] * ladder)
+    return 1e6 * abs(found[f"{solution}gsp_v"] - found[f"{solution}gsn_v"]) / degeneration
+
+
+def choose(found, units):
     """The refined solution's outputs where it is a DC solution, else the first one's; neither fails."""
     reasons = []
     for solution in ("", "first_"):
@@ -59,9 +74,16 @@ def choose(found):
         if reason is None:
             return {"outp_v": found[f"{solution}outp_v"], "outn_v": found[f"{solution}outn_v"],
                     "refined": 1.0 if solution == "" else 0.0,
-                    "correction_ua": 0.5e6 * abs(found[f"{solution}gmp_a"] - found[f"{solution}gmn_a"])}
+                    "correction_ua": correction(found, solution, units)}
         reasons.append(reason)
     raise OffsetError("; ".join(reasons))
+
+
+def record_units(path=record.DEFAULT):
+    """Ladder and degeneration units of the sizing record."""
+    sizing = record.load(path)
+    return {"ladder": sizing["bias"]["ladder_units"],
+            "degeneration": sizing["offset_loop"]["gm"]["degeneration_units"]}
 
 
 def figures(outputs):
@@ -75,7 +97,8 @@ def figures(outputs):
 
 
 def main(argv=None):
-    return post.run("offset", argv, lambda log, corner: figures(parse(log.read_text())), (OffsetError,))
+    return post.run("offset", argv, lambda log, corner: figures(parse(log.read_text())),
+                    (OffsetError, record.RecordError))
 
 
 if __name__ == "__main__":

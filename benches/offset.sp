@@ -21,7 +21,8 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 * operating point is found at the default tolerance first and then refined. Where the refined run
 * falls back to ngspice's transient op, the integrator may not have settled; at DC its resistors
 * carry no current, so each prints the amplifier's inputs beside the outputs for the post script,
-* and the drain currents of the transconductor pair, whose half difference is the correction
+* and the transconductor's sources and the ladder current, from which it takes the correction
+* (device currents are not probed, since extraction renumbers the devices)
 op
 * a supply current outside 0 to 10 mA marks a false operating point (the kit's res_xhigh_po has
 * solutions with tens of volts inside it): solve again from scratch, by source stepping
@@ -38,19 +39,19 @@ echo "first_outp_v = $&v(OUTP)"
 echo "first_outn_v = $&v(OUTN)"
 echo "first_ainp_v = $&v(xdut.xxloop.ainp)"
 echo "first_ainn_v = $&v(xdut.xxloop.ainn)"
-let gmp = @m.xdut.xxloop.xmg1.msky130_fd_pr__nfet_01v8[id]
-echo "first_gmp_a = $&gmp"
-let gmn = @m.xdut.xxloop.xmg2.msky130_fd_pr__nfet_01v8[id]
-echo "first_gmn_a = $&gmn"
+echo "first_gsp_v = $&v(xdut.xxloop.gs1)"
+echo "first_gsn_v = $&v(xdut.xxloop.gs2)"
+let ladder = -i(vref)
+echo "first_ladder_a = $&ladder"
 option reltol=1e-6
 op
 echo "outp_v = $&v(OUTP)"
 echo "outn_v = $&v(OUTN)"
 echo "ainp_v = $&v(xdut.xxloop.ainp)"
 echo "ainn_v = $&v(xdut.xxloop.ainn)"
-let gmp = @m.xdut.xxloop.xmg1.msky130_fd_pr__nfet_01v8[id]
-echo "gmp_a = $&gmp"
-let gmn = @m.xdut.xxloop.xmg2.msky130_fd_pr__nfet_01v8[id]
-echo "gmn_a = $&gmn"
+echo "gsp_v = $&v(xdut.xxloop.gs1)"
+echo "gsn_v = $&v(xdut.xxloop.gs2)"
+let ladder = -i(vref)
+echo "ladder_a = $&ladder"
 .endc
 .end

@@ -8,7 +8,9 @@ if {![info exists gain_cell_sourced]} {
     quit -noprompt
 }
 
-package require json
+source [file join [file dirname [info script]] geometry.tcl]
+set prefix gc_
+set draft gain_cell_draft
 
 # sizing record and counts
 
@@ -18,17 +20,7 @@ if {[info exists ::env(GAIN_CELL_RECORD)]} {
 }
 set outdir build/layout
 file mkdir $outdir
-
-set stream [open $record]
-set cell [dict get [json::json2dict [read $stream]] gain_cell]
-close $stream
-
-proc whole {value what} {
-    if {$value <= 0 || abs($value - round($value)) > 1e-9} {
-        error "$what is $value, not a positive whole number of units"
-    }
-    return [expr {int(round($value))}]
-}
+set cell [dict get [read_record $record] gain_cell]
 
 set k [dict get $cell k]
 set trim [dict get $cell trim]
@@ -46,241 +38,6 @@ set cmfb_pair [dict get $cell cmfb_pair]
 set cmfb_load [dict get $cell cmfb_load]
 set trim_mirror [dict get $cell trim_mirror]
 set sense [dict get $cell sense]
-
-set sense_widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
-set sense_suffix ""
-foreach {width suffix} $sense_widths {
-    if {abs([dict get $sense w] - $width) < 1e-6} {set sense_suffix $suffix}
-}
-if {$sense_suffix eq ""} {
-    error "sense width [dict get $sense w] is not a res_xhigh_po width"
-}
-
-# geometry helpers, all in um
-
-proc internal {value} {expr {int(round($value * 200.0))}}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
-        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-set wires {}
-set spacing {m1 0.14 m2 0.14 m3 0.3}
-
-proc wire {net layer x1 y1 x2 y2} {
-    lappend ::wires [list $net $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-    rect $layer $x1 $y1 $x2 $y2
-}
-
-set cuts {}
-
-proc via1 {net x y} {
-    lappend ::cuts [list via1 $x $y]
-    wire $net m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    wire $net m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {net x y} {
-    lappend ::cuts [list via2 $x $y]
-    wire $net m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    wire $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc stack {net x y} {
-    via1 $net $x $y
-    via2 $net $x $y
-}
-
-proc hbar {net layer y x1 x2 {height 0.4}} {
-    set half [expr {$height / 2.0}]
-    wire $net $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vbar {net layer x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    wire $net $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# m3 drop from a via2 at (x, y1) to a channel track at y2
-proc pin {net x y1 y2} {
-    via2 $net $x $y1
-    vbar $net m3 $x $y1 $y2
-    via2 $net $x $y2
-}
-
-# transistors
-
-set devices [dict create]
-
-proc transistor {name kind w l nf args} {
-    set device [dict create name $name kind $kind w $w l $l nf $nf topc 1 botc 0 gap 0.6]
-    foreach {key value} $args {dict set device $key $value}
-    dict set ::devices $name $device
-    return $name
-}
-
-proc field {name key} {dict get $::devices $name $key}
-
-proc pitch {name} {expr {[field $name l] + 0.29}}
-
-proc half_width {name} {expr {([field $name nf] * [pitch $name] + 0.29) / 2.0}}
-
-proc poly_contact {name} {expr {[field $name kind] eq "pfet" ? 0.32 : 0.275}}
-
-# diffusion contact i, drains on even i
-proc contact {name i} {
-    expr {[field $name x] + ($i - [field $name nf] / 2.0) * [pitch $name]}
-}
-
-proc drains {name} {
-    set list {}
-    for {set i 0} {$i <= [field $name nf]} {incr i 2} {lappend list [contact $name $i]}
-    return $list
-}
-
-proc sources {name} {
-    set list {}
-    for {set i 1} {$i <= [field $name nf]} {incr i 2} {lappend list [contact $name $i]}
-    return $list
-}
-
-# the generator centres the bounding box, not the diffusion, when one gate contact is left out
-proc draw_offset {name} {
-    set edge [expr {[field $name w] / 2.0}]
-    set pad [expr {$edge + [poly_contact $name] + 0.165}]
-    set top [expr {[field $name topc] ? $pad : $edge + 0.13}]
-    set bottom [expr {[field $name botc] ? $pad : $edge + 0.13}]
-    expr {($top - $bottom) / 2.0}
-}
-
-proc draw_transistor {name} {
-    set kind sky130_fd_pr__[field $name kind]_01v8
-    set params [dict merge [sky130::${kind}_defaults] [list w [field $name w] l [field $name l] \
-        nf [field $name nf] guard 0 topc [field $name topc] botc [field $name botc]]]
-    load gc_$name
-    sky130::${kind}_draw $params
-}
-
-proc place_transistor {name} {
-    box values 0 0 0 0
-    set y [expr {[field $name y] + [draw_offset $name]}]
-    getcell gc_$name child 0 0 parent [internal [field $name x]] [internal $y]
-}
-
-# m1 rail over the gate contacts, wide enough for a via, returning the via height
-proc gate_rail {net side names {extra {}}} {
-    set first [lindex $names 0]
-    set w [field $first w]
-    set inner [expr {$w / 2.0 + [poly_contact $first] - 0.115}]
-    set outer [expr {$inner + 0.5}]
-    set x1 1e9
-    set x2 -1e9
-    foreach name $names {
-        set pad [expr {max([field $name l] - 0.16, 0.17) / 2.0 + 0.06}]
-        set nf [field $name nf]
-        set x1 [expr {min($x1, [contact $name 0] + [pitch $name] / 2.0 - $pad)}]
-        set x2 [expr {max($x2, [contact $name $nf] - [pitch $name] / 2.0 + $pad)}]
-    }
-    foreach x $extra {
-        set x1 [expr {min($x1, $x - 0.18)}]
-        set x2 [expr {max($x2, $x + 0.18)}]
-    }
-    set y [field $first y]
-    if {$side eq "top"} {
-        wire $net m1 $x1 [expr {$y + $inner}] $x2 [expr {$y + $outer}]
-        return [expr {$y + $inner + 0.25}]
-    }
-    wire $net m1 $x1 [expr {$y - $outer}] $x2 [expr {$y - $inner}]
-    return [expr {$y - $inner - 0.25}]
-}
-
-# height of a source or drain bar above the centre line, inside the narrowest stripes it taps
-proc level {names} {
-    set level 1.4
-    foreach name $names {set level [expr {min($level, [field $name w] / 2.0 - 0.2)}]}
-    return $level
-}
-
-# m2 bar across the stripes, with a via1 on each stripe in taps
-proc sd_bar {net y taps} {
-    hbar $net m2 $y [expr {[tcl::mathfunc::min {*}$taps] - 0.18}] [expr {[tcl::mathfunc::max {*}$taps] + 0.18}]
-    foreach x $taps {via1 $net $x $y}
-}
-
-# gate rail, drain bar and the m2 strap between them for a diode-connected device
-proc diode {net names index bar} {
-    set device [lindex $names 0]
-    set x [contact $device $index]
-    set rail [gate_rail $net top $names [list $x]]
-    sd_bar $net $bar [drains $device]
-    via1 $net $x $rail
-    vbar $net m2 $x $bar $rail 0.36
-    return $rail
-}
-
-proc place_row {names y0 x0} {
-    set cursor $x0
-    set first 1
-    foreach name $names {
-        if {!$first} {set cursor [expr {$cursor + [field $name gap]}]}
-        set first 0
-        dict set ::devices $name x [expr {$cursor + [half_width $name]}]
-        dict set ::devices $name y $y0
-        set cursor [expr {$cursor + 2 * [half_width $name]}]
-    }
-}
-
-proc row_width {names} {
-    set width 0
-    set first 1
-    foreach name $names {
-        if {!$first} {set width [expr {$width + [field $name gap]}]}
-        set first 0
-        set width [expr {$width + 2 * [half_width $name]}]
-    }
-    return $width
-}
-
-# reach of a row above and below its centre line, for devices and then for m2
-proc row_reach {names} {
-    set top 0
-    set bottom 0
-    foreach name $names {
-        set edge [expr {[field $name w] / 2.0}]
-        set rail [expr {$edge + [poly_contact $name] + 0.385}]
-        set top [expr {max($top, [field $name topc] ? $rail : $edge + 0.13)}]
-        set bottom [expr {max($bottom, [field $name botc] ? $rail : $edge + 0.13)}]
-    }
-    return [list $top $bottom [expr {$top - 0.07}] [expr {$bottom - 0.07}]]
-}
-
-# tap rings from the kit's guard ring, in their own cells
-
-proc ring {name kind x1 y1 x2 y2} {
-    if {$kind eq "ptap"} {
-        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
-    } else {
-        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    }
-    load gc_$name
-    box values 0 0 0 0
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sky130::ruleset $types \
-        {viagb 100 viagt 100 viagl 90 viagr 90}]
-    load gain_cell_draft
-    box values 0 0 0 0
-    getcell gc_$name child 0 0 parent [internal [expr {($x1 + $x2) / 2.0}]] [internal [expr {($y1 + $y2) / 2.0}]]
-
-    # the ring's side and end contacts leave short m1 gaps at the corners
-    set net [expr {$kind eq "ptap" ? "VSS" : "VDD"}]
-    foreach x [list $x1 $x2] {
-        wire $net m1 [expr {$x - 0.115}] [expr {$y1 - 0.115}] [expr {$x + 0.115}] [expr {$y2 + 0.115}]
-    }
-}
 
 # devices
 
@@ -342,7 +99,7 @@ set row_d [list \
 
 foreach name [dict keys $devices] {draw_transistor $name}
 
-set sense_device sky130_fd_pr__res_xhigh_po_$sense_suffix
+set sense_device [resistor_device [dict get $sense w]]
 load gc_sense
 sky130::${sense_device}_draw [dict merge [sky130::${sense_device}_defaults] \
     [list w [dict get $sense w] l [dict get $sense l] guard 0]]
@@ -356,8 +113,6 @@ set sense_shift 1.5
 # floorplan
 # rows from the bottom: E sense resistors, D CMFB and trim, C tail mirrors, B input pair, A PMOS
 
-set ring_gap 0.585
-set track_pitch 0.8
 set channel_ab {INP OUTP OUTN cd2 trimg cd1}
 set channel_bc {ILOAD ITAIL ltail tail INN}
 set channel_cd {OUTP OUTN trimg cd2 cd1 VCM IBN}
@@ -367,25 +122,6 @@ set width_nmos [tcl::mathfunc::max [row_width $row_b] [row_width $row_c] [row_wi
     [expr {2 * $sense_reach + $sense_shift + 1.0}]]
 set width_a [row_width $row_a]
 set centre [expr {$width_nmos / 2.0}]
-
-# the first track sits 0.6 um above the lower row's m2 and the last 0.6 um below the upper row's
-proc row_distance {lower upper tracks} {
-    lassign $lower top_lower - m2_top_lower -
-    lassign $upper - bottom_upper - m2_bottom_upper
-    set routed [expr {$m2_top_lower + 1.2 + ($tracks - 1) * $::track_pitch + $m2_bottom_upper}]
-    set ringed [expr {$top_lower + $bottom_upper + 2 * $::ring_gap + 0.17 + 1.5}]
-    expr {max($routed, $ringed)}
-}
-
-proc tracks {names y_lower} {
-    set y [expr {$y_lower + 0.6}]
-    set list {}
-    foreach name $names {
-        lappend list $name $y
-        set y [expr {$y + $::track_pitch}]
-    }
-    return $list
-}
 
 set sense_pitch 2.0
 set reach_e [list [expr {$sense_pitch + 0.765}] 0.765 [expr {$sense_pitch + 0.2}] 0.2]
@@ -449,32 +185,6 @@ ring ring_b ptap $ring_left $ring_b_bottom $ring_right $ring_b_top
 ring ring_c ptap $ring_left $ring_c_bottom $ring_right $ring_c_top
 ring ring_d ptap $ring_left $ring_d_bottom $ring_right $ring_d_top
 ring ring_e ptap $ring_left $ring_e_bottom $ring_right $ring_e_top
-
-# tracks are drawn last, across every via recorded on them
-set track_taps [dict create]
-
-proc track_y {channel net} {dict get [set ::track_$channel] $net}
-
-proc tap {channel net x} {
-    dict lappend ::track_taps "$channel $net" $x
-}
-
-proc drop {channel net x y} {
-    set track [track_y $channel $net]
-    if {[dict exists $::track_taps "$channel $net"]} {
-        foreach other [dict get $::track_taps "$channel $net"] {
-            # a second via this close would break via2 spacing, so join the first one on m3
-            if {abs($other - $x) < 0.7} {
-                via2 $net $x $y
-                vbar $net m3 $x $y $track
-                hbar $net m3 $track [expr {min($x, $other) - 0.2}] [expr {max($x, $other) + 0.2}]
-                return
-            }
-        }
-    }
-    pin $net $x $y $track
-    tap $channel $net $x
-}
 
 # row A: PMOS sources and CMFB loads
 
@@ -641,11 +351,7 @@ foreach {channel net side} {ab INP left bc INN left bc ITAIL right bc ILOAD righ
     tap $channel $net [set edge_$side]
 }
 
-dict for {key xs} $track_taps {
-    lassign $key channel net
-    hbar $net m2 [track_y $channel $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.19}]
-}
+draw_tracks
 
 # VSS straps between the NMOS rings, on the ring sides
 foreach x [list $ring_left $ring_right] {
@@ -655,46 +361,7 @@ foreach x [list $ring_left $ring_right] {
     }
 }
 
-# spacing check of the painted routing
-proc gap {a b} {
-    lassign $a - - ax1 ay1 ax2 ay2
-    lassign $b - - bx1 by1 bx2 by2
-    set dx [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}]
-    set dy [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]
-    expr {hypot($dx, $dy)}
-}
-set clashes 0
-set count [llength $wires]
-for {set i 0} {$i < $count} {incr i} {
-    set a [lindex $wires $i]
-    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-        set b [lindex $wires $j]
-        if {[lindex $a 1] ne [lindex $b 1] || [lindex $a 0] eq [lindex $b 0]} continue
-        if {[gap $a $b] < [dict get $spacing [lindex $a 1]] - 1e-6} {
-            puts "gain_cell: [lindex $a 1] clash between $a and $b"
-            incr clashes
-        }
-    }
-}
-
-set cut_rules {via1 {0.15 0.17} via2 {0.2 0.2}}
-set count [llength $cuts]
-for {set i 0} {$i < $count} {incr i} {
-    lassign [lindex $cuts $i] layer ax ay
-    lassign [dict get $cut_rules $layer] size rule
-    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-        lassign [lindex $cuts $j] other bx by
-        if {$other ne $layer} continue
-        set dx [expr {abs($ax - $bx) - $size}]
-        set dy [expr {abs($ay - $by) - $size}]
-        if {$ax == $bx && $ay == $by} continue
-        set distance [expr {$dx > 0 && $dy > 0 ? hypot($dx, $dy) : max($dx, $dy)}]
-        if {$distance < $rule - 1e-6} {
-            puts "gain_cell: $layer cuts too close at ($ax, $ay) and ($bx, $by)"
-            incr clashes
-        }
-    }
-}
+set clashes [check_routing gain_cell]
 
 # flat cell, ports and output
 
@@ -715,17 +382,8 @@ set ports [list \
     IBN m2 [expr {$edge_right - 0.1}] [track_y cd IBN] \
     VCM m2 [expr {$edge_right - 0.1}] [track_y cd VCM]]
 
-set index 0
-foreach {name layer x y} $ports {
-    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] \
-        [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
-    label $name c $layer
-    port make [incr index]
-}
-
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "gain_cell: %.2f um x %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+label_ports $ports
+report_size gain_cell
 
 gds write $outdir/gain_cell.gds
 save $outdir/gain_cell.mag

@@ -3,15 +3,20 @@ import pytest
 from alegainsizer import offset
 
 
-def log(outp="1.205", outn="1.195", first=None, drop=0.0, first_drop=0.0, refined_currents=(15e-6, 15e-6)):
+UNITS = {"ladder": 16, "degeneration": 1}
+# 1.2 V across 16 units of 12 kOhm
+LADDER = 1.2 / (16 * 12e3)
+
+
+def log(outp="1.205", outn="1.195", first=None, drop=0.0, first_drop=0.0, refined_sources=(0.5, 0.5)):
     """A bench log: the first and the refined solution, each with the integrator's inputs.
 
     The first solution copies the refined one unless given; drop puts that many volts across the
-    OUTP resistor (ainn below OUTP). The transconductor's drains carry 15 uA each in the first solution
-    and refined_currents in the refined one.
+    OUTP resistor (ainn below OUTP). The transconductor's sources sit at 0.5 V each in the first
+    solution and at refined_sources in the refined one, and the ladder carries LADDER in both.
     """
     lines = ["Circuit: offset bench"]
-    currents = (15e-6, refined_currents)
+    sources = ((0.5, 0.5), refined_sources)
     for prefix, (p, n), d in (("first_", first or (outp, outn), first_drop), ("", (outp, outn), drop)):
         if p is not None:
             lines.append(f"{prefix}outp_v = {p}")
@@ -19,58 +24,64 @@ def log(outp="1.205", outn="1.195", first=None, drop=0.0, first_drop=0.0, refine
         if n is not None:
             lines.append(f"{prefix}outn_v = {n}")
             lines.append(f"{prefix}ainp_v = {n}")
-        lines.append(f"{prefix}gmp_a = {currents[0] if prefix else currents[1][0]}")
-        lines.append(f"{prefix}gmn_a = {currents[0] if prefix else currents[1][1]}")
+        gsp, gsn = sources[1 if prefix == "" else 0]
+        lines.append(f"{prefix}gsp_v = {gsp}")
+        lines.append(f"{prefix}gsn_v = {gsn}")
+        lines.append(f"{prefix}ladder_a = {LADDER}")
     return "\n".join(lines) + "\n"
 
 
+def parse(text):
+    return offset.parse(text, UNITS)
+
+
 def test_higher_outp_reads_positive():
-    assert offset.figures(offset.parse(log()))["vos_mv"] == pytest.approx(10.0)
-    assert offset.figures(offset.parse(log("1.195", "1.205")))["vos_mv"] == pytest.approx(-10.0)
+    assert offset.figures(parse(log()))["vos_mv"] == pytest.approx(10.0)
+    assert offset.figures(parse(log("1.195", "1.205")))["vos_mv"] == pytest.approx(-10.0)
 
 
 def test_just_past_twenty_millivolts():
-    assert offset.figures(offset.parse(log("1.21005", "1.18995")))["vos_mv"] == pytest.approx(20.1)
+    assert offset.figures(parse(log("1.21005", "1.18995")))["vos_mv"] == pytest.approx(20.1)
 
 
 @pytest.mark.parametrize("outp, outn", [(None, "1.2"), ("1.2", None)])
 def test_missing_output_fails(outp, outn):
     with pytest.raises(offset.OffsetError, match="missing"):
-        offset.parse(log(outp, outn))
+        parse(log(outp, outn))
 
 
 def test_garbled_output_fails():
     with pytest.raises(offset.OffsetError, match="unreadable"):
-        offset.parse(log("1.2V"))
+        parse(log("1.2V"))
 
 
 def test_printed_twice_fails():
     with pytest.raises(offset.OffsetError, match="twice"):
-        offset.parse(log() + "outp_v = 1.2\n")
+        parse(log() + "outp_v = 1.2\n")
 
 
 def test_unsettled_refined_solution_gives_way_to_the_first():
     # the refined run fell back to the transient op and left 8 mV across the OUTP resistor
-    found = offset.parse(log("1.21281", "1.20463", first=("1.20917", "1.20857"), drop=8.3e-3))
+    found = parse(log("1.21281", "1.20463", first=("1.20917", "1.20857"), drop=8.3e-3))
     assert found["refined"] == 0
     assert offset.figures(found)["vos_mv"] == pytest.approx(0.6)
 
 
 @pytest.mark.parametrize("drop, refined", [(21e-6, 0), (19e-6, 1)])
 def test_resistor_drop_just_past_the_limit(drop, refined):
-    found = offset.parse(log("1.2052", "1.1952", first=("1.205", "1.195"), drop=drop))
+    found = parse(log("1.2052", "1.1952", first=("1.205", "1.195"), drop=drop))
     assert found["refined"] == refined
 
 
 def test_no_settled_solution_fails():
     with pytest.raises(offset.OffsetError, match="unsettled"):
-        offset.parse(log(drop=1e-3, first_drop=1e-3))
+        parse(log(drop=1e-3, first_drop=1e-3))
 
 
 @pytest.mark.parametrize("level", ["2.4", "0.6"])
 def test_false_operating_point_fails(level):
     with pytest.raises(offset.OffsetError, match="false operating point"):
-        offset.parse(log(level, level))
+        parse(log(level, level))
 
 
 def test_main_prints_the_offset(tmp_path, capsys):
@@ -83,21 +94,36 @@ def test_main_prints_the_offset(tmp_path, capsys):
 def test_output_outside_the_supply_fails(outp, outn):
     # both pairs centre near 1.2 V, so only the supply range tells them from a real offset
     with pytest.raises(offset.OffsetError, match="outside the supply"):
-        offset.parse(log(outp, outn))
+        parse(log(outp, outn))
 
 
-@pytest.mark.parametrize("currents", [(21e-6, 9e-6), (9e-6, 21e-6)])
-def test_correction_is_half_the_difference_in_both_orders(currents):
-    found = offset.parse(log(refined_currents=currents))
+@pytest.mark.parametrize("sources", [(0.536, 0.464), (0.464, 0.536)])
+def test_correction_is_the_degeneration_current_in_both_orders(sources):
+    # 72 mV across one 12 kOhm unit
+    found = parse(log(refined_sources=sources))
     assert offset.figures(found)["correction_ua"] == pytest.approx(6.0)
 
 
 def test_correction_comes_from_the_chosen_solution():
     # the refined solution is unsettled, so its 6 uA of correction is not the figure
-    found = offset.parse(log(drop=1e-3, refined_currents=(21e-6, 9e-6)))
+    found = parse(log(drop=1e-3, refined_sources=(0.536, 0.464)))
     assert found["refined"] == 0 and found["correction_ua"] == pytest.approx(0.0)
 
 
-def test_missing_current_fails():
-    with pytest.raises(offset.OffsetError, match="gmn_a missing"):
-        offset.parse(log().replace("\ngmn_a = 1.5e-05", ""))
+def test_degeneration_of_two_units_halves_the_correction():
+    found = offset.parse(log(refined_sources=(0.536, 0.464)), {"ladder": 16, "degeneration": 2})
+    assert found["correction_ua"] == pytest.approx(3.0)
+
+
+def test_bias_off_fails():
+    with pytest.raises(offset.OffsetError, match="bias is off"):
+        parse(log().replace(f"ladder_a = {LADDER}", "ladder_a = 0"))
+
+
+def test_missing_source_fails():
+    with pytest.raises(offset.OffsetError, match="gsn_v missing"):
+        parse(log().replace("\ngsn_v = 0.5", ""))
+
+
+def test_units_come_from_the_record():
+    assert offset.record_units() == {"ladder": 16, "degeneration": 1}
