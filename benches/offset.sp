@@ -17,6 +17,10 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 + v(xdut.xxloop.ainp)=1.2 v(xdut.xxloop.ainn)=1.2 v(xdut.xxloop.aoutp)=1.14 v(xdut.xxloop.aoutn)=1.14
 
 .control
+* where Newton and source stepping fail, ngspice's transient op runs 10 us by default, too short for the
+* integrator to settle; 400 us lands on the true solution in a sample at -40 C where the default left
+* the outputs at 2.3 V (first solution) and 14 mV across an integrator resistor (refined one)
+optran 1 0 1 100n 400u 0
 * the tight tolerance alone lands some samples on a false solution outside the supply, so the
 * operating point is found at the default tolerance first and then refined. Where the refined run
 * falls back to ngspice's transient op, the integrator may not have settled; at DC its resistors
