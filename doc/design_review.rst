@@ -225,3 +225,33 @@ A probe of the schematic VGA gave each group of devices its own supply source an
      - low
      - None: both keep their limits (2 dB, 20 mV). gain_error_stretch (1.5 dB) was missed before as well.
      - gain_error and offset rows at five corners and 120 samples (signoff run on commit c389968).
+
+Review of the layout plan
+-------------------------
+
+One fresh reviewer read the specification and the plan with the layout of the VGA, the CI budget and the PSRR budget. It found nothing to show against the VDD-to-PBIAS short (netgen sees a shorted diode), the opened sense resistor (the integrator saturates and both offset rows fail) or PSRR after extraction (a one-unit imbalance of the supply strap's coupling into the arrays gives about 75 dB).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the integrator's ring removed, the outer ring around the whole VGA still encloses the loop's devices and is tied to VSS, so a check that accepts any ring passes and the fault is not caught. A gap in the inner ring hides the same way.
+     - high
+     - layout/guard_ring.py takes ring candidates only from the shapes of the vga_integrator instance and traces the ring's net to the top cell's VSS label through li1, metal and vias, never through the substrate or a tap.
+     - tests/test_guard_ring.py (an outer ring with no inner ring, an outer ring joined to VSS around an inner ring with a 1 um gap, and an outer ring around a closed inner ring, which passes); the fault entry no_guard_ring of signoff/vga.toml.
+   * - 2
+     - The ring encloses the integrator and its arrays, but the loop cell also holds the sense resistors and the transconductor outside it, so a check over the whole loop instance fails the clean layout, and a fault whose command fails on a clean copy fails the faults check.
+     - medium
+     - The integrator and its arrays are the child cell vga_integrator, which draws the ring; the check points at that instance.
+     - ``make guard-ring`` on build/layout/vga_offset_loop.gds (passes, 136 device shapes enclosed); the faults check of ``signoff run signoff/vga.toml`` runs the same command on a clean copy and on the copy without the ring.
+   * - 3
+     - On two cores the offset row's 120 samples run in the check and again in each opened-resistor entry, the mismatch twins add 80 runs, five fault copies rebuild the layouts, and a ripple bank of about 100 buf_16 cells would run ten transients; a 30-minute line cannot hold.
+     - high
+     - One opened-resistor entry, on spec:offset; a cell that no bench simulates keeps "c"; the ripple bank is one buf_16 and a current-controlled source drawing N - 1 times its supply current; each CI line is measured on two cores with the first top cell.
+     - .ci/run timed on two cores with each layout (doc/vga.rst, section Layout of the offset loop, gives the time with the loop cell); the top cell's lines are measured with it.

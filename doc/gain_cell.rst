@@ -80,7 +80,7 @@ The first sizing was derived without the sizer from the architecture's probe tab
 Layout
 ------
 
-layout/gain_cell.tcl draws the cell with the kit's device generators in five rows, each inside a tap ring from the kit's guard-ring generator. From the top, the rows hold the PMOS devices in one n-well tied to VDD, the input pair with its dummies between the two diode loads (M3, dummy, M1, M2, M2, M1, dummy, M4), the tail mirrors, the CMFB pair with its bias and the trim sinks, and the two sense resistors. The substrate is tied only to VSS. Metal1 carries the gate rails and ring straps, metal2 the source and drain bars and the horizontal tracks, and metal3 the vertical drops and the side trunks. Every port is labelled on metal in the top cell. The cell measures 58.35 um by 57.72 um (3364.8 um2, the figure gain_cell.area_um2 of ``signoff run signoff/vga.toml`` on commit c389968).
+layout/gain_cell.tcl draws the cell with the kit's device generators and the shared helpers of layout/geometry.tcl in five rows, each inside a tap ring from the kit's guard-ring generator. From the top, the rows hold the PMOS devices in one n-well tied to VDD, the input pair with its dummies between the two diode loads (M3, dummy, M1, M2, M2, M1, dummy, M4), the tail mirrors, the CMFB pair with its bias and the trim sinks, and the two sense resistors. The substrate is tied only to VSS. Metal1 carries the gate rails and ring straps, metal2 the source and drain bars and the horizontal tracks, and metal3 the vertical drops and the side trunks. Every port is labelled on metal in the top cell. The cell measures 58.35 um by 57.72 um (3364.8 um2, the figure gain_cell.area_um2 of ``signoff run signoff/vga.toml`` on commit c389968).
 
 Stage bench
 -----------

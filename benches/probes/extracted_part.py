@@ -145,9 +145,10 @@ def main():
                     print(f"  {run:<12} {figure:<22} schematic {reference:<12.6g} extracted {shown}")
 
     if args.out:
-        lines = ["bench,temp,run,figure,schematic,extracted"]
-        lines += [",".join(str(item) for item in row) for row in rows]
-        args.out.write_text("\n".join(lines) + "\n")
+        with args.out.open("w", newline="") as stream:
+            writer = csv.writer(stream)
+            writer.writerow(["bench", "temp", "run", "figure", "schematic", "extracted"])
+            writer.writerows(rows)
     return 0
 
 
