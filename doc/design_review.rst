@@ -254,4 +254,4 @@ One fresh reviewer read the specification and the plan with the layout of the VG
      - On two cores the offset row's 120 samples run in the check and again in each opened-resistor entry, the mismatch twins add 80 runs, five fault copies rebuild the layouts, and a ripple bank of about 100 buf_16 cells would run ten transients; a 30-minute line cannot hold.
      - high
      - One opened-resistor entry, on spec:offset; a cell that no bench simulates keeps "c"; the ripple bank is one buf_16 and a current-controlled source drawing N - 1 times its supply current; each CI line is measured on two cores with the first top cell.
-     - .ci/run timed on two cores with each layout (doc/vga.rst, section Layout of the offset loop, gives the time with the loop cell); the top cell's lines are measured with it.
+     - .ci/run timed on two cores with each layout: 21 min 34 s with the loop cell (doc/vga.rst, section Layout of the offset loop, fresh clone of commit ce54f5d). The lines of the extracted top cell are measured when it is built.
