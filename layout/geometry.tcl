@@ -95,7 +95,7 @@ proc pin {net x y1 y2} {
 # transistors
 
 proc transistor {name kind w l nf args} {
-    set device [dict create name $name kind $kind w $w l $l nf $nf topc 1 botc 0 gap 0.6]
+    set device [dict create name $name kind $kind w $w l $l nf $nf topc 1 botc 0 gap 0.6 flip 0]
     foreach {key value} $args {dict set device $key $value}
     dict set ::devices $name $device
     return $name
@@ -109,10 +109,14 @@ proc half_width {name} {expr {([field $name nf] * [pitch $name] + 0.29) / 2.0}}
 
 proc poly_contact {name} {expr {[field $name kind] eq "pfet" ? 0.32 : 0.275}}
 
-# diffusion contact i, drains on even i
+# diffusion contact i, drains on even i, counted from the left or, for a flipped device, from the right
 proc contact {name i} {
-    expr {[field $name x] + ($i - [field $name nf] / 2.0) * [pitch $name]}
+    set step [expr {[field $name flip] ? -1 : 1}]
+    expr {[field $name x] + $step * ($i - [field $name nf] / 2.0) * [pitch $name]}
 }
+
+# centre of the gate between contacts i and i + 1
+proc gate_x {name i} {expr {([contact $name $i] + [contact $name [expr {$i + 1}]]) / 2.0}}
 
 proc drains {name} {
     set list {}
@@ -146,7 +150,8 @@ proc draw_transistor {name} {
 proc place_transistor {name} {
     box values 0 0 0 0
     set y [expr {[field $name y] + [draw_offset $name]}]
-    getcell $::prefix$name child 0 0 parent [internal [field $name x]] [internal $y]
+    set orientation [expr {[field $name flip] ? "h" : "0"}]
+    getcell $::prefix$name $orientation child 0 0 parent [internal [field $name x]] [internal $y]
 }
 
 # m1 rail over the gate contacts, wide enough for a via, returning the via height
@@ -159,9 +164,9 @@ proc gate_rail {net side names {extra {}}} {
     set x2 -1e9
     foreach name $names {
         set pad [expr {max([field $name l] - 0.16, 0.17) / 2.0 + 0.06}]
-        set nf [field $name nf]
-        set x1 [expr {min($x1, [contact $name 0] + [pitch $name] / 2.0 - $pad)}]
-        set x2 [expr {max($x2, [contact $name $nf] - [pitch $name] / 2.0 + $pad)}]
+        set ends [list [contact $name 0] [contact $name [field $name nf]]]
+        set x1 [expr {min($x1, [tcl::mathfunc::min {*}$ends] + [pitch $name] / 2.0 - $pad)}]
+        set x2 [expr {max($x2, [tcl::mathfunc::max {*}$ends] - [pitch $name] / 2.0 + $pad)}]
     }
     foreach x $extra {
         set x1 [expr {min($x1, $x - 0.18)}]

@@ -66,16 +66,18 @@ set l_pair [dict get $pair l]
 set row_p [list [transistor dummy_pl nfet $w_pair $l_pair 1 topc 0 botc 1]]
 set units_a {}
 set units_b {}
+# the right half is drawn flipped, so that the row is mirror-symmetric about its middle
 for {set i 0} {$i < 2 * $pair_fingers} {incr i} {
+    set flip [expr {$i >= $pair_fingers}]
     if {$i % 4 == 0 || $i % 4 == 3} {
-        lappend units_a [transistor ma1_[llength $units_a] nfet $w_pair $l_pair 1]
+        lappend units_a [transistor ma1_[llength $units_a] nfet $w_pair $l_pair 1 flip $flip]
         lappend row_p [lindex $units_a end]
     } else {
-        lappend units_b [transistor ma2_[llength $units_b] nfet $w_pair $l_pair 1 topc 0 botc 1]
+        lappend units_b [transistor ma2_[llength $units_b] nfet $w_pair $l_pair 1 topc 0 botc 1 flip $flip]
         lappend row_p [lindex $units_b end]
     }
 }
-lappend row_p [transistor dummy_pr nfet $w_pair $l_pair 1 topc 0 botc 1]
+lappend row_p [transistor dummy_pr nfet $w_pair $l_pair 1 topc 0 botc 1 flip 1]
 
 set w_load [dict get $load w]
 set l_load [dict get $load l]
@@ -83,7 +85,7 @@ set row_l [list \
     [transistor mal1 pfet $w_load $l_load $load_fingers] \
     [transistor mcd pfet $w_load $l_load $diode_fingers gap 1.0] \
     [transistor mcf pfet $w_load $l_load $diode_fingers gap 1.0] \
-    [transistor mal2 pfet $w_load $l_load $load_fingers gap 1.0]]
+    [transistor mal2 pfet $w_load $l_load $load_fingers gap 1.0 flip 1]]
 
 set w_cmfb [dict get $cmfb w]
 set l_cmfb [dict get $cmfb l]
@@ -91,9 +93,9 @@ set row_c [list \
     [transistor mctp nfet $w_unit $l_unit $cmfb_tail_fingers] \
     [transistor mcsp nfet $w_cmfb $l_cmfb 1 gap 1.0] \
     [transistor mcrp nfet $w_cmfb $l_cmfb 1 gap 1.0] \
-    [transistor mcrn nfet $w_cmfb $l_cmfb 1 gap 1.0] \
-    [transistor mcsn nfet $w_cmfb $l_cmfb 1 gap 1.0] \
-    [transistor mctn nfet $w_unit $l_unit $cmfb_tail_fingers gap 1.0]]
+    [transistor mcrn nfet $w_cmfb $l_cmfb 1 gap 1.0 flip 1] \
+    [transistor mcsn nfet $w_cmfb $l_cmfb 1 gap 1.0 flip 1] \
+    [transistor mctn nfet $w_unit $l_unit $cmfb_tail_fingers gap 1.0 flip 1]]
 
 # the transconductor, outside the guard ring; gates at the bottom, towards the integrator
 set w_gm [dict get $gm pair w]
@@ -101,8 +103,8 @@ set l_gm [dict get $gm pair l]
 set row_g [list \
     [transistor mgt1 nfet $w_unit $l_unit $gm_tail_fingers topc 0 botc 1] \
     [transistor mg1 nfet $w_gm $l_gm $gm_fingers topc 0 botc 1 gap 1.0] \
-    [transistor mg2 nfet $w_gm $l_gm $gm_fingers topc 0 botc 1 gap 1.0] \
-    [transistor mgt2 nfet $w_unit $l_unit $gm_tail_fingers topc 0 botc 1 gap 1.0]]
+    [transistor mg2 nfet $w_gm $l_gm $gm_fingers topc 0 botc 1 gap 1.0 flip 1] \
+    [transistor mgt2 nfet $w_unit $l_unit $gm_tail_fingers topc 0 botc 1 gap 1.0 flip 1]]
 
 foreach name [dict keys $devices] {draw_transistor $name}
 
@@ -289,7 +291,7 @@ sd_bar VSS $ground_t [concat [sources mat] $ring_left $ring_right]
 sd_bar atail $drain_t [drains mat]
 drop tp atail [contact mat 0] $drain_t
 set rail [gate_rail NBIAS top {mat}]
-set nbias_x [expr {[contact mat [expr {$tail_fingers / 2}]] + [pitch mat] / 2.0}]
+set nbias_x [gate_x mat [expr {$tail_fingers / 2}]]
 via1 NBIAS $nbias_x $rail
 drop tp NBIAS $nbias_x $rail
 
@@ -324,8 +326,9 @@ hbar atail m2 $tail_p [expr {$tail_x - 0.19}] [contact [lindex $row_p 1] 1]
 drop tp atail $tail_x $tail_p
 
 foreach name {dummy_pl dummy_pr} {
-    wire VSS m1 [expr {[contact $name 0] - 0.115}] [expr {$y_p - [field $name w] / 2.0 + 0.2}] \
-        [expr {[contact $name 1] + 0.115}] $ring_p_bottom
+    set ends [list [contact $name 0] [contact $name 1]]
+    wire VSS m1 [expr {[tcl::mathfunc::min {*}$ends] - 0.115}] [expr {$y_p - [field $name w] / 2.0 + 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.115}] $ring_p_bottom
 }
 
 # row L: PMOS loads and the common-mode diodes
@@ -339,16 +342,14 @@ sd_bar VDD $supply_l [concat $taps $ring_left $ring_right]
 sd_bar aoutn $drain_l [drains mal1]
 drop pl aoutn [contact mal1 0] $drain_l
 sd_bar aoutp $drain_l [drains mal2]
-drop pl aoutp [lindex [drains mal2] end] $drain_l
+drop pl aoutp [contact mal2 0] $drain_l
 
-set rail [gate_rail cmc top {mal1}]
-set x [expr {[contact mal1 1] + [pitch mal1] / 2.0}]
-via1 cmc $x $rail
-drop lc cmc $x $rail
-set rail [gate_rail cmc top {mal2}]
-set x [expr {[contact mal2 [expr {$load_fingers - 1}]] - [pitch mal2] / 2.0}]
-via1 cmc $x $rail
-drop lc cmc $x $rail
+foreach name {mal1 mal2} {
+    set rail [gate_rail cmc top [list $name]]
+    set x [gate_x $name 1]
+    via1 cmc $x $rail
+    drop lc cmc $x $rail
+}
 
 set rail [diode cmc {mcd} 0 $drain_l]
 drop lc cmc [contact mcd 0] $rail
@@ -375,7 +376,7 @@ foreach {name net side} {mctp NBIAS middle mcsp aoutp left mcrp VCM right mcrn V
     switch $side {
         left {set x [expr {[field $name x] - [half_width $name] - 0.5}]}
         right {set x [expr {[field $name x] + [half_width $name] + 0.5}]}
-        middle {set x [expr {[contact $name [expr {[field $name nf] / 2}]] + [pitch $name] / 2.0}]}
+        middle {set x [gate_x $name [expr {[field $name nf] / 2}]]}
     }
     set rail [gate_rail $net top [list $name] [list $x]]
     via1 $net $x $rail
@@ -502,7 +503,7 @@ box values 0 0 0 0
 getcell ol_degeneration 90 child 0 0 parent [internal $x_degeneration] [internal $y_degeneration]
 foreach {net x_end bar_x} [list \
         gs1 [expr {$x_degeneration - $degeneration_end}] [lindex [drains mgt1] end] \
-        gs2 [expr {$x_degeneration + $degeneration_end}] [lindex [drains mgt2] 0]] {
+        gs2 [expr {$x_degeneration + $degeneration_end}] [lindex [drains mgt2] end]] {
     stack $net $x_end $y_degeneration
     stack $net $bar_x $drain_g
     vbar $net m3 $bar_x $drain_g $y_degeneration
@@ -512,7 +513,7 @@ foreach {net x_end bar_x} [list \
 
 foreach {net name} {NBIAS mgt1 aoutn mg1 aoutp mg2 NBIAS mgt2} {
     set x [field $name x]
-    if {[field $name nf] > 1} {set x [expr {[contact $name 1] + [pitch $name] / 2.0}]}
+    if {[field $name nf] > 1} {set x [gate_x $name 1]}
     set rail [gate_rail $net bottom [list $name] [list $x]]
     via1 $net $x $rail
     drop g $net $x $rail
