@@ -12,8 +12,9 @@ NAMES = tuple(f"{solution}{node}_v" for solution in SOLUTIONS
 # at DC no current flows in the integrator's resistors (OUTP to ainn, OUTN to ainp), so a drop across
 # one marks an unsettled solution; 20 uV is 0.2 nA in 100 kOhm, and a false one showed 8 mV
 DROP_LIMIT = 20e-6
+VREF = 1.2
 # the outputs sit at VREF; far from it is a false operating point of ngspice, not of the VGA
-VCM = 1.2
+VCM = VREF
 CM_BAND = 0.15
 SUPPLY = 1.8
 
@@ -62,7 +63,7 @@ def correction(found, solution, units):
     ladder = found[f"{solution}ladder_a"]
     if ladder <= 0:
         raise OffsetError(f"ladder current {ladder:g} A: the bias is off")
-    degeneration = units["degeneration"] * VCM / (units["ladder"] * ladder)
+    degeneration = units["degeneration"] * VREF / (units["ladder"] * ladder)
     return 1e6 * abs(found[f"{solution}gsp_v"] - found[f"{solution}gsn_v"]) / degeneration
 
 

@@ -14,10 +14,7 @@ set draft gain_cell_draft
 
 # sizing record and counts
 
-set record design/vga.sizing.json
-if {[info exists ::env(GAIN_CELL_RECORD)]} {
-    set record $::env(GAIN_CELL_RECORD)
-}
+set record [record_path GAIN_CELL_RECORD]
 set outdir build/layout
 file mkdir $outdir
 set cell [dict get [read_record $record] gain_cell]

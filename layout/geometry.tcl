@@ -13,6 +13,12 @@ set spacing {m1 0.14 m2 0.14 m3 0.3 m4 0.3}
 set ring_gap 0.585
 set track_pitch 0.8
 
+# the record named by the environment variable, else the committed one
+proc record_path {variable} {
+    if {[info exists ::env($variable)]} {return $::env($variable)}
+    return design/vga.sizing.json
+}
+
 proc read_record {path} {
     set stream [open $path]
     set record [json::json2dict [read $stream]]

@@ -13,10 +13,7 @@ set prefix ol_
 
 # sizing record
 
-set record design/vga.sizing.json
-if {[info exists ::env(OFFSET_LOOP_RECORD)]} {
-    set record $::env(OFFSET_LOOP_RECORD)
-}
+set record [record_path OFFSET_LOOP_RECORD]
 set outdir build/layout
 file mkdir $outdir
 set sizing [read_record $record]
