@@ -46,7 +46,8 @@ predict: tables netlist
 saturation: netlist $(VENV)/.done
 	$(VENV)/bin/alegainsizer prove vga --saturation
 
-netlist: build/netlist/gain_cell.spice build/netlist/vga.spice build/netlist/vga_offset_loop.spice
+netlist: build/netlist/gain_cell.spice build/netlist/vga.spice build/netlist/vga_offset_loop.spice \
+	build/netlist/vga_control.spice
 
 build/netlist/gain_cell.spice: generators/gain_cell.py $(RECORD) $(HDL)/.done
 	$(HDL)/bin/python generators/gain_cell.py $(RECORD) $@
@@ -57,7 +58,10 @@ build/netlist/vga.spice: generators/vga.py generators/gain_cell.py $(RECORD) $(H
 build/netlist/vga_offset_loop.spice: generators/offset_loop.py generators/vga.py generators/gain_cell.py $(RECORD) $(HDL)/.done
 	$(HDL)/bin/python generators/offset_loop.py $(RECORD) $@
 
-layout: build/layout/gain_cell.gds build/layout/vga_offset_loop.gds
+build/netlist/vga_control.spice: generators/control.py generators/vga.py generators/gain_cell.py $(RECORD) $(HDL)/.done
+	$(HDL)/bin/python generators/control.py $(RECORD) $@
+
+layout: build/layout/gain_cell.gds build/layout/vga_offset_loop.gds build/layout/vga_control.gds
 
 build/layout/gain_cell.gds: layout/gain_cell.tcl layout/geometry.tcl $(RECORD)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -68,6 +72,11 @@ build/layout/vga_offset_loop.gds: layout/offset_loop.tcl layout/geometry.tcl $(R
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/layout
 	OFFSET_LOOP_RECORD=$(RECORD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/offset_loop.tcl < /dev/null
+
+build/layout/vga_control.gds: layout/control.tcl layout/geometry.tcl $(RECORD)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/layout
+	CONTROL_RECORD=$(RECORD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/control.tcl < /dev/null
 
 # the project's own check of the ring around the integrator, which the kit's DRC deck does not ask for
 guard-ring: build/layout/vga_offset_loop.gds

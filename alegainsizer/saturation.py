@@ -22,7 +22,7 @@ BEGIN, END = "saturation-begin", "saturation-end"
 WORKERS = 3
 
 # the start-up branch: ps2 holds the start-up node near VSS in triode once I_B flows, which keeps ps3 off
-STARTUP = ("xdut.xxbias.xps1", "xdut.xxbias.xps2", "xdut.xxbias.xps3")
+STARTUP = tuple(f"xdut.xxcontrol.xxbias.xps{n}" for n in (1, 2, 3))
 
 KIT_MOS = re.compile(r"^sky130_fd_pr__([np])fet_", re.I)
 HEADER = re.compile(r"^m\.(\S+)\.(\S+):$")

@@ -17,6 +17,8 @@ from gain_cell import SENSE_KEYS, RecordError, nmos, pmos, whole, write
 PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCTRL", "VREF")
 CELL_PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "ITAIL", "ILOAD", "IBP", "IBN", "VCM")
 CELLS = 3
+CONTROL_PORTS = ("VDD", "VSS", "VREF", "VCTRL", "PBIAS", "NBIAS") + tuple(
+    f"{line}{n}" for line in ("ITAIL", "ILOAD", "IBP", "IBN") for n in range(1, CELLS + 1))
 
 GainCell = h.ExternalModule(name="gain_cell", port_list=[h.Inout(name=port) for port in CELL_PORTS],
                             desc="generators/gain_cell.py")
@@ -201,26 +203,46 @@ def loop_module(record):
     return m
 
 
-def vga_module(record):
+def control_module(record):
+    """The bias and the controller as one cell, with the per-cell copies of I_B from PBIAS and NBIAS."""
     bias_cell, ib_units = bias_module(record)
     controller = controller_module(record, ib_units)
     punit, nunit = record["bias"]["pmos_unit"], record["bias"]["nmos_unit"]
 
+    m = h.Module(name="vga_control")
+    for port in CONTROL_PORTS:
+        m.add(h.Port(name=port))
+    for net in ("vtap", "vmid"):
+        m.add(h.Signal(name=net))
+    vdd, vss = m.VDD, m.VSS
+    m.add(bias_cell(VDD=vdd, VSS=vss, VREF=m.VREF, PBIAS=m.PBIAS, NBIAS=m.NBIAS, VTAP=m.vtap, VMID=m.vmid),
+          name="xbias")
+    m.add(controller(VDD=vdd, VSS=vss, VCTRL=m.VCTRL, VMID=m.vmid, PBIAS=m.PBIAS,
+                     **{f"ITAIL{n}": getattr(m, f"ITAIL{n}") for n in range(1, CELLS + 1)},
+                     **{f"ILOAD{n}": getattr(m, f"ILOAD{n}") for n in range(1, CELLS + 1)}), name="xcontroller")
+    for n in range(1, CELLS + 1):
+        m.add(pmos(punit["w"], punit["l"], ib_units)(d=getattr(m, f"IBN{n}"), g=m.PBIAS, s=vdd, b=vdd),
+              name=f"pbn{n}")
+        m.add(nmos(nunit["w"], nunit["l"], ib_units)(d=getattr(m, f"IBP{n}"), g=m.NBIAS, s=vss, b=vss),
+              name=f"nbp{n}")
+    return m
+
+
+def vga_module(record):
+    control = control_module(record)
+
     m = h.Module(name="vga")
     for port in PORTS:
         m.add(h.Port(name=port))
-    for net in ("pbias", "nbias", "vtap", "vmid"):
+    for net in ("pbias", "nbias"):
         m.add(h.Signal(name=net))
     vdd, vss = m.VDD, m.VSS
-    m.add(bias_cell(VDD=vdd, VSS=vss, VREF=m.VREF, PBIAS=m.pbias, NBIAS=m.nbias, VTAP=m.vtap, VMID=m.vmid),
-          name="xbias")
-    tails = {}
+    lines = {}
     for n in range(1, CELLS + 1):
         for name in (f"itail{n}", f"iload{n}", f"ibp{n}", f"ibn{n}"):
-            tails[name] = m.add(h.Signal(name=name))
-    m.add(controller(VDD=vdd, VSS=vss, VCTRL=m.VCTRL, VMID=m.vmid, PBIAS=m.pbias,
-                     **{f"ITAIL{n}": tails[f"itail{n}"] for n in range(1, CELLS + 1)},
-                     **{f"ILOAD{n}": tails[f"iload{n}"] for n in range(1, CELLS + 1)}), name="xcontrol")
+            lines[name] = m.add(h.Signal(name=name))
+    m.add(control(VDD=vdd, VSS=vss, VREF=m.VREF, VCTRL=m.VCTRL, PBIAS=m.pbias, NBIAS=m.nbias,
+                  **{name.upper(): net for name, net in lines.items()}), name="xcontrol")
 
     inputs = (m.INP, m.INN)
     for n in range(1, CELLS + 1):
@@ -228,11 +250,9 @@ def vga_module(record):
             outputs = (m.OUTP, m.OUTN)
         else:
             outputs = (m.add(h.Signal(name=f"out{n}p")), m.add(h.Signal(name=f"out{n}n")))
-        m.add(pmos(punit["w"], punit["l"], ib_units)(d=tails[f"ibn{n}"], g=m.pbias, s=vdd, b=vdd), name=f"pbn{n}")
-        m.add(nmos(nunit["w"], nunit["l"], ib_units)(d=tails[f"ibp{n}"], g=m.nbias, s=vss, b=vss), name=f"nbp{n}")
         m.add(GainCell()(VDD=vdd, VSS=vss, INP=inputs[0], INN=inputs[1], OUTP=outputs[0], OUTN=outputs[1],
-                       ITAIL=tails[f"itail{n}"], ILOAD=tails[f"iload{n}"], IBP=tails[f"ibp{n}"],
-                       IBN=tails[f"ibn{n}"], VCM=m.VREF), name=f"xcell{n}")
+                       ITAIL=lines[f"itail{n}"], ILOAD=lines[f"iload{n}"], IBP=lines[f"ibp{n}"],
+                       IBN=lines[f"ibn{n}"], VCM=m.VREF), name=f"xcell{n}")
         inputs = outputs
 
     # the offset loop senses the outputs and injects at the outputs of cell 1

@@ -109,7 +109,8 @@ proc transistor {name kind w l nf args} {
 
 proc field {name key} {dict get $::devices $name $key}
 
-proc pitch {name} {expr {[field $name l] + 0.29}}
+# gates shorter than 0.25 um take their contacts alternately above and below, 0.48 um apart
+proc pitch {name} {expr {max([field $name l] + 0.29, 0.48)}}
 
 proc half_width {name} {expr {([field $name nf] * [pitch $name] + 0.29) / 2.0}}
 
@@ -153,11 +154,25 @@ proc draw_transistor {name} {
     sky130::${kind}_draw $params
 }
 
+# one cell for each shape, for scripts that place many equal units
+proc draw_transistors {} {
+    set drawn [dict create]
+    dict for {name device} $::devices {
+        set shape [dict filter $device key kind w l nf topc botc]
+        if {![dict exists $drawn $shape]} {
+            draw_transistor $name
+            dict set drawn $shape $::prefix$name
+        }
+        dict set ::devices $name cell [dict get $drawn $shape]
+    }
+}
+
 proc place_transistor {name} {
     box values 0 0 0 0
     set y [expr {[field $name y] + [draw_offset $name]}]
     set orientation [expr {[field $name flip] ? "h" : "0"}]
-    getcell $::prefix$name $orientation child 0 0 parent [internal [field $name x]] [internal $y]
+    set cell [expr {[dict exists $::devices $name cell] ? [field $name cell] : "$::prefix$name"}]
+    getcell $cell $orientation child 0 0 parent [internal [field $name x]] [internal $y]
 }
 
 # m1 rail over the gate contacts, wide enough for a via, returning the via height
@@ -249,7 +264,7 @@ proc row_reach {names} {
 
 # tap rings from the kit's guard ring, in their own cells
 
-proc ring {name kind x1 y1 x2 y2} {
+proc ring {name kind x1 y1 x2 y2 {net ""}} {
     if {$kind eq "ptap"} {
         set types {plus_diff_type psd plus_contact_type psc sub_type psub}
     } else {
@@ -264,7 +279,7 @@ proc ring {name kind x1 y1 x2 y2} {
     getcell $::prefix$name child 0 0 parent [internal [expr {($x1 + $x2) / 2.0}]] [internal [expr {($y1 + $y2) / 2.0}]]
 
     # the ring's side and end contacts leave short m1 gaps at the corners
-    set net [expr {$kind eq "ptap" ? "VSS" : "VDD"}]
+    if {$net eq ""} {set net [expr {$kind eq "ptap" ? "VSS" : "VDD"}]}
     foreach x [list $x1 $x2] {
         wire $net m1 [expr {$x - 0.115}] [expr {$y1 - 0.115}] [expr {$x + 0.115}] [expr {$y2 + 0.115}]
     }

@@ -11,6 +11,7 @@ from conftest import ROOT
 CELLS = {
     "gain_cell": ("gain_cell.tcl", "GAIN_CELL_RECORD", "gain_cell.gds"),
     "offset_loop": ("offset_loop.tcl", "OFFSET_LOOP_RECORD", "vga_offset_loop.gds"),
+    "control": ("control.tcl", "CONTROL_RECORD", "vga_control.gds"),
 }
 
 
@@ -67,3 +68,20 @@ def test_loop_layout_refuses_units_that_do_not_fill_the_array(tmp_path, record_d
     result = build(tmp_path, record, "offset_loop")
     assert result.returncode == 1
     assert "do not fill" in result.stderr
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: record["bias"]["amp"].update(compensation={"w": 10, "l": 10}), "no compensation capacitor"),
+    (lambda record: record["controller"]["r_c"].update(series=2), "in series"),
+    (lambda record: record["bias"].update(r_b_parallel=3), "do not stand symmetric"),
+    (lambda record: record["bias"].update(tap_units=3), "upper end"),
+    (lambda record: record["bias"].update(tap_units=16), "do not fit"),
+])
+def test_control_layout_refuses_what_it_cannot_draw(tmp_path, record_dict, change, message):
+    change(record_dict)
+    record = tmp_path / "changed.json"
+    record.write_text(json.dumps(record_dict))
+    result = build(tmp_path, record, "control")
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not gds(tmp_path, "control").exists()

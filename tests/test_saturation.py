@@ -24,26 +24,26 @@ m.xdut.xxcell1.xm1_0.msky130_fd_pr__nfet_01v8:
       vdsat              0.084147
         vgs              0.785344
          id            1.0604e-05
-m.xdut.xxcontrol.xpc2.msky130_fd_pr__pfet_01v8:
-    model              = xdut.xxcontrol.xpc2:pshort_model.24
+m.xdut.xxcontrol.xxcontroller.xpc2.msky130_fd_pr__pfet_01v8:
+    model              = xdut.xxcontrol.xxcontroller.xpc2:pshort_model.24
         vds              0.267832
       vdsat             0.0660275
         vgs              0.705978
          id           0.000110836
-m.xdut.xxbias.xps3.msky130_fd_pr__nfet_01v8:
-    model              = xdut.xxbias.xps3:nshort_model.37
+m.xdut.xxcontrol.xxbias.xps3.msky130_fd_pr__nfet_01v8:
+    model              = xdut.xxcontrol.xxbias.xps3:nshort_model.37
         vds               0.59188
       vdsat             0.0449821
         vgs              0.011122
          id           3.62012e-14
-m.xdut.xxbias.xps2.msky130_fd_pr__nfet_01v8:
-    model              = xdut.xxbias.xps2:nshort_model.21
+m.xdut.xxcontrol.xxbias.xps2.msky130_fd_pr__nfet_01v8:
+    model              = xdut.xxcontrol.xxbias.xps2:nshort_model.21
         vds              0.011028
       vdsat              0.137071
         vgs               0.72626
          id           1.39131e-06
-m.xdut.xxbias.xps1.msky130_fd_pr__pfet_01v8:
-    model              = xdut.xxbias.xps1:pshort_model.42
+m.xdut.xxcontrol.xxbias.xps1.msky130_fd_pr__pfet_01v8:
+    model              = xdut.xxcontrol.xxbias.xps1:pshort_model.42
         vds               1.78437
       vdsat              0.736147
         vgs               1.79774
@@ -66,7 +66,7 @@ def test_every_block_is_read():
     assert len(found) == 6
     assert found["xdut.xxcell3.xmpc2"].polarity == "p"
     assert found["xdut.xxcell1.xm1_0"].polarity == "n"
-    assert found["xdut.xxbias.xps3"].id == pytest.approx(3.62012e-14)
+    assert found["xdut.xxcontrol.xxbias.xps3"].id == pytest.approx(3.62012e-14)
     assert found["xdut.xxcell1.xm1_0"].vgs == pytest.approx(0.785344)
 
 
@@ -94,14 +94,14 @@ def test_worst_in_either_order(order):
 def test_startup_kept_out_of_the_worst():
     # the pull-up here is pushed deep into triode, below every other device, and the
     # sense device ps2 sits in triode by design; the worst is the next device
-    devices = [item for item in saturation.parse(SNIPPET) if item.path != "xdut.xxbias.xps1"]
-    devices.append(device("xdut.xxbias.xps1", 0.01, 0.70, "p"))
-    assert saturation.worst(devices).path == "xdut.xxcontrol.xpc2"
+    devices = [item for item in saturation.parse(SNIPPET) if item.path != "xdut.xxcontrol.xxbias.xps1"]
+    devices.append(device("xdut.xxcontrol.xxbias.xps1", 0.01, 0.70, "p"))
+    assert saturation.worst(devices).path == "xdut.xxcontrol.xxcontroller.xpc2"
     assert saturation.below(devices) == []
     text = saturation.listing(devices)
     assert len(text.splitlines()) == len(devices) + 1
     assert [line.split()[0] for line in text.splitlines() if line.endswith("start-up")] == \
-        ["xxbias.xps1", "xxbias.xps2", "xxbias.xps3"]
+        ["xxcontrol.xxbias.xps1", "xxcontrol.xxbias.xps2", "xxcontrol.xxbias.xps3"]
 
 
 @pytest.mark.parametrize("output", [
@@ -111,7 +111,7 @@ def test_startup_kept_out_of_the_worst():
     SNIPPET.replace("0.911508", "?????????"),
     SNIPPET.replace("         id           3.62012e-14\n", ""),
     SNIPPET.replace("        vgs                1.1341\n", "        vgs                1.1341\n        vbs         -0.00266\n"),
-    SNIPPET.replace("m.xdut.xxbias.xps1.", "m.xdut.xxbias.xps2."),
+    SNIPPET.replace("m.xdut.xxcontrol.xxbias.xps1.", "m.xdut.xxcontrol.xxbias.xps2."),
     SNIPPET.replace("m.xdut.xxcell1.xm1_0.msky130_fd_pr__nfet_01v8:", "m.xdut.xxcell1.xm1_0. m.xdut.xxcell1.xm2"),
 ])
 def test_garbled_output_fails(output):

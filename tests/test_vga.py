@@ -40,7 +40,8 @@ def test_vga_uses_only_kit_devices_and_its_own_cells(tmp_path):
     found = devices.check(gain_cell_netlist(tmp_path, ROOT / "design" / "vga.sizing.json") + text)
     models = {model for _, model in found}
     assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_xhigh_po_0p69",
-                      "sky130_fd_pr__cap_mim_m3_1", "gain_cell", "vga_bias", "vga_controller", "vga_offset_loop"}
+                      "sky130_fd_pr__cap_mim_m3_1", "gain_cell", "vga_control", "vga_bias", "vga_controller",
+                      "vga_offset_loop"}
     # 22 MIM units per side make the two 40 pF integrator capacitors
     assert sum(model == "sky130_fd_pr__cap_mim_m3_1" for _, model in found) == 44
     assert sum(model == "gain_cell" for _, model in found) == 3
@@ -52,6 +53,25 @@ def test_vga_ports_in_order(tmp_path):
     assert generate(ROOT / "design" / "vga.sizing.json", out).returncode == 0
     header = re.search(r"^\.SUBCKT vga\n\+ ([^\n]+)", out.read_text(), re.M).group(1).split()
     assert header == ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCTRL", "VREF"]
+
+
+def test_control_cell_holds_the_bias_the_controller_and_the_copies(tmp_path):
+    out = tmp_path / "vga_control.spice"
+    result = subprocess.run([str(HDL_PYTHON), str(ROOT / "generators" / "control.py"),
+                             str(ROOT / "design" / "vga.sizing.json"), str(out)],
+                            capture_output=True, text=True, env={**os.environ, "PYTHONPATH": ""})
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    header = re.search(r"^\.SUBCKT vga_control\n\+ ([^\n]+)", text, re.M).group(1).split()
+    assert header == ["VDD", "VSS", "VREF", "VCTRL", "PBIAS", "NBIAS"] + \
+        [f"{line}{n}" for line in ("ITAIL", "ILOAD", "IBP", "IBN") for n in (1, 2, 3)]
+    body = re.search(r"^\.SUBCKT vga_control\n(.*?)^\.ENDS", text, re.M | re.S).group(1)
+    instances = re.findall(r"^(x\w+)$", body, re.M)
+    assert sorted(instances) == sorted(["xxbias", "xxcontroller"] + [f"x{kind}{n}" for kind in ("pbn", "nbp")
+                                                                       for n in (1, 2, 3)])
+    # each copy of I_B into a cell is as large as the bias's own diode
+    assert fingers(text, "xpbn1") == fingers(text, "xpbd") == 10
+    assert fingers(text, "xnbp3") == fingers(text, "xnbd") == 10
 
 
 def test_load_share_follows_k_and_the_rest_does_not(tmp_path, record_dict):

@@ -93,10 +93,16 @@ def simulate(path, bench, samples, temp):
 
 
 def runs(output, bench):
-    """{run: {figure: value}} from the lines that signoff sim prints, one per corner or sample."""
+    """{run: {figure: value}} from the lines that signoff sim prints, one per corner or sample; a figure
+    printed several times comes as its least and greatest value, LOW..HIGH, which give _low and _high."""
     found = {}
     for run, text in re.findall(rf"^{bench} (\S+): (.*)$", output, re.M):
-        found[run] = {key: float(number) for key, number in re.findall(r"\b(\w+)=([-+0-9.eE]+)", text)}
+        figures = found.setdefault(run, {})
+        for key, low, high in re.findall(r"\b(\w+)=([-+0-9.eE]+?)(?:\.\.([-+0-9.eE]+))?(?=[\s,]|$)", text):
+            if high:
+                figures[f"{key}_low"], figures[f"{key}_high"] = float(low), float(high)
+            else:
+                figures[key] = float(low)
     if not found:
         raise ProbeError(f"no {bench} figures in:\n{output}")
     return found

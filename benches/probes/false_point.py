@@ -22,7 +22,7 @@ COMMIT = "b5488bf"
 FOLDER = ROOT / "build" / "probe" / "false_point"
 CASES = ROOT / "tests" / "cases" / "false_point"
 POINTS = (5, 6)
-CONTROLLER_NODESET = "+ v(xdut.xxcontrol.s1)"
+CONTROLLER_NODESET = "+ v(xdut.xxcontrol.xxcontroller.s1)"
 
 
 def main():
