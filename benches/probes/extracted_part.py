@@ -48,7 +48,8 @@ def value(item):
 
 
 def config(name, folder, netlist):
-    """The sign-off configuration with the top cell's schematic taken from netlist."""
+    """The sign-off configuration with the top cell's schematic taken from netlist, its benches and
+    its own rows."""
     source = tomllib.loads((ROOT / "signoff" / "vga.toml").read_text())
     lines = [f'include = {json.dumps(source["include"])}', f'name = "{name}"', "", "[spice]"]
     lines += [f"{key} = {value(entry)}" for key, entry in source["spice"].items()]
@@ -57,6 +58,9 @@ def config(name, folder, netlist):
         lines += ["", "[[cell]]", f'name = "{cell["name"]}"', 'layout = ""', f'schematic = "{schematic}"']
     for bench in source["bench"]:
         lines += ["", "[[bench]]"] + [f"{key} = {value(entry)}" for key, entry in bench.items()]
+    # the project's own rows, among them those over mismatch samples, which spec/values.csv lists
+    for row in source.get("spec", []):
+        lines += ["", "[[spec]]"] + [f"{key} = {value(entry)}" for key, entry in row.items()]
     path = folder / f"{name}.toml"
     path.write_text("\n".join(lines) + "\n")
     return path
