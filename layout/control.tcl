@@ -92,12 +92,6 @@ proc unit_row {tag sequence kind w l args} {
     return $names
 }
 
-proc units_of {names copy} {
-    set found {}
-    foreach name $names {if {[field $name copy] eq $copy} {lappend found $name}}
-    return $found
-}
-
 # PMOS copies of PBIAS: {copy drain units}, spread over three rows, the outer two alike
 set pmos_copies [list pbd PBIAS $ib_units pbn NBIAS $ib_units pat atail $amp_tail \
     pt1 s1 $tail_units pt2 s2 $tail_units]
@@ -195,10 +189,7 @@ set row_sp [list \
 
 draw_transistors
 
-set resistor [resistor_device [dict get $unit w]]
-load ct_resistor
-sky130::${resistor}_draw [dict merge [sky130::${resistor}_defaults] \
-    [list w [dict get $unit w] l [dict get $unit l] guard 0]]
+draw_resistor ct_resistor [dict get $unit w] [dict get $unit l]
 
 # resistor row: ladder units L, R_B units B and R_C units C between a dummy at each end; B and C
 # stand in pairs about the middle unit, so that R_B / R_C rests on units drawn alike at one centroid
@@ -230,8 +221,8 @@ proc resistor_order {ladder rb rc} {
 
 set resistor_order [resistor_order $ladder $rb_units $rc_units]
 set resistor_pitch 2.0
-set resistor_end [expr {([dict get $unit l] - 0.16) / 2.0 + 1.985}]
-set resistor_reach [expr {([dict get $unit l] - 0.16) / 2.0 + 2.13}]
+set resistor_end [resistor_end [dict get $unit l]]
+set resistor_reach [resistor_reach [dict get $unit l]]
 # the exits of B and C sit on the inner part of their end contacts, clear of the ladder's links
 set resistor_exit [expr {([dict get $unit l] - 0.16) / 2.0 + 0.4}]
 set implant [expr {[dict get $unit w] / 2.0 + 0.29}]

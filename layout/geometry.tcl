@@ -41,6 +41,17 @@ proc resistor_device {width} {
     error "resistor width $width is not a res_xhigh_po width"
 }
 
+# one res_xhigh_po unit, without its guard ring, as the cell named cell
+proc draw_resistor {cell w l} {
+    set device [resistor_device $w]
+    load $cell
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] [list w $w l $l guard 0]]
+}
+
+# the kit draws a resistor's body 0.16 um short of l and its end contacts 1.985 um past the body
+proc resistor_end {length} {expr {($length - 0.16) / 2.0 + 1.985}}
+proc resistor_reach {length} {expr {($length - 0.16) / 2.0 + 2.13}}
+
 proc internal {value} {expr {int(round($value * 200.0))}}
 
 proc rect {layer x1 y1 x2 y2} {

@@ -109,18 +109,8 @@ load ol_cap
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
     [list w [dict get $cap w] l [dict get $cap l] nx 1 ny 1]]
 
-set sense_device [resistor_device [dict get $sense w]]
-load ol_sense
-sky130::${sense_device}_draw [dict merge [sky130::${sense_device}_defaults] \
-    [list w [dict get $sense w] l [dict get $sense l] guard 0]]
-set degeneration_device [resistor_device [dict get $degeneration w]]
-load ol_degeneration
-sky130::${degeneration_device}_draw [dict merge [sky130::${degeneration_device}_defaults] \
-    [list w [dict get $degeneration w] l [dict get $degeneration l] guard 0]]
-
-# the kit draws a resistor's body 0.16 um short of l and its end contacts 1.985 um past the body
-proc resistor_end {length} {expr {($length - 0.16) / 2.0 + 1.985}}
-proc resistor_reach {length} {expr {($length - 0.16) / 2.0 + 2.13}}
+draw_resistor ol_sense [dict get $sense w] [dict get $sense l]
+draw_resistor ol_degeneration [dict get $degeneration w] [dict get $degeneration l]
 
 # capacitor array
 # rows P Q Q P, P = A B A B ... and Q = B A B A ...; A is cip (ainn over aoutp), B is cin (ainp over aoutn)

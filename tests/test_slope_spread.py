@@ -159,7 +159,21 @@ def test_runs_refuse_a_post_log_without_a_slope_or_with_a_garbled_one(tmp_path):
     with pytest.raises(slope_spread.ProbeError, match="no finite db_per_volt"):
         slope_spread.runs(values, "gain")
     (tmp_path / "gain" / "tt_sample_1" / "post.log").write_text("db_per_volt = 9x\n")
-    with pytest.raises(slope_spread.ProbeError, match="not a number"):
+    with pytest.raises(slope_spread.ProbeError, match="unreadable figure line"):
+        slope_spread.runs(values, "gain")
+    (tmp_path / "gain" / "tt_sample_1" / "post.log").write_text(
+        "range_db = 58.0\nerror_db = 0.4\ndb_per_volt = 88.0\ndb_per_volt = 89.0\n")
+    with pytest.raises(slope_spread.ProbeError, match="printed twice"):
+        slope_spread.runs(values, "gain")
+
+
+def test_runs_refuse_a_garbled_values_table(tmp_path):
+    values = write_values(tmp_path, ["tt", "tt sample 1", "tt sample 2"])
+    values.write_text(values.read_text().replace("tt sample 1,58.0", "tt sample 1,fifty"))
+    with pytest.raises(slope_spread.ProbeError, match="unreadable value"):
+        slope_spread.runs(values, "gain")
+    values.write_text("row;where;value\n")
+    with pytest.raises(slope_spread.ProbeError, match="columns"):
         slope_spread.runs(values, "gain")
 
 

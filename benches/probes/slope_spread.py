@@ -27,6 +27,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from alegainsizer import prove  # noqa: E402
+
 KIT = Path("sky130A/libs.tech/combined/continuous")
 DEVICE = "sky130_fd_pr__res_xhigh_po"
 BODY = f"sw_mm_{DEVICE}"
@@ -130,12 +134,11 @@ def record_units(path):
 
 
 def post_figures(path):
-    figures = {}
-    for name, text in re.findall(r"^(\w+) = (\S+)$", read(path), re.M):
-        try:
-            figures[name] = float(text)
-        except ValueError:
-            raise ProbeError(f"{path}: {name} = {text} is not a number") from None
+    """FIGURES of a run's post.log, through the reader that alegainsizer prove uses."""
+    try:
+        figures = prove.read_log(read(path), FIGURES)
+    except prove.ProveError as error:
+        raise ProbeError(f"{path}: {error}") from None
     missing = [name for name in FIGURES if name not in figures or not math.isfinite(figures[name])]
     if missing:
         raise ProbeError(f"{path}: no finite {', '.join(missing)}")
@@ -157,12 +160,10 @@ def switches(path):
 def runs(values, bench):
     """Nominal and sample runs of values.csv, each with its post script's figures and switches."""
     try:
-        rows = list(csv.DictReader(read(values).splitlines()))
-    except csv.Error as error:
+        table = prove.read_values(read(values))
+    except (prove.ProveError, csv.Error) as error:
         raise ProbeError(f"{values}: {error}") from None
-    if not rows or "where" not in rows[0]:
-        raise ProbeError(f"{values}: no rows with a where column")
-    places = list(dict.fromkeys(row["where"] for row in rows if row.get("where")))
+    places = list(dict.fromkeys(where for row in table.values() for where in row))
     samples = [place for place in places if re.fullmatch(r"\S+ sample \d+", place)]
     nominal = [place for place in places if " " not in place]
     if len(samples) < 2 or len(nominal) != 1:
