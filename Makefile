@@ -61,7 +61,7 @@ build/netlist/vga_offset_loop.spice: generators/offset_loop.py generators/vga.py
 build/netlist/vga_control.spice: generators/control.py generators/vga.py generators/gain_cell.py $(RECORD) $(HDL)/.done
 	$(HDL)/bin/python generators/control.py $(RECORD) $@
 
-layout: build/layout/gain_cell.gds build/layout/vga_offset_loop.gds build/layout/vga_control.gds
+layout: build/layout/gain_cell.gds build/layout/vga_offset_loop.gds build/layout/vga_control.gds build/layout/vga.gds
 
 build/layout/gain_cell.gds: layout/gain_cell.tcl layout/geometry.tcl $(RECORD)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -78,10 +78,17 @@ build/layout/vga_control.gds: layout/control.tcl layout/geometry.tcl $(RECORD)
 	mkdir -p build/layout
 	CONTROL_RECORD=$(RECORD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/control.tcl < /dev/null
 
+# the top cell places the three parts as their GDS stand
+build/layout/vga.gds: layout/vga.tcl layout/geometry.tcl build/layout/gain_cell.gds build/layout/vga_offset_loop.gds \
+	build/layout/vga_control.gds
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga.tcl < /dev/null
+
 # the project's own check of the ring around the integrator, which the kit's DRC deck does not ask for
-guard-ring: build/layout/vga_offset_loop.gds
+guard-ring: build/layout/vga_offset_loop.gds build/layout/vga.gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module"; exit 1; }
-	$(PYTHON_EXE) layout/guard_ring.py build/layout/vga_offset_loop.gds
+	status=0; for gds in build/layout/vga_offset_loop.gds build/layout/vga.gds; do \
+		$(PYTHON_EXE) layout/guard_ring.py $$gds || status=1; done; exit $$status
 
 signoff: netlist layout $(VENV)/.done
 	signoff run signoff/vga.toml

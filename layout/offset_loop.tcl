@@ -546,6 +546,20 @@ set ports [list \
 rect m1 [expr {($guard_left + $guard_right) / 2.0 - 0.3}] [expr {$guard_top - 0.3}] \
     [expr {($guard_left + $guard_right) / 2.0 + 0.3}] [expr {$guard_top + 0.3}]
 label_ports $ports
+
+# inner nets that the benches probe, labelled on their m3 lines for the top cell to find; not ports
+set probes [list \
+    ainn [dict get $exit_x ainn] [expr {($exit_y + $y_sense - $sense_end) / 2.0}] \
+    ainp [dict get $exit_x ainp] [expr {($exit_y + $y_sense - $sense_end) / 2.0}] \
+    aoutn [dict get $exit_x aoutn] [expr {($exit_y + [track_y g aoutn]) / 2.0}] \
+    aoutp [dict get $exit_x aoutp] [expr {($exit_y + [track_y g aoutp]) / 2.0}] \
+    gs1 [lindex [drains mgt1] end] [expr {($drain_g + $y_degeneration) / 2.0}] \
+    gs2 [lindex [drains mgt2] end] [expr {($drain_g + $y_degeneration) / 2.0}]]
+foreach {net x y} $probes {
+    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] \
+        [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
+    label $net c m3
+}
 report_size vga_offset_loop
 
 gds write $outdir/vga_offset_loop.gds
