@@ -36,25 +36,36 @@ def drop(found, solution):
                abs(found[f"{solution}outn_v"] - found[f"{solution}ainp_v"]))
 
 
-def check(found, solution):
-    """Why this solution is no DC operating point of the VGA, or None."""
+def outside_supply(found, solution):
+    """Why this solution is no operating point of any circuit fed from 0 V and VDD, or None."""
     label = "refined" if solution == "" else "first"
     for node in ("outp", "outn"):
         value = found[f"{solution}{node}_v"]
         if not -0.1 <= value <= SUPPLY + 0.1:
             return f"{label}: {node}_v = {value:g} V lies outside the supply: a false operating point"
+    return None
+
+
+def unsettled(found, solution):
+    """Why this solution is not the VGA's settled operating point, or None.
+
+    A broken loop can hold either condition at DC, so neither refuses the run: the offset is still
+    printed, with settled = 0, and the row offset_settled judges it.
+    """
+    label = "refined" if solution == "" else "first"
     level = 0.5 * (found[f"{solution}outp_v"] + found[f"{solution}outn_v"])
     if abs(level - VCM) > CM_BAND:
-        return (f"{label}: output common mode {level:g} V lies more than {CM_BAND:g} V from {VCM:g} V: "
-                "a false operating point")
+        return f"{label}: output common mode {level:g} V lies more than {CM_BAND:g} V from {VCM:g} V"
     if drop(found, solution) > DROP_LIMIT:
         return (f"{label}: {1e3 * drop(found, solution):.3g} mV across an integrator resistor, "
-                "which carries no current at DC: an unsettled solution")
+                "which carries no current at DC when the loop has settled")
     return None
 
 
 def correction(found, solution, units):
     """The current in uA that the transconductor's degeneration carries from one side to the other.
+
+    None where the ladder carries no current, since the degeneration's value is then unknown.
 
     Half the difference of the pair's drain currents is this current plus half the mismatch of
     their tails. The degeneration is units ladder units in series, and the ladder's ladder_units
@@ -62,22 +73,25 @@ def correction(found, solution, units):
     """
     ladder = found[f"{solution}ladder_a"]
     if ladder <= 0:
-        raise OffsetError(f"ladder current {ladder:g} A: the bias is off")
+        return None
     degeneration = units["degeneration"] * VREF / (units["ladder"] * ladder)
     return 1e6 * abs(found[f"{solution}gsp_v"] - found[f"{solution}gsn_v"]) / degeneration
 
 
 def choose(found, units):
-    """The refined solution's outputs where it is a DC solution, else the first one's; neither fails."""
-    reasons = []
-    for solution in ("", "first_"):
-        reason = check(found, solution)
-        if reason is None:
-            return {"outp_v": found[f"{solution}outp_v"], "outn_v": found[f"{solution}outn_v"],
-                    "refined": 1.0 if solution == "" else 0.0,
-                    "correction_ua": correction(found, solution, units)}
-        reasons.append(reason)
-    raise OffsetError("; ".join(reasons))
+    """The refined solution where it has settled, else the first; else the first possible one, unsettled.
+
+    Only a run whose two solutions both lie outside the supply is refused.
+    """
+    possible = [solution for solution in ("", "first_") if outside_supply(found, solution) is None]
+    if not possible:
+        raise OffsetError("; ".join(outside_supply(found, solution) for solution in ("", "first_")))
+    settled = [solution for solution in possible if unsettled(found, solution) is None]
+    solution = (settled or possible)[0]
+    return {"outp_v": found[f"{solution}outp_v"], "outn_v": found[f"{solution}outn_v"],
+            "refined": 1.0 if solution == "" else 0.0,
+            "settled": 1.0 if settled else 0.0,
+            "correction_ua": correction(found, solution, units)}
 
 
 def record_units(path=record.DEFAULT):
@@ -91,8 +105,8 @@ def figures(outputs):
     """OUTP less OUTN in mV, so a higher OUTP reads positive."""
     result = {"vos_mv": 1e3 * (outputs["outp_v"] - outputs["outn_v"]),
               "output_cm_v": 0.5 * (outputs["outp_v"] + outputs["outn_v"])}
-    for name in ("refined", "correction_ua"):
-        if name in outputs:
+    for name in ("refined", "settled", "correction_ua"):
+        if outputs.get(name) is not None:
             result[name] = outputs[name]
     return result
 

@@ -73,15 +73,45 @@ def test_resistor_drop_just_past_the_limit(drop, refined):
     assert found["refined"] == refined
 
 
-def test_no_settled_solution_fails():
-    with pytest.raises(offset.OffsetError, match="unsettled"):
-        parse(log(drop=1e-3, first_drop=1e-3))
+def test_no_settled_solution_prints_the_refined_offset_as_unsettled():
+    found = parse(log(drop=1e-3, first_drop=1e-3))
+    assert found["refined"] == 1 and found["settled"] == 0
+    assert offset.figures(found)["vos_mv"] == pytest.approx(10.0)
 
 
-@pytest.mark.parametrize("level", ["2.4", "0.6"])
-def test_false_operating_point_fails(level):
-    with pytest.raises(offset.OffsetError, match="false operating point"):
-        parse(log(level, level))
+def test_settled_solution_is_marked():
+    found = parse(log())
+    assert found["refined"] == 1 and found["settled"] == 1
+
+
+def test_railed_loop_prints_its_offset():
+    # an integrator resistor cut at the amplifier's end: ainn floats to 0 V and the loop rails
+    text = log("1.70221", "0.447959", first=("1.70221", "0.447944"), drop=1.70221, first_drop=1.70221)
+    found = parse(text)
+    assert found["settled"] == 0
+    assert offset.figures(found)["vos_mv"] == pytest.approx(1254.25, abs=0.01)
+
+
+@pytest.mark.parametrize("level, settled", [("1.0495", 0), ("1.0505", 1), ("1.3505", 0), ("1.3495", 1)])
+def test_common_mode_just_past_its_band(level, settled):
+    assert parse(log(level, level))["settled"] == settled
+
+
+def test_common_mode_far_off_is_printed_unsettled():
+    found = parse(log("0.6", "0.6"))
+    assert found["settled"] == 0 and offset.figures(found)["vos_mv"] == pytest.approx(0.0)
+
+
+def test_both_solutions_outside_the_supply_fail():
+    with pytest.raises(offset.OffsetError, match="outside the supply"):
+        parse(log("2.4", "2.4"))
+
+
+@pytest.mark.parametrize("refined, first, chosen", [(("1.95", "0.45"), ("1.205", "1.195"), 0),
+                                                    (("1.205", "1.195"), ("1.95", "0.45"), 1)])
+def test_solution_outside_the_supply_gives_way_in_both_orders(refined, first, chosen):
+    found = parse(log(*refined, first=first))
+    assert found["refined"] == chosen and found["settled"] == 1
 
 
 def test_main_prints_the_offset(tmp_path, capsys):
@@ -90,7 +120,7 @@ def test_main_prints_the_offset(tmp_path, capsys):
     assert "vos_mv = 10\n" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("outp, outn", [("-1.616", "4.137"), ("1.95", "0.45")])
+@pytest.mark.parametrize("outp, outn", [("-1.616", "4.137"), ("1.95", "0.45"), ("1.2", "1.91"), ("-0.11", "1.2")])
 def test_output_outside_the_supply_fails(outp, outn):
     # both pairs centre near 1.2 V, so only the supply range tells them from a real offset
     with pytest.raises(offset.OffsetError, match="outside the supply"):
@@ -115,9 +145,10 @@ def test_degeneration_of_two_units_halves_the_correction():
     assert found["correction_ua"] == pytest.approx(3.0)
 
 
-def test_bias_off_fails():
-    with pytest.raises(offset.OffsetError, match="bias is off"):
-        parse(log().replace(f"ladder_a = {LADDER}", "ladder_a = 0"))
+def test_ladder_without_current_leaves_out_the_correction():
+    found = parse(log().replace(f"ladder_a = {LADDER}", "ladder_a = 0"))
+    figures = offset.figures(found)
+    assert "correction_ua" not in figures and figures["vos_mv"] == pytest.approx(10.0)
 
 
 def test_missing_source_fails():

@@ -177,12 +177,9 @@ def test_open_integrator_resistor_fails_the_offset_rows(tmp_path):
     netlists = patched_netlists(tmp_path, "open_integrator_resistor.patch")
     assert "open_end" in netlists[1].read_text()
     text = bench_run(tmp_path / "run", "offset.sp", netlists)
-    try:
-        found = offset.figures(offset.parse(text))["vos_mv"]
-    except offset.OffsetError as error:
-        found = str(error)
-    # the row holds the offset within 20 mV; a false operating point is a failed run, which fails it too
-    assert isinstance(found, str) or abs(found) > 20, found
+    # signoff counts a refused run as no catch, so the railed loop must still give its offset
+    found = offset.figures(offset.parse(text))
+    assert abs(found["vos_mv"]) > 20 and found["settled"] == 0, found
 
 
 def test_intact_loop_meets_the_offset_at_tt(tmp_path):
