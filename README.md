@@ -2,7 +2,7 @@
 
 alegainsizer sizes a three-stage linear-in-dB variable gain amplifier on SKY130 at 1.8 V and proves every sizing in ngspice. It fits its own device tables from ngspice sweeps of the kit's models, predicts the cells from them, reads a committed sizing record (design/vga.sizing.json), generates the netlists with Hdl21 and sky130-hdl21 and the layout with Magic, and hands both to the sign-off command.
 
-The design follows "10 MHz/77 dB dynamic range CMOS linear-in-dB variable gain amplifiers", section II, re-derived for SKY130. The gain cell, the offset loop and the bias with the controller (vga_control) are built through layout; the whole VGA (three cells, the controller, the bias and the offset loop) is built at schematic level (doc/vga.rst).
+The design follows "10 MHz/77 dB dynamic range CMOS linear-in-dB variable gain amplifiers", section II, re-derived for SKY130. The whole VGA (three gain cells, the offset loop and vga_control, which holds the bias and the controller) is laid out as the top cell vga and is clean in DRC and LVS (doc/vga.rst).
 
 ## Set-up and use
 
@@ -10,10 +10,10 @@ Two commands do all set-up on a fresh machine, from the project's root.
 
 | command | what it does |
 |---|---|
-| `make all` | sizes and proves the VGA: makes both venvs, builds the device tables, runs `alegainsizer size vga` into build/sizing and reports where it differs from the committed record, builds the netlists, the layouts of the gain cell, the offset loop and vga_control and checks the integrator's guard ring, checks the committed predictions against the tables and every device for saturation, and runs `signoff run signoff/vga.toml` |
+| `make all` | sizes and proves the VGA: makes both venvs, builds the device tables, runs `alegainsizer size vga` into build/sizing and reports where it differs from the committed record, builds the netlists, the layouts of the gain cell, the offset loop, vga_control and the top cell and checks the integrator's guard ring, checks the committed predictions against the tables and every device for saturation, and runs `signoff run signoff/vga.toml`, which simulates every row on the extracted top cell and takes many hours (below) |
 | `make test` | makes both venvs and the netlist, and runs pytest |
 
-`.ci/run` runs the same steps, fails when a tool is missing, and prints signoff/pending at the end.
+`.ci/run` runs the same steps, fails when a tool is missing, and prints signoff/pending at the end. It runs the sign-off in two parts that fit its hour: `signoff run signoff/vga.toml -D top_layout= --only lock,spec` holds every row to the schematic, and `signoff run signoff/vga.toml --only drc,lvs,pex,faults` checks every layout, extracts it and plants the faults. The whole run is the sign-off. signoff's RC netlist of the top cell holds 147,005 resistors, which ngspice reads in about 28 s, and an operating point on it takes one to several minutes, so the whole run lasts many hours; its rows stay in signoff/pending with the reason. The two faults whose rows run on the extracted top cell (K = 1 and the opened sense resistor) are marked release = true and run only with `--release`.
 
 ## Tools
 
@@ -37,8 +37,8 @@ The kit is sky130A under `$PDK_ROOT`. Versions are pinned in pyproject.toml and 
 | theory | `make theory` (`.venv/bin/alegainsizer theory`) | nothing; prints eq. (1) to (3), the three-cell range at K and at K = 1, and the loop corner |
 | prediction | `make predict` | nothing; checks design/gain_cell.prediction.csv and design/vga.prediction.csv against the tables and the cell's output pole against an .ac run (`make predict PREDICT_FLAGS=` writes them afresh) |
 | netlists | `make netlist` | build/netlist/gain_cell.spice, build/netlist/vga.spice, build/netlist/vga_offset_loop.spice, build/netlist/vga_control.spice |
-| layout | `make layout` | build/layout/gain_cell.gds, build/layout/vga_offset_loop.gds (with its child cell vga_integrator), build/layout/vga_control.gds |
-| guard ring | `make guard-ring` | nothing; fails unless a closed, contacted ptap ring of vga_integrator's own encloses its devices and reaches the top cell's VSS label through metal (layout/guard_ring.py) |
+| layout | `make layout` | build/layout/gain_cell.gds, build/layout/vga_offset_loop.gds (with its child cell vga_integrator), build/layout/vga_control.gds, build/layout/vga.gds (the top cell, placed from the parts' GDS) |
+| guard ring | `make guard-ring` | nothing; fails unless, in the loop's GDS and in the top cell's, a closed, contacted ptap ring of vga_integrator's own encloses its devices and reaches the top cell's VSS label through metal (layout/guard_ring.py) |
 | sign-off | `make signoff` | build/signoff/vga/report.json |
 | stage curve | `.venv/bin/alegainsizer stage LOG` | the stage bench's curve beside eq. (1) |
 | plots | `.venv/bin/alegainsizer predict gain_cell --plot build/signoff/vga/spec/stage_curve` | build/predict/gain_cell_CORNER.png, the prediction beside the extracted curve |
