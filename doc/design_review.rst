@@ -254,4 +254,59 @@ One fresh reviewer read the specification and the plan with the layout of the VG
      - On two cores the offset row's 120 samples run in the check and again in each opened-resistor entry, the mismatch twins add 80 runs, five fault copies rebuild the layouts, and a ripple bank of about 100 buf_16 cells would run ten transients; a 30-minute line cannot hold.
      - high
      - One opened-resistor entry, on spec:offset; a cell that no bench simulates keeps "c"; the ripple bank is one buf_16 and a current-controlled source drawing N - 1 times its supply current; each CI line is measured on two cores with the first top cell.
-     - .ci/run timed on two cores with each layout: 21 min 34 s with the loop cell (doc/vga.rst, section Layout of the offset loop, fresh clone of commit ce54f5d). The lines of the extracted top cell are measured when it is built.
+     - .ci/run timed on two cores with each layout: 21 min 34 s with the loop cell (doc/vga.rst, section Layout of the offset loop, fresh clone of commit ce54f5d), and CI_TOP_TIME with the top cell (doc/vga.rst, section Extraction and simulation time, CI_TOP_RUN). The extracted top cell does not fit the budget at all, so CI holds the rows to the schematic (review of the changed sign-off plan, below).
+
+Review of the changed sign-off plan
+-----------------------------------
+
+One fresh reviewer read the specification, the layout and CI sections of the plan, and the change: the top cell as built, the size of signoff's RC netlist of it and the times of the benches on it, the sign-off split in two for CI, the two faults marked release = true, the tool: reasons, the offset post script that prints the offset of an unsettled point, and KLU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A routing change in layout/vga.tcl that keeps the connectivity but harms a figure (a narrowed VDD strap, a stub on one output track) passes DRC and LVS, and CI runs no bench on the extracted top cell, so it stays green.
+     - high
+     - None in CI. Even the runs with one operating point pass signoff's 30-minute limit at ss and -40 C on the extracted top cell (psrr), so no row fits CI's hour. The full ``signoff run signoff/vga.toml`` sees such a change; the open item stands in doc/vga.rst.
+     - The extracted runs outside CI in doc/vga.rst, section Extraction and simulation time.
+   * - 2
+     - A sample whose bias rests in its zero-current state has both outputs near VDD, so the post script prints an offset near 0 mV and the offset rows pass.
+     - high
+     - settled is 0 whenever the output common mode lies more than 0.15 V from V_CM, so the own row loop_offset_settled fails that sample. The offset stays printed, because signoff counts a refused run as no catch for the opened resistor.
+     - tests/test_offset.py (test_dead_bias_is_printed_unsettled, the common mode just past its band on both sides); row loop_offset_settled.
+   * - 3
+     - The tool: reasons blame ngspice's read of the netlist, while part of the time is the benches' own: an operating point fails Newton from nodesets written for the schematic, and the gain bench at ff and 125 C finishes where the one at tt does not.
+     - high
+     - The reasons name both: the netlist's size, which alone costs 28 s a run, about 80 minutes of two cores for the 340 runs, and the convergence from the schematic's nodesets, which is the project's and stands as an open item. Every bench that runs the top cell may take 600 minutes in the full run, so that it ends with figures rather than at signoff's limit.
+     - doc/vga.rst, section Extraction and simulation time (times of the gain runs at tt and at ff and 125 C).
+   * - 4
+     - The faults K = 1 and the opened sense resistor run only at a release, where the gain bench at tt may not finish, so their catch is never shown.
+     - high
+     - Both catches are shown on the schematic in CI: the record with K = 1 gives 37.12 dB of range at tt against 45 dB, and the opened resistor rails the loop at 1254 mV with settled = 0. The layout copies stay release-only.
+     - tests/test_vga.py (test_k_equals_one_fails_the_range_at_tt, test_open_integrator_resistor_fails_the_offset_rows).
+   * - 5
+     - A probe label placed on the wrong net (out1p on the n track) passes LVS, which matches devices and ports, and every bench that probes the net reads the other side.
+     - medium
+     - The loop's labels are taken from the loop cell's own labels, and the top cell's from the coordinates of the tracks that it draws. A check of each label against the net that LVS matches is not built.
+     - tests/test_layout.py (every port and probe label once in the top cell). The label-to-net check stays open.
+   * - 6
+     - The top cell's VSS port is on met3, and a guard-ring check that traces only to met2 fails the clean top cell.
+     - medium
+     - None needed: the check traces through every layer up to met4.
+     - ``make guard-ring`` on build/layout/vga.gds (ring met1, via, met2, via2, met3 to the VSS label); the faults check runs the command on the clean copy first.
+   * - 7
+     - vga_control's VSS trunks end on the loop's guard ring at both sides, so part of its return current flows round the integrator and its arrays.
+     - medium
+     - Only the left trunk ties to the ring; the right one ends on the VSS strap under the gain cells.
+     - layout/vga.tcl; DRC, LVS and the guard-ring check on the top cell. The ring's current was not measured.
+   * - 8
+     - The CI lines of the top cell have no times, so nothing shows that CI fits its hour.
+     - low
+     - .ci/run timed on two cores with each part.
+     - CI_TOP_RUN.

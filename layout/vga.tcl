@@ -168,14 +168,18 @@ foreach side {"" _right} {
         }
     }
     set x $x_c(VSS$side)
-    vbar VSS m3 $x [expr {$l_y(VSS) - 0.3}] $y_control_bottom $supply_width
+    # only the left trunk reaches the loop's guard ring, which is its VSS, so that no other
+    # block's return current flows round the integrator
+    set bottom [expr {$side eq "" ? $l_y(VSS) - 0.3 : $vss_g_bottom}]
+    vbar VSS m3 $x $bottom $y_control_bottom $supply_width
     foreach {bottom top} [list $vss_g_bottom $vss_g_top $vss_c_bottom $vss_c_top] {
         for {set y [expr {$bottom + 0.4}]} {$y <= $top - 0.4 + 1e-6} {set y [expr {$y + 0.8}]} {
             trunk_via VSS $x $y
         }
     }
-    # down on to the loop's guard ring, which is its VSS
-    foreach dx {-0.5 0.5} {stack VSS [expr {$x + $dx}] $l_y(VSS)}
+    if {$side eq ""} {
+        foreach dx {-0.5 0.5} {stack VSS [expr {$x + $dx}] $l_y(VSS)}
+    }
 }
 
 # the loop's VDD line up to channel A's strap

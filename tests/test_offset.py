@@ -97,6 +97,13 @@ def test_common_mode_just_past_its_band(level, settled):
     assert parse(log(level, level))["settled"] == settled
 
 
+def test_dead_bias_is_printed_unsettled():
+    # with every current at zero both outputs pull up towards VDD; the offset reads near zero, and
+    # only settled = 0 (row loop_offset_settled) tells the run apart
+    found = parse(log("1.75", "1.75").replace(f"ladder_a = {LADDER}", "ladder_a = 0"))
+    assert found["settled"] == 0 and offset.figures(found)["vos_mv"] == pytest.approx(0.0)
+
+
 def test_common_mode_far_off_is_printed_unsettled():
     found = parse(log("0.6", "0.6"))
     assert found["settled"] == 0 and offset.figures(found)["vos_mv"] == pytest.approx(0.0)

@@ -182,6 +182,31 @@ def test_open_integrator_resistor_fails_the_offset_rows(tmp_path):
     assert abs(found["vos_mv"]) > 20 and found["settled"] == 0, found
 
 
+def test_k_equals_one_fails_the_range_at_tt(tmp_path):
+    # the fault k_equals_one patches the record, so it runs at a release only on the extracted top
+    # cell (signoff/vga.toml); here its record is generated and the gain bench runs on the schematic
+    from alegainsizer import gain
+    copy = tmp_path / "copy"
+    (copy / "design").mkdir(parents=True)
+    (copy / "design" / "vga.sizing.json").write_text((ROOT / "design" / "vga.sizing.json").read_text())
+    patch = ROOT / "tests" / "faults" / "k_equals_one.patch"
+    result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    patched = copy / "design" / "vga.sizing.json"
+    assert json.loads(patched.read_text())["gain_cell"]["k"] == 1
+    netlists = []
+    for name in ("gain_cell", "vga"):
+        out = tmp_path / f"{name}.spice"
+        made = subprocess.run([str(HDL_PYTHON), str(ROOT / "generators" / f"{name}.py"), str(patched), str(out)],
+                              capture_output=True, text=True, env={**os.environ, "PYTHONPATH": ""})
+        assert made.returncode == 0, made.stderr
+        netlists.append(out)
+    text = bench_run(tmp_path / "run", "gain.sp", netlists)
+    found = gain.figures(gain.parse(text))["range_db"]
+    print(f"range at tt with K = 1: {found:.2f} dB")
+    assert found < 45
+
+
 def test_intact_loop_meets_the_offset_at_tt(tmp_path):
     from alegainsizer import offset
     text = bench_run(tmp_path / "run", "offset.sp", [ROOT / "build" / "netlist" / "gain_cell.spice",
