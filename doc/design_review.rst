@@ -254,7 +254,7 @@ One fresh reviewer read the specification and the plan with the layout of the VG
      - On two cores the offset row's 120 samples run in the check and again in each opened-resistor entry, the mismatch twins add 80 runs, five fault copies rebuild the layouts, and a ripple bank of about 100 buf_16 cells would run ten transients; a 30-minute line cannot hold.
      - high
      - One opened-resistor entry, on spec:offset; a cell that no bench simulates keeps "c"; the ripple bank is one buf_16 and a current-controlled source drawing N - 1 times its supply current; each CI line is measured on two cores with the first top cell.
-     - .ci/run timed on two cores with each layout: 21 min 34 s with the loop cell (doc/vga.rst, section Layout of the offset loop, fresh clone of commit ce54f5d), and CI_TOP_TIME with the top cell (doc/vga.rst, section Extraction and simulation time, CI_TOP_RUN). The extracted top cell does not fit the budget at all, so CI holds the rows to the schematic (review of the changed sign-off plan, below).
+     - .ci/run timed on two cores with each layout: 21 min 34 s with the loop cell (doc/vga.rst, section Layout of the offset loop, fresh clone of commit ce54f5d), and 26 min 31 s with the top cell, whose benches then run on the schematic (doc/vga.rst, section Extraction and simulation time, fresh clone of commit abfaa40). The extracted top cell does not fit the budget at all, so CI holds the rows to the schematic (review of the changed sign-off plan, below).
 
 Review of the changed sign-off plan
 -----------------------------------
@@ -309,4 +309,4 @@ One fresh reviewer read the specification, the layout and CI sections of the pla
      - The CI lines of the top cell have no times, so nothing shows that CI fits its hour.
      - low
      - .ci/run timed on two cores with each part.
-     - CI_TOP_RUN.
+     - .ci/run on two cores on a fresh clone of commit abfaa40: 26 min 31 s, each part in doc/vga.rst, section Extraction and simulation time.

@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh machine, from the project's root.
 | `make all` | sizes and proves the VGA: makes both venvs, builds the device tables, runs `alegainsizer size vga` into build/sizing and reports where it differs from the committed record, builds the netlists, the layouts of the gain cell, the offset loop, vga_control and the top cell and checks the integrator's guard ring, checks the committed predictions against the tables and every device for saturation, and runs `signoff run signoff/vga.toml`, which simulates every row on the extracted top cell and takes many hours (below) |
 | `make test` | makes both venvs and the netlist, and runs pytest |
 
-`.ci/run` runs the same steps, fails when a tool is missing, and prints signoff/pending at the end. It runs the sign-off in two parts that fit its hour: `signoff run signoff/vga.toml -D top_layout= --only lock,spec` holds every row to the schematic, and `signoff run signoff/vga.toml --only drc,lvs,pex,faults` checks every layout, extracts it and plants the faults. The whole run is the sign-off. signoff's RC netlist of the top cell holds 147,005 resistors, which ngspice reads in about 28 s, and an operating point on it takes one to several minutes, so the whole run lasts many hours; its rows stay in signoff/pending with the reason. The two faults whose rows run on the extracted top cell (K = 1 and the opened sense resistor) are marked release = true and run only with `--release`.
+`.ci/run` runs the same steps, fails when a tool is missing, and prints signoff/pending at the end. It runs the sign-off in two parts that fit its hour: `signoff run signoff/vga.toml -D top_layout= --only lock,spec` holds every row to the schematic, and `signoff run signoff/vga.toml --only drc,lvs,pex,faults` checks every layout, extracts it and plants the faults. The whole run is the sign-off. signoff's RC netlist of the top cell holds 144,610 resistors, which ngspice reads in about 28 s, and an operating point on it takes one to several minutes, so the whole run lasts many hours; its rows stay in signoff/pending with the reason. The two faults whose rows run on the extracted top cell (K = 1 and the opened sense resistor) are marked release = true and run only with `--release`.
 
 ## Tools
 
