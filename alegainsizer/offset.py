@@ -50,7 +50,7 @@ def unsettled(found, solution):
     """Why this solution is not the VGA's settled operating point, or None.
 
     A broken loop can hold either condition at DC, so neither refuses the run: the offset is still
-    printed, with settled = 0, and the row offset_settled judges it.
+    printed, with settled = 0, and the row loop_offset_settled judges it.
     """
     label = "refined" if solution == "" else "first"
     level = 0.5 * (found[f"{solution}outp_v"] + found[f"{solution}outn_v"])

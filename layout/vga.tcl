@@ -9,8 +9,6 @@ if {![info exists vga_sourced]} {
 }
 
 source [file join [file dirname [info script]] geometry.tcl]
-set prefix vga_
-set draft vga
 
 # The top cell: the three gain cells in a row along the signal path, vga_offset_loop below them
 # and vga_control above, as the parts' own scripts drew them. Every place is taken from the parts'
@@ -40,8 +38,6 @@ proc part_port {part name} {
     lassign [box values] x1 y1 x2 y2
     return [list [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]]
 }
-proc port_x {part name} {lindex [part_port $part $name] 0}
-proc port_y {part name} {lindex [part_port $part $name] 1}
 
 lassign [bounds gain_cell] gx1 gy1 gx2 gy2
 lassign [bounds vga_offset_loop] lx1 ly1 lx2 ly2
@@ -59,7 +55,7 @@ foreach name {VDD NBIAS VCM INJP INJN OUTP OUTN VSS} {
 # the control's ports leave its bottom edge on m3, the supplies as 2 um trunks
 set control_ports {VDD VSS VREF VCTRL PBIAS NBIAS ITAIL1 ITAIL2 ITAIL3 ILOAD1 ILOAD2 ILOAD3 IBP1 IBP2 IBP3 IBN1 IBN2 IBN3}
 foreach name $control_ports {
-    set c_x($name) [port_x vga_control $name]
+    set c_x($name) [lindex [part_port vga_control $name] 0]
 }
 set supply_width 2.0
 # control.tcl draws the right supply trunks, unlabelled, 3.2 um (VDD) and 6.0 um (VSS) left of VCTRL's
@@ -149,15 +145,11 @@ proc trunk_via {net x y} {
     foreach dx {-0.5 0.5} {via2 $net [expr {$x + $dx}] $y}
 }
 
-proc strap {net y1 y2 x1 x2} {
-    wire $net m2 $x1 $y1 $x2 $y2
-}
-
-strap VDD $vdd_a_bottom $vdd_a_top [expr {$x_c(VDD) - 1.0}] [expr {$x_c(VDD_right) + 1.0}]
-strap VSS $vss_g_bottom $vss_g_top [expr {$ring_left - 0.3}] [expr {$ring_right + 0.3}]
-strap VDD $vdd_g_bottom $vdd_g_top [expr {$x_c(VDD) - 1.0}] [expr {$x_c(VDD_right) + 1.0}]
-strap VSS $vss_c_bottom $vss_c_top [expr {$ring_left - 0.3}] [expr {$ring_right + 0.3}]
-strap VDD $vdd_c_bottom $vdd_c_top [expr {$x_c(VDD) - 1.0}] [expr {$x_c(VDD_right) + 1.0}]
+wire VDD m2 [expr {$x_c(VDD) - 1.0}] $vdd_a_bottom [expr {$x_c(VDD_right) + 1.0}] $vdd_a_top
+wire VSS m2 [expr {$ring_left - 0.3}] $vss_g_bottom [expr {$ring_right + 0.3}] $vss_g_top
+wire VDD m2 [expr {$x_c(VDD) - 1.0}] $vdd_g_bottom [expr {$x_c(VDD_right) + 1.0}] $vdd_g_top
+wire VSS m2 [expr {$ring_left - 0.3}] $vss_c_bottom [expr {$ring_right + 0.3}] $vss_c_top
+wire VDD m2 [expr {$x_c(VDD) - 1.0}] $vdd_c_bottom [expr {$x_c(VDD_right) + 1.0}] $vdd_c_top
 
 foreach side {"" _right} {
     set x $x_c(VDD$side)

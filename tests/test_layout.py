@@ -16,14 +16,18 @@ CELLS = {
 }
 
 
-def build(folder, record, cell="gain_cell"):
+def magic(folder, script, env=None):
     if shutil.which("magic") is None:
         pytest.fail("magic is not on PATH")
-    script, variable, _ = CELLS[cell]
     rc = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
     return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(ROOT / "layout" / script)],
                           cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
-                          env={**os.environ, variable: str(record)})
+                          env={**os.environ, **(env or {})})
+
+
+def build(folder, record, cell="gain_cell"):
+    script, variable, _ = CELLS[cell]
+    return magic(folder, script, {variable: str(record)})
 
 
 def gds(folder, cell):
@@ -122,9 +126,7 @@ def top(folder, parts, missing=None):
     for name in PARTS:
         if name != missing:
             shutil.copy(parts / f"{name}.gds", folder / "build" / "layout")
-    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
-    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(ROOT / "layout" / "vga.tcl")],
-                          cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    return magic(folder, "vga.tcl")
 
 
 def test_top_layout_labels_every_port_and_probe_in_the_top_cell(tmp_path, parts):
