@@ -3,7 +3,7 @@
 import math
 
 import numpy as np
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from fractions import Fraction
 
 from .lookup import SquareLaw, TableError
@@ -24,7 +24,10 @@ class Corner:
 
 @dataclass
 class Device:
-    """One device at its bias: widths in um, currents in A, voltages in V, capacitances in F."""
+    """One device at its bias: widths in um, currents in A, voltages in V, capacitances in F.
+
+    The bias fields hold one value per point, as arrays, until row() takes one point out.
+    """
     name: str
     width: float
     length: float
@@ -45,6 +48,12 @@ class Device:
     def margin(self):
         return self.vds - self.vdsat
 
+    def row(self, index):
+        return replace(self, **{name: float(getattr(self, name)[index]) for name in BIAS_FIELDS})
+
+
+BIAS_FIELDS = ("vgs", "vds", "vsb", "current", "gm", "gds", "vdsat", "cgg", "cgd", "cdd", "cdg")
+
 
 @dataclass
 class StagePoint:
@@ -57,6 +66,16 @@ class StagePoint:
     capacitance: float
     devices: dict
 
+    def row(self, index):
+        values = {name: float(getattr(self, name)[index])
+                  for name in ("x", "gain_db", "square_law_db", "pole_hz", "loaded_pole_hz", "conductance",
+                               "capacitance")}
+        return StagePoint(devices={name: part.row(index) for name, part in self.devices.items()}, **values)
+
+
+def rows(value):
+    return np.atleast_1d(np.asarray(value, dtype=float))
+
 
 def drain_share(fingers):
     """Drain diffusion of an nf-finger device over that of nf separate fingers."""
@@ -65,39 +84,54 @@ def drain_share(fingers):
 
 def bias(table, name, width, length, fingers, current, vds, vsb=0.0):
     """A device of given total width carrying current, looked up at its density."""
-    point = table.at_current_density(length, current / width, vds, vsb)
+    point = table.at_current_densities(length, rows(current) / width, vds, vsb)
     return device(name, point, width, length, fingers, vds, vsb)
 
 
 def device(name, point, width, length, fingers, vds, vsb):
     values = point.scaled(width)
     junction = values["cdb"] * (1 - drain_share(fingers))
-    return Device(name=name, width=width, length=length, fingers=fingers, vgs=point.vgs, vds=vds, vsb=vsb,
+    shape = np.shape(point.vgs)
+    return Device(name=name, width=width, length=length, fingers=fingers, vgs=point.vgs,
+                  vds=np.broadcast_to(np.asarray(vds, dtype=float), shape),
+                  vsb=np.broadcast_to(np.asarray(vsb, dtype=float), shape),
                   current=values["id"], gm=values["gm"], gds=values["gds"], vdsat=point.vdsat,
                   cgg=values["cgg"], cgd=values["cgd"], cdd=values["cdd"] - junction, cdg=values["cdg"])
 
 
 def diode(table, name, width, length, fingers, current, vsb=0.0):
-    """A diode-connected device: VDS equals VGS."""
-    vgs = 0.7
+    """Diode-connected devices, VDS equal to VGS, one per current."""
+    current = rows(current)
+    vgs = np.full(current.shape, 0.7)
     for _ in range(50):
-        point = table.at_current_density(length, current / width, vgs, vsb)
-        if abs(point.vgs - vgs) < 1e-6:
+        point = table.at_current_densities(length, current / width, vgs, vsb)
+        settled = np.abs(point.vgs - vgs) < 1e-6
+        if settled.all():
             break
-        vgs = point.vgs
+        vgs = np.where(settled, vgs, point.vgs)
     return device(name, point, width, length, fingers, point.vgs, vsb)
 
 
 def copy(table, name, width, length, fingers, vgs, vds, vsb=0.0):
-    """A mirror output at the gate voltage of its diode."""
-    return device(name, table.at_vgs(length, vgs, vds, vsb), width, length, fingers, vds, vsb)
+    """Mirror outputs at the gate voltage of their diode."""
+    return device(name, table.at_gate_voltages(length, vgs, vds, vsb), width, length, fingers, vds, vsb)
+
+
+def interpolate(x, grid, values):
+    """np.interp of each row of values (row, grid point) at that row's x, on one shared grid."""
+    high = np.clip(np.searchsorted(grid, x, side="right"), 1, len(grid) - 1)
+    low = high - 1
+    fraction = np.clip((x - grid[low]) / (grid[high] - grid[low]), 0.0, 1.0)
+    index = np.arange(len(x))
+    return values[index, low] + fraction * (values[index, high] - values[index, low])
 
 
 class GainCell:
     """The folded source-coupled pair with diode loads, at one corner, from the tables.
 
     The input and output common modes are both V_CM, as in a chain of cells, and the
-    common-mode feedback is taken to hold the outputs there.
+    common-mode feedback is taken to hold the outputs there. Every point of a curve is
+    solved at once, in arrays.
     """
 
     def __init__(self, record, tables, corner):
@@ -107,7 +141,7 @@ class GainCell:
         self.nmos = tables.mos(NMOS, corner.process, corner.temp)
         self.pmos = tables.mos(PMOS, corner.process, corner.temp)
         sense = self.cell["sense"]
-        self.r_load = tables.resistor(corner.res).ohms(sense["w"], sense["l"], corner.temp, self.vcm)
+        self.r_load = tables.resistor(corner.res, corner.temp).ohms(sense["w"], sense["l"], corner.temp, self.vcm)
 
         cell = self.cell
         k, units = Fraction(str(cell["k"])), int(cell["input"]["units"])
@@ -120,39 +154,40 @@ class GainCell:
         self.trim_fingers = int(2 * Fraction(str(cell["trim"])))
         self.mirror_fingers = int(cell["mirror"]["fingers"])
 
-    def _tail(self, name, current, vds):
-        mirror = self.cell["mirror"]
-        unit = self.mirror_fingers
-        reference = diode(self.nmos, name + "_diode", mirror["w"] * unit, mirror["l"], unit, current)
-        return reference, copy(self.nmos, name, mirror["w"] * 2 * unit, mirror["l"], 2 * unit,
-                               reference.vgs, vds)
-
-    def _on_tail(self, x, label, name, current, pair):
-        """A pair on its tail mirror, with the source node where pair(current / 2, vgs, node) agrees.
+    def _on_tail(self, xs, label, name, current, pair):
+        """Pairs on their tail mirrors, with the source node where pair(current / 2, vgs, node) agrees.
 
         pair gives one side of the pair for half the tail current at that VGS and source node.
         """
-        vgs = 0.8
+        mirror, unit = self.cell["mirror"], self.mirror_fingers
+        reference = diode(self.nmos, name + "_diode", mirror["w"] * unit, mirror["l"], unit, current)
+        vgs = np.full(len(xs), 0.8)
         for _ in range(50):
             node = self.vcm - vgs
-            if node <= 0:
-                raise TableError(f"x = {x}: no headroom for the {label} at {self.corner.name}")
-            reference, tail = self._tail(name, current, node)
+            if np.any(node <= 0):
+                raise TableError(f"x = {xs[np.argmax(node <= 0)]:g}: no headroom for the {label} at "
+                                 f"{self.corner.name}")
+            tail = copy(self.nmos, name, mirror["w"] * 2 * unit, mirror["l"], 2 * unit, reference.vgs, node)
             device = pair(tail.current / 2, vgs, node)
-            if abs(device.vgs - vgs) < 1e-6:
+            settled = np.abs(device.vgs - vgs) < 1e-6
+            if settled.all():
                 return reference, tail, device
-            vgs = device.vgs
-        raise TableError(f"x = {x}: the {label}'s source node does not settle in 50 steps at {self.corner.name}")
+            vgs = np.where(settled, vgs, device.vgs)
+        raise TableError(f"x = {xs[np.argmin(settled)]:g}: the {label}'s source node does not settle in 50 steps "
+                         f"at {self.corner.name}")
 
-    def operating_point(self, x, itail=None, iload=None, ib=None):
-        """Every device at x, or at the given currents into ITAIL and ILOAD and the given I_B."""
-        if itail is None and not -1 < x < self.k:
-            raise ValueError(f"x = {x} lies outside (-1, K = {self.k:g})")
+    def operating_points(self, xs, itail=None, iload=None, ib=None):
+        """Every device at each x, or at the given currents into ITAIL and ILOAD and the given I_B."""
+        xs = rows(xs)
+        if itail is None and not np.all((-1 < xs) & (xs < self.k)):
+            raise ValueError(f"x = {xs[~((-1 < xs) & (xs < self.k))][0]:g} lies outside (-1, K = {self.k:g})")
         ib = self.ib if ib is None else ib
-        itail = (1 + x) * ib if itail is None else itail
-        iload = (self.k - x) * ib if iload is None else iload
-        if itail <= 0 or iload <= 0:
-            raise TableError(f"no current into a tail ({itail:.3g} A, {iload:.3g} A) at {self.corner.name}")
+        itail = (1 + xs) * ib if itail is None else rows(itail)
+        iload = (self.k - xs) * ib if iload is None else rows(iload)
+        if np.any(itail <= 0) or np.any(iload <= 0):
+            row = np.argmax((itail <= 0) | (iload <= 0))
+            raise TableError(f"no current into a tail ({itail[row]:.3g} A, {iload[row]:.3g} A) at "
+                             f"{self.corner.name}")
         cell, vcm, vdd = self.cell, self.vcm, self.corner.vdd
         inp, src, trim = cell["input"], cell["source"], cell["trim_mirror"]
         width_in = inp["w"] * self.input_fingers
@@ -160,31 +195,37 @@ class GainCell:
 
         # input pair on its tail mirror, diode loads on theirs
         tail_diode, tail, m1 = self._on_tail(
-            x, "input tail", "tail", itail,
+            xs, "input tail", "tail", itail,
             lambda current, vgs, node: bias(self.nmos, "m1", width_in, inp["l"], 1, current, vgs, node))
 
         def load(current, vgs, node):
             device = bias(self.nmos, "m3", width_load, inp["l"], self.load_fingers, current, vgs, node)
             device.vds = device.vgs
             return device
-        load_diode, load_tail, m3 = self._on_tail(x, "load tail", "load_tail", iload, load)
+        load_diode, load_tail, m3 = self._on_tail(xs, "load tail", "load_tail", iload, load)
 
         # PMOS sources from their diode, trim sinks take the rest
-        source_diode = diode(self.pmos, "source_diode", src["w"] * 2, src["l"], 2, ib)
+        source_diode = diode(self.pmos, "source_diode", src["w"] * 2, src["l"], 2, np.full(len(xs), ib))
         source = copy(self.pmos, "source", src["w"] * self.source_fingers, src["l"], self.source_fingers,
                       source_diode.vgs, vdd - vcm)
         trim_current = source.current - m1.current - m3.current
-        if trim_current <= 0:
-            raise TableError(f"x = {x}: the PMOS sources do not cover the pair and the loads at "
-                             f"{self.corner.name}")
+        if np.any(trim_current <= 0):
+            raise TableError(f"x = {xs[np.argmax(trim_current <= 0)]:g}: the PMOS sources do not cover the pair "
+                             f"and the loads at {self.corner.name}")
         sink = bias(self.nmos, "trim_sink", trim["w"] * self.trim_fingers, trim["l"], self.trim_fingers,
                     trim_current, vcm)
         devices = [tail_diode, tail, m1, load_diode, load_tail, m3, source_diode, source, sink]
         return {part.name: part for part in devices}
 
-    def at(self, x, square_law=None, **currents):
-        """Stage gain at low frequency, its output pole alone and loaded by the next cell."""
-        parts = self.operating_point(x, **currents)
+    def operating_point(self, x, itail=None, iload=None, ib=None):
+        """Every device at one x, or at the given currents, as floats."""
+        parts = self.operating_points(x, itail, iload, ib)
+        return {name: part.row(0) for name, part in parts.items()}
+
+    def points(self, xs, square_law=None, **currents):
+        """Stage gain at low frequency, its output pole alone and loaded by the next cell, at each x."""
+        xs = rows(xs)
+        parts = self.operating_points(xs, **currents)
         m1, m3, source, sink = parts["m1"], parts["m3"], parts["source"], parts["trim_sink"]
         others = m3.gds + m1.gds + source.gds + sink.gds + 1 / self.r_load
         conductance = m3.gm + others
@@ -196,17 +237,21 @@ class GainCell:
         next_input = m1.cgg + gain * m1.cgd
 
         if square_law is None:
-            square_law_db = math.nan
+            square_law_db = np.full(len(xs), math.nan)
         else:
             law_in, law_load = square_law
             gm1 = law_in.gm(m1.width, m1.current)
             gm3 = law_load.gm(m3.width, m3.current)
-            square_law_db = 20 * math.log10(gm1 / (gm3 + others))
+            square_law_db = 20 * np.log10(gm1 / (gm3 + others))
         return StagePoint(
-            x=x, gain_db=20 * math.log10(gain), square_law_db=square_law_db,
+            x=xs, gain_db=20 * np.log10(gain), square_law_db=square_law_db,
             pole_hz=conductance / (2 * math.pi * capacitance),
             loaded_pole_hz=conductance / (2 * math.pi * (capacitance + next_input)),
             conductance=conductance, capacitance=capacitance, devices=parts)
+
+    def at(self, x, square_law=None, **currents):
+        """points() at one x, as floats."""
+        return self.points(x, square_law, **currents).row(0)
 
 
 __all__ = ["Corner", "Device", "GainCell", "SquareLaw", "StagePoint"]
@@ -228,7 +273,7 @@ class Controller:
         bias, control = record["bias"], record["controller"]
         self.nmos = tables.mos(NMOS, corner.process, corner.temp)
         self.pmos = tables.mos(PMOS, corner.process, corner.temp)
-        resistors = tables.resistor(corner.res)
+        resistors = tables.resistor(corner.res, corner.temp)
         unit = bias["resistor"]
         tap = bias["tap_units"] / bias["ladder_units"] * record["vref"]
         self.v_mid = bias["mid_units"] / bias["ladder_units"] * record["vref"]
@@ -245,8 +290,8 @@ class Controller:
         self.load_fingers = int((k + half - centre) * self.units_per_ib)
         reference = diode(self.pmos, "pbias", self.punit["w"] * self.units_per_ib, self.punit["l"],
                           self.units_per_ib, self.ib)
-        self.pbias_vsg = reference.vgs
-        self.tail = self._share(self.tail_fingers, 0.3)
+        self.pbias_vsg = float(reference.vgs[0])
+        self.tail = float(self._share(self.tail_fingers, 0.3)[0])
         self.mirror = record["gain_cell"]["mirror"]
         self._grid()
 
@@ -254,47 +299,41 @@ class Controller:
         return copy(self.pmos, "share", self.punit["w"] * fingers, self.punit["l"], fingers, self.pbias_vsg,
                     vsd).current
 
-    def _vsg(self, density, vsd):
+    def _vsg(self, densities, vsd):
         """VSG of a pair device; below the table's gm/ID branch, the branch's first slope carries on."""
-        try:
-            return self.pmos.at_current_density(self.pair["l"], density, vsd).vgs
-        except TableError:
-            start = self.pmos.at_gm_id(self.pair["l"], self.pmos.gm_id_range(self.pair["l"], vsd)[1], vsd)
-            if density >= start.id:
-                raise
-            # the leakage floor of the table rises with VSD and temperature
-            return start.vgs + math.log(density / start.id) / start.gm_id
+        start = self.pmos.at_gm_id(self.pair["l"], self.pmos.gm_id_range(self.pair["l"], vsd)[1], vsd)
+        # the leakage floor of the table rises with VSD and temperature
+        below = densities < start.id
+        vsg = np.empty(len(densities))
+        vsg[below] = start.vgs + np.log(densities[below] / start.id) / start.gm_id
+        if not below.all():
+            vsg[~below] = self.pmos.at_current_densities(self.pair["l"], densities[~below], vsd).vgs
+        return vsg
 
     def _grid(self):
         """VSG of a pair device against current and VSD, and VGS of its drain diode against current."""
         width = self.pair["w"] * self.pair["fingers"]
         self.currents_grid = np.geomspace(2e-3 * self.ib, 2.05 * self.tail, 48)
-        self.vsd_grid = tuple(vsd for vsd in self.VSD_GRID if self.pmos.vds[0] <= vsd <= self.pmos.vds[-1])
-        self.vsg = np.array([[self._vsg(current / width, vsd) for vsd in self.vsd_grid]
-                             for current in self.currents_grid])
+        self.log_currents = np.log(self.currents_grid)
+        self.vsd_grid = np.array([vsd for vsd in self.VSD_GRID if self.pmos.vds[0] <= vsd <= self.pmos.vds[-1]])
+        self.vsg = np.stack([self._vsg(self.currents_grid / width, vsd) for vsd in self.vsd_grid], axis=1)
         fingers = self.tail_fingers
-        self.drain = np.array([diode(self.nmos, "d", self.diode["w"] * fingers, self.diode["l"], fingers,
-                                     current).vgs for current in self.currents_grid])
+        self.drain = diode(self.nmos, "d", self.diode["w"] * fingers, self.diode["l"], fingers,
+                           self.currents_grid).vgs
 
     def _source(self, gate, current):
-        current = float(np.clip(current, self.currents_grid[0], self.currents_grid[-1]))
-        where = np.log(current)
-        drain = np.interp(where, np.log(self.currents_grid), self.drain)
-        column = [np.interp(where, np.log(self.currents_grid), self.vsg[:, index]) for index in range(len(self.vsd_grid))]
-        source = gate + column[len(column) // 2]
+        where = np.log(np.clip(current, self.currents_grid[0], self.currents_grid[-1]))
+        drain = np.interp(where, self.log_currents, self.drain)
+        column = np.stack([np.interp(where, self.log_currents, self.vsg[:, index])
+                           for index in range(len(self.vsd_grid))], axis=1)
+        source = gate + column[:, len(self.vsd_grid) // 2]
         for _ in range(20):
-            vsg = np.interp(source - drain, self.vsd_grid, column)
-            if abs(gate + vsg - source) < 1e-7:
+            vsg = interpolate(source - drain, self.vsd_grid, column)
+            settled = np.abs(gate + vsg - source) < 1e-7
+            if settled.all():
                 break
-            source = gate + vsg
+            source = np.where(settled, source, gate + vsg)
         return source
-
-    def _copy(self, current, node):
-        """An NMOS copy of a pair side, whose drain sits at node."""
-        fingers = self.tail_fingers
-        reference = diode(self.nmos, "d", self.diode["w"] * fingers, self.diode["l"], fingers, current)
-        return copy(self.nmos, "copy", self.diode["w"] * fingers, self.diode["l"], fingers, reference.vgs,
-                    node).current
 
     def _node(self, current):
         """The gate of a cell's tail diode, which the share and the copy drive."""
@@ -302,8 +341,13 @@ class Controller:
         return diode(self.nmos, "tail", self.mirror["w"] * fingers, self.mirror["l"], fingers, current).vgs
 
     def currents(self, vctrl):
-        """I_B and the currents into one cell's ITAIL and ILOAD diodes at a control voltage."""
-        tails = [self.tail, self.tail]
+        """currents_at() at one control voltage, as floats."""
+        return {name: float(np.asarray(value).flat[0]) for name, value in self.currents_at(vctrl).items()}
+
+    def currents_at(self, vctrls):
+        """I_B and the currents into one cell's ITAIL and ILOAD diodes at each control voltage."""
+        vctrl = rows(vctrls)
+        tails = [np.full(len(vctrl), self.tail)] * 2
         for _ in range(3):
             mid_tail, control_tail = tails
 
@@ -313,32 +357,36 @@ class Controller:
                         - self._source(vctrl, control_tail + shift)) / self.r_c - shift
 
             low, high = -control_tail * (1 - 1e-4), mid_tail * (1 - 1e-4)
-            if mismatch(low) < 0:
-                shift = low
-            elif mismatch(high) > 0:
-                shift = high
-            else:
-                for _ in range(40):
-                    middle = 0.5 * (low + high)
-                    if mismatch(middle) > 0:
-                        low = middle
-                    else:
-                        high = middle
-                shift = 0.5 * (low + high)
+            low_end, high_end = mismatch(low) < 0, mismatch(high) > 0
+            bottom, top = low, high
+            for _ in range(40):
+                middle = 0.5 * (bottom + top)
+                above = mismatch(middle) > 0
+                bottom, top = np.where(above, middle, bottom), np.where(above, top, middle)
+            shift = np.where(low_end, low, np.where(high_end, high, 0.5 * (bottom + top)))
             mid_current, control_current = mid_tail - shift, control_tail + shift
             sources = (self._source(self.v_mid, mid_current), self._source(vctrl, control_current))
-            tails = [self._share(self.tail_fingers, max(self.corner.vdd - source, 0.0)) for source in sources]
+            tails = [self._share(self.tail_fingers, np.maximum(self.corner.vdd - source, 0.0)) for source in sources]
         margins = self._margins(sources, (mid_current, control_current))
 
         result = {"ib": self.ib}
-        for name, fingers, side in (("itail", self.input_fingers, control_current),
-                                    ("iload", self.load_fingers, mid_current)):
-            node = 0.65
+        fingers = self.tail_fingers
+        for name, share_fingers, side in (("itail", self.input_fingers, control_current),
+                                          ("iload", self.load_fingers, mid_current)):
+            # the copy of one pair side, whose drain sits at the cell's tail diode
+            reference = diode(self.nmos, "d", self.diode["w"] * fingers, self.diode["l"], fingers,
+                              np.maximum(side, 1e-3 * self.ib))
+            node = np.full(len(vctrl), 0.65)
+            current = np.zeros(len(vctrl))
+            running = np.ones(len(vctrl), dtype=bool)
             for _ in range(6):
-                current = self._share(fingers, self.corner.vdd - node) - self._copy(max(side, 1e-3 * self.ib), node)
-                if current <= 0:
+                copied = copy(self.nmos, "copy", self.diode["w"] * fingers, self.diode["l"], fingers, reference.vgs,
+                              node).current
+                current = np.where(running, self._share(share_fingers, self.corner.vdd - node) - copied, current)
+                running &= current > 0
+                if not running.any():
                     break
-                node = self._node(current)
+                node[running] = self._node(current[running])
             result[name] = current
         result["x"] = result["itail"] / self.ib - 1
         result["margin"] = margins
@@ -349,29 +397,28 @@ class Controller:
         width = self.pair["w"] * self.pair["fingers"]
         found = []
         for source, current in zip(sources, currents):
-            current = max(current, 2e-3 * self.ib)
-            drain = np.interp(np.log(current), np.log(self.currents_grid), self.drain)
-            vsd = max(source - drain, 0.0)
-            try:
-                found.append(vsd - self.pmos.at_current_density(self.pair["l"], current / width, vsd).vdsat)
-            except TableError:
-                pass
+            current = np.maximum(current, 2e-3 * self.ib)
+            drain = np.interp(np.log(current), self.log_currents, self.drain)
+            vsd = np.maximum(source - drain, 0.0)
+            # a side whose current lies outside the table has no pair margin
+            inside = self.pmos.covers_densities(self.pair["l"], current / width, vsd)
+            pair = np.full(len(current), np.nan)
+            if inside.any():
+                pair[inside] = vsd[inside] - self.pmos.at_current_densities(
+                    self.pair["l"], current[inside] / width, vsd[inside]).vdsat
+            found.append(pair)
             tail = copy(self.pmos, "tail", self.punit["w"] * self.tail_fingers, self.punit["l"], self.tail_fingers,
-                        self.pbias_vsg, max(self.corner.vdd - source, 0.0))
+                        self.pbias_vsg, np.maximum(self.corner.vdd - source, 0.0))
             found.append(tail.margin)
-        return min(found)
+        return np.fmin.reduce(found)
 
 
 def vga_gain_db(record, tables, corner, vctrls, cells=3):
     """The three-cell gain at 1 MHz against VCTRL, from the controller and the gain cell models."""
-    control = Controller(record, tables, corner)
-    cell = GainCell(record, tables, corner)
-    found = []
-    for vctrl in vctrls:
-        currents = control.currents(vctrl)
-        point = cell.at(currents["x"], itail=currents["itail"], iload=currents["iload"], ib=currents["ib"])
-        found.append((vctrl, cells * point.gain_db, currents["x"]))
-    return found
+    currents = Controller(record, tables, corner).currents_at(vctrls)
+    point = GainCell(record, tables, corner).points(currents["x"], itail=currents["itail"], iload=currents["iload"],
+                                                    ib=currents["ib"])
+    return [(vctrl, cells * float(gain), float(x)) for vctrl, gain, x in zip(vctrls, point.gain_db, currents["x"])]
 
 
 # cap_mim_m3_1 at tt: 1.818 pF for 30 um by 30 um in an .ac run of the kit's model
@@ -381,7 +428,7 @@ MIM_F_PER_UM2 = 2.02e-15
 def loop_highpass(record, tables, corner, vctrl):
     """f_hp = f_int A_total gm_fb / gm1 of the built offset loop at one control voltage, with its parts."""
     loop, bias = record["offset_loop"], record["bias"]
-    resistors = tables.resistor(corner.res)
+    resistors = tables.resistor(corner.res, corner.temp)
     resistance = resistors.ohms(loop["r"]["w"], loop["r"]["l"], corner.temp, record["vcm"])
     capacitance = loop["c"]["units"] * loop["c"]["w"] * loop["c"]["l"] * MIM_F_PER_UM2
     f_int = 1 / (2 * math.pi * resistance * capacitance)

@@ -11,6 +11,8 @@ from pathlib import Path
 from . import cells, curve, devices, figures, gain, lookup, ngspice, predict, prove, record, saturation, size, stage, tables, theory
 
 TABLES = Path("build/tables")
+# predictions of chosen corners or temperatures, which the committed one never holds
+SELECTED = Path("build/predict/vga.prediction.csv")
 
 
 def stage_curve(args):
@@ -49,7 +51,7 @@ def theory_report(args):
 
     # everything that needs the tables comes first, so that a missing table prints nothing
     law = predict.square_laws(sizing, found, typical)[0]
-    r_load = found.resistor(typical.res).ohms(cell["sense"]["w"], cell["sense"]["l"], typical.temp, sizing["vcm"])
+    r_load = found.resistor(typical.res, typical.temp).ohms(cell["sense"]["w"], cell["sense"]["l"], typical.temp, sizing["vcm"])
     w_over_l = cell["input"]["w"] * cell["input"]["units"] / cell["input"]["l"]
     rows = predict.curves(sizing, found, corner_list, [x_low, x_high])
     gm1 = {(corner.name, x): cells.GainCell(sizing, found, corner).operating_point(x)["m1"].gm
@@ -124,44 +126,55 @@ def predict_vga(args):
     """The VGA's gain against VCTRL at every corner, from the controller and gain cell models."""
     sizing = record.load(args.record)
     lookup.Tables(args.tables)
-    corner_list = predict.corners(args.limits)
-    out = args.out or str(gain.PREDICTION)
+    corner_list = predict.select(predict.corners(args.limits), args.corner, args.temp)
+    chosen = args.corner or args.temp is not None
+    out = args.out or str(SELECTED if chosen else gain.PREDICTION)
     started = time.perf_counter()
     rows = predict.vga_curves(sizing, args.tables, corner_list)
     elapsed = time.perf_counter() - started
     text = predict.render_vga(rows, args.record)
     curves = gain.read_prediction(text)
+    keys = [(corner.name, corner.temp) for corner in corner_list]
 
     print(f"VGA gain at 1 MHz from the tables, dB, for {args.record} ({elapsed:.1f} s for {len(corner_list)} corners)")
-    print(f"{'VCTRL':>6} " + " ".join(f"{corner.name:>8}" for corner in corner_list))
+    print(f"{'VCTRL':>6} " + " ".join(f"{f'{name} {temp:g} C':>14}" for name, temp in keys))
     for index in range(0, gain.POINTS, 3):
-        print(f"{curves[corner_list[0].name][index][0]:6.3f} " + " ".join(
-            f"{curves[corner.name][index][1]:8.2f}" for corner in corner_list))
-    for corner in corner_list:
-        control, values = zip(*curves[corner.name])
+        print(f"{curves[keys[0]][index][0]:6.3f} " + " ".join(f"{curves[key][index][1]:14.2f}" for key in keys))
+    for name, temp in keys:
+        control, values = zip(*curves[(name, temp)])
         span = figures.range_db(control, values)
-        print(f"{corner.name}: range {span.span_db:.2f} dB, error {abs(figures.error_db(control, values)):.2f} dB, "
+        print(f"{name} at {temp:g} C: range {span.span_db:.2f} dB, error {abs(figures.error_db(control, values)):.2f} dB, "
               f"slope {figures.line_fit(control, values)[0]:.1f} dB/V")
 
     if args.timing:
         netlists = [Path(args.timing) / "gain_cell.spice", Path(args.timing) / "vga.spice"]
         predicted, simulated = predict.vga_timing(sizing, args.tables, netlists, Path(args.png) / "runs", corner_list)
-        print(f"VGA curve at {len(corner_list)} corners, {gain.POINTS} points each, one process: {predicted:.1f} s "
-              f"from the tables, {simulated:.1f} s for benches/gain.sp in ngspice ({args.timing}, one thread)")
+        print(f"time of the VGA curve, {gain.POINTS} points: the tables on one process, benches/gain.sp in ngspice "
+              f"with the deck header of signoff sim ({args.timing}, one thread, one corner after another)")
+        print(f"{'corner':>8} {'tables':>9} {'ngspice':>9} {'ratio':>7}")
+        for name in predicted:
+            print(f"{name:>8} {predicted[name]:7.2f} s {simulated[name]:7.1f} s {simulated[name] / predicted[name]:7.1f}")
+        total, spice = sum(predicted.values()), sum(simulated.values())
+        print(f"{'all':>8} {total:7.2f} s {spice:7.1f} s {spice / total:7.1f}")
 
     if args.check:
         committed = gain.read_prediction(Path(out).read_text())
-        differences = [f"{corner}: {len(committed.get(corner, []))} points committed"
-                       for corner in curves if len(committed.get(corner, [])) != len(curves[corner])]
-        for corner, points in curves.items():
-            for (control, new), (_, old) in zip(points, committed.get(corner, [])):
+        differences = []
+        for name, temp in sorted(set(curves) | set(committed)):
+            fresh, kept = curves.get((name, temp), []), committed.get((name, temp), [])
+            if len(fresh) != len(kept):
+                differences.append(f"{name} at {temp:g} C: {len(kept)} points committed, {len(fresh)} predicted")
+                continue
+            for (control, new), (_, old) in zip(fresh, kept):
                 if abs(new - old) > 0.01:
-                    differences.append(f"{corner} VCTRL = {control:.3f} V: {old:.3f} dB committed, {new:.3f} dB now")
+                    differences.append(f"{name} at {temp:g} C, VCTRL = {control:.3f} V: {old:.3f} dB committed, "
+                                       f"{new:.3f} dB now")
         if differences:
             print(f"{out} differs from the tables:", *differences, sep="\n  ", file=sys.stderr)
             return 1
         print(f"{out} agrees with the tables within 0.01 dB")
     else:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(out).write_text(text)
         print(f"written {out}")
     return 0
@@ -173,6 +186,8 @@ def predict_cell(args):
         return predict_vga(args)
     if args.cell != "gain_cell":
         raise lookup.TableError(f"no table model of {args.cell}; gain_cell and vga are the ones built")
+    if args.corner or args.temp is not None:
+        raise lookup.TableError("--corner and --temp choose the corners of predict vga only")
     sizing = record.load(args.record)
     found = lookup.Tables(args.tables)
     corner_list = predict.corners(args.limits)
@@ -339,11 +354,15 @@ def main(argv=None):
     model.add_argument("--record", default=str(record.DEFAULT))
     model.add_argument("--tables", default=str(TABLES))
     model.add_argument("--limits", default=str(predict.LIMITS))
-    model.add_argument("--out", default="", help="write the prediction here (design/gain_cell.prediction.csv)")
+    model.add_argument("--out", default="", help="write the prediction here (vga: design/vga.prediction.csv, or "
+                       f"{SELECTED} for chosen corners)")
+    model.add_argument("--corner", action="append", default=[], help="vga: this corner of the limits only (repeatable)")
+    model.add_argument("--temp", type=float, help="vga: the chosen corners at this temperature in C, tables swept on "
+                       "demand")
     model.add_argument("--check", action="store_true", help="compare with the prediction at --out instead")
     model.add_argument("--pole", metavar="NETLIST", help="check the output pole against an .ac run of NETLIST")
     model.add_argument("--timing", metavar="NETLIST", help="time the prediction against the ngspice sweep "
-                       "(gain_cell: the cell's netlist; vga: the folder of both netlists)")
+                       "(gain_cell: the cell's netlist; vga: the folder of gain_cell.spice and vga.spice)")
     model.add_argument("--plot", metavar="RUNS", help="stage_curve runs by corner, to plot beside the prediction")
     model.add_argument("--png", default="build/predict", help="folder of the plots")
     model.set_defaults(run=predict_cell)

@@ -9,7 +9,7 @@ from .figures import FigureError, error_db, line_fit, range_db
 
 POINTS = 31
 PREDICTION = Path("design/vga.prediction.csv")
-VGA_COLUMNS = ("corner", "vctrl", "gain_db", "x")
+VGA_COLUMNS = ("corner", "temp", "vctrl", "gain_db", "x")
 # VCTRL of the log and of the prediction must be the same points
 SAME_VCTRL = 1e-5
 # the outputs sit at VREF; a point far from it is a false operating point of ngspice, not of the VGA
@@ -58,11 +58,20 @@ def figures(points):
 
 
 def read_prediction(text):
-    """The predicted gain by corner: {corner: [(vctrl, gain_db)]}."""
+    """The predicted gain by corner and temperature: {(corner, temp): [(vctrl, gain_db)]}."""
     found = {}
     for row in post.read_table(text, VGA_COLUMNS, GainError, "prediction"):
-        found.setdefault(row["corner"], []).append((row["vctrl"], row["gain_db"]))
+        found.setdefault((row["corner"], row["temp"]), []).append((row["vctrl"], row["gain_db"]))
     return found
+
+
+def prediction_at(predicted, corner, temp, source):
+    """The points of one corner at one temperature."""
+    match = [points for (name, warm), points in predicted.items() if name == corner and abs(warm - temp) < 1e-6]
+    if not match:
+        raise GainError(f"{source} has no prediction at {corner}, {temp:g} C; `alegainsizer predict vga --corner "
+                        f"{corner} --temp {temp:g} --out FILE` writes one, and GAIN_PREDICTION=FILE names it")
+    return match[0]
 
 
 def model_error(points, predicted):
@@ -87,23 +96,30 @@ def retries(text):
     return len(list(post.figure_lines(text, ("retried_vctrl",), GainError)))
 
 
-def compute(log, corner):
+def compute(log, corner, temp):
     text = log.read_text()
     points = parse(text)
     if not corner:
         raise GainError("no corner given, so no prediction to compare")
+    if temp is None:
+        raise GainError("no temperature given (SIGNOFF_TEMP), so no prediction to compare")
+    try:
+        temp = float(temp)
+    except ValueError:
+        raise GainError(f"temperature {temp!r} is not a number") from None
     operating_points(log.parent)
     result = figures(points)
     path = Path(os.environ.get("GAIN_PREDICTION", PREDICTION))
-    predicted = read_prediction(path.read_text())
-    if corner not in predicted:
-        raise GainError(f"{path} has no corner {corner}")
-    difference = model_error(points, predicted[corner])
+    predicted = prediction_at(read_prediction(path.read_text()), corner, temp, path)
+    difference = model_error(points, predicted)
     return {**result, "model_error_db": abs(difference), "model_offset_db": difference, "retries": retries(text)}
 
 
 def main(argv=None):
-    return post.run("gain", argv, compute, (GainError, FigureError))
+    """The log and the corner as post.run takes them, and the temperature third or in SIGNOFF_TEMP."""
+    argv = sys.argv[1:] if argv is None else argv
+    temp = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_TEMP")
+    return post.run("gain", argv[:2], lambda log, corner: compute(log, corner, temp), (GainError, FigureError))
 
 
 if __name__ == "__main__":

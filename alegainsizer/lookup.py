@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .tables import QUANTITIES, RESISTOR_WIDTHS, TableError, table_name
+from .tables import QUANTITIES, RESISTOR, RESISTOR_WIDTHS, TEMPS, TableError, add, check_temp, table_name
 
 MOS_KEYS = ("device", "corner", "temp", "width_um", "lengths_um", "vgs", "vds", "vsb") + QUANTITIES
 RESISTOR_KEYS = ("device", "corner", "widths_um", "lengths_um", "temps", "vcm", "resistance")
@@ -70,14 +70,18 @@ class MosTable:
         self.vds = np.asarray(data["vds"], dtype=float)
         self.vsb = np.asarray(data["vsb"], dtype=float)
         shape = (len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs))
+        # one array (length, VSB, VDS, quantity, VGS) for the row lookups, and a view of it per quantity
+        self.stack = np.empty(shape[:3] + (len(QUANTITIES),) + shape[3:])
         self.data = {}
-        for name in QUANTITIES:
-            values = np.asarray(data[name], dtype=float)
+        for index, name in enumerate(QUANTITIES):
+            values = data[name]
             if values.shape != shape:
                 raise TableError(f"{path}: {name} has shape {values.shape}, not {shape}")
             if not np.all(np.isfinite(values)):
                 raise TableError(f"{path}: {name} holds values that are not finite")
-            self.data[name] = values
+            self.stack[:, :, :, index] = values
+            self.data[name] = self.stack[:, :, :, index]
+        self.logarithmic = np.array([name in LOGARITHMIC for name in QUANTITIES])
         for axis in ("lengths", "vgs", "vds", "vsb"):
             values = getattr(self, axis)
             if len(values) > 1 and not np.all(np.diff(values) > 0):
@@ -223,6 +227,203 @@ class MosTable:
         cdg = values.pop("cdg")
         return OperatingPoint(gm_id=values["gm"] / values["id"], cdg=cdg, **values)
 
+    # the same lookups for many bias points at once: one row per point, in numpy arrays
+
+    def _row_weights(self, axis, values, name):
+        grid = getattr(self, axis)
+        if len(grid) == 1:
+            stray = np.abs(values - grid[0]) > 1e-9
+            if stray.any():
+                raise TableError(f"{self.path}: {name} = {values[stray][0]:g} V, the table holds {grid[0]:g} V only")
+            zeros = np.zeros(len(values), dtype=int)
+            return zeros, zeros, np.zeros(len(values))
+        outside = ~((grid[0] - 1e-9 <= values) & (values <= grid[-1] + 1e-9))
+        if outside.any():
+            raise TableError(f"{self.path}: {name} = {values[outside][0]:g} V lies outside {grid[0]:g} to "
+                             f"{grid[-1]:g} V")
+        upper = np.clip(np.searchsorted(grid, values), 1, len(grid) - 1)
+        fraction = (values - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
+        return upper - 1, upper, fraction
+
+    def _row_curves(self, length, vds, vsb):
+        """Every quantity against VGS for each (VDS, VSB) row, as an array (row, quantity, VGS)."""
+        index = self._length_index(length)
+        if index is None:
+            raise TableError(f"{self.path}: no length {length:g} um in the table")
+        vds, vsb = np.broadcast_arrays(np.atleast_1d(np.asarray(vds, dtype=float)),
+                                       np.atleast_1d(np.asarray(vsb, dtype=float)))
+        s_low, s_high, s_fraction = self._row_weights("vsb", vsb, "VSB")
+        d_low, d_high, d_fraction = self._row_weights("vds", vds, "VDS")
+        stack = self.stack[index]
+        total = 0.0
+        for s_index, s_weight in ((s_low, 1 - s_fraction), (s_high, s_fraction)):
+            for d_index, d_weight in ((d_low, 1 - d_fraction), (d_high, d_fraction)):
+                total = total + (s_weight * d_weight)[:, None, None] * stack[s_index, d_index]
+        return total
+
+    def _row_branch(self, length, vds, vsb):
+        """The gm/ID branch of every row, packed to the front of each row, as _branch keeps it."""
+        curves = self._row_curves(length, vds, vsb)
+        rows, columns = curves.shape[0], curves.shape[2]
+        current, gm = curves[:, ID], curves[:, GM]
+        gm_id = np.where(current > FLOOR_A_PER_UM, gm / np.maximum(current, FLOOR_A_PER_UM), 0.0)
+        peak = np.argmax(gm_id, axis=1)
+        index = np.arange(columns)
+        after = np.where(index >= peak[:, None], gm_id, np.inf)
+        lowest_before = np.concatenate([np.full((rows, 1), np.inf), np.minimum.accumulate(after, axis=1)[:, :-1]],
+                                       axis=1)
+        keep = (index == peak[:, None]) | ((index > peak[:, None]) & (gm_id < lowest_before))
+        place = np.cumsum(keep, axis=1) - 1
+        row, column = np.nonzero(keep)
+        packed = curves.copy()
+        packed[row, :, place[row, column]] = curves[row, :, column]
+        packed_vgs = np.broadcast_to(self.vgs, (rows, columns)).copy()
+        packed_vgs[row, place[row, column]] = self.vgs[column]
+        packed_gm_id = gm_id.copy()
+        packed_gm_id[row, place[row, column]] = gm_id[row, column]
+        return Branch(packed_vgs, packed_gm_id, packed, keep.sum(axis=1), self.logarithmic)
+
+    def _row_branches(self, length, vds, vsb):
+        return [(weight, self._row_branch(table_length, vds, vsb)) for table_length, weight in self._bracket(length)]
+
+    def _row_point(self, branches, gm_id, length):
+        total = 0.0
+        for weight, branch in branches:
+            outside = ~((branch.lowest - 1e-9 <= gm_id) & (gm_id <= branch.highest + 1e-9))
+            if outside.any():
+                row = int(np.flatnonzero(outside)[0])
+                raise TableError(f"{self.path}: gm/ID = {gm_id[row]:.3g} /V lies outside {branch.lowest[row]:.3g} "
+                                 f"to {branch.highest[row]:.3g} at L = {length:g} um")
+            total = total + weight * branch.at_gm_id(gm_id)
+        return _operating_point(total, gm_id=gm_id)
+
+    def at_gm_ids(self, length, gm_id, vds, vsb=0.0):
+        """at_gm_id for many points; every argument may be an array, and the fields come back as arrays."""
+        gm_id, vds, vsb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
+                                                for value in (gm_id, vds, vsb)))
+        return self._row_point(self._row_branches(length, vds, vsb), gm_id, length)
+
+    @staticmethod
+    def _log_density(branches, gm_id):
+        current = sum(weight * branch.at_gm_id(gm_id)[:, ID] for weight, branch in branches)
+        return np.log(np.maximum(current, FLOOR_A_PER_UM))
+
+    def _inside(self, branches, target):
+        """Rows whose log current density the branches reach."""
+        if len(branches) == 1:
+            branch = branches[0][1]
+            with np.errstate(divide="ignore"):
+                log_current = np.log(np.maximum(branch.curves[:, ID], FLOOR_A_PER_UM))
+            top = log_current[np.arange(len(target)), branch.count - 1]
+            return (top >= target) & (target >= log_current[:, 0])
+        low = np.max([branch.lowest for _, branch in branches], axis=0)
+        high = np.min([branch.highest for _, branch in branches], axis=0)
+        return (self._log_density(branches, low) >= target) & (target >= self._log_density(branches, high))
+
+    def covers_densities(self, length, id_per_um, vds, vsb=0.0):
+        """Which of the current densities (A/um) the table holds at these biases."""
+        density, vds, vsb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
+                                                  for value in (id_per_um, vds, vsb)))
+        with np.errstate(divide="ignore", invalid="ignore"):
+            return (density > 0) & self._inside(self._row_branches(length, vds, vsb), np.log(density))
+
+    def at_current_densities(self, length, id_per_um, vds, vsb=0.0):
+        """at_current_density for many points; every argument may be an array, and the fields come back as arrays."""
+        density, vds, vsb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
+                                                  for value in (id_per_um, vds, vsb)))
+        if not np.all(density > 0):
+            raise TableError(f"current density {density[~(density > 0)][0]!r} A/um is not positive")
+        branches = self._row_branches(length, vds, vsb)
+        target = np.log(density)
+        outside = ~self._inside(branches, target)
+        if outside.any():
+            row = int(np.argmax(outside))
+            raise TableError(f"{self.path}: {density[row]:.3g} A/um lies outside the table at L = {length:g} um, "
+                             f"VDS = {vds[row]:g} V, VSB = {vsb[row]:g} V")
+        if len(branches) == 1:
+            branch = branches[0][1]
+            values = branch.at(target, np.log(np.maximum(branch.curves[:, ID], FLOOR_A_PER_UM)))
+            values[:, ID] = density
+            return _operating_point(values, gm_id=values[:, GM] / density)
+
+        low = np.max([branch.lowest for _, branch in branches], axis=0)
+        high = np.min([branch.highest for _, branch in branches], axis=0)
+        running = np.ones(len(target), dtype=bool)
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            above = self._log_density(branches, middle) > target
+            low = np.where(running & above, middle, low)
+            high = np.where(running & ~above, middle, high)
+            running &= ~(high - low < 1e-6)
+            if not running.any():
+                break
+        return self._row_point(branches, 0.5 * (low + high), length)
+
+    def at_gate_voltages(self, length, vgs, vds, vsb=0.0):
+        """at_vgs for many points; every argument may be an array, and the fields come back as arrays."""
+        vgs, vds, vsb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
+                                              for value in (vgs, vds, vsb)))
+        curves = self._row_curves(length, vds, vsb)
+        grid = np.broadcast_to(self.vgs, (len(vgs), len(self.vgs)))
+        branch = Branch(grid, None, curves, np.full(len(vgs), len(self.vgs)), self.logarithmic)
+        values = branch.at(vgs, grid)
+        return _operating_point(values, gm_id=values[:, GM] / values[:, ID], vgs=vgs)
+
+
+ID, GM = QUANTITIES.index("id"), QUANTITIES.index("gm")
+
+
+def segments(x, grid, count):
+    """Where x falls on each row of grid, which rises over its first count entries: the two points and the
+    fraction between them, held at the ends as np.interp holds them."""
+    rows = np.arange(len(x))
+    below = ((grid <= x[:, None]) & (np.arange(grid.shape[1]) < count[:, None])).sum(axis=1)
+    last = count - 1
+    low = np.clip(below - 1, 0, np.maximum(last - 1, 0))
+    high = np.minimum(low + 1, last)
+    start, stop = grid[rows, low], grid[rows, high]
+    with np.errstate(invalid="ignore", divide="ignore"):
+        fraction = np.where(high > low, (x - start) / (stop - start), 0.0)
+    return low, high, np.clip(fraction, 0.0, 1.0)
+
+
+class Branch:
+    """Curves against VGS of many rows, each valid over its first count points."""
+
+    def __init__(self, vgs, gm_id, curves, count, logarithmic):
+        self.vgs, self.gm_id, self.curves, self.count = vgs, gm_id, curves, count
+        valid = np.arange(curves.shape[2]) < count[:, None]
+        positive = np.all((curves > 0) | ~valid[:, None, :], axis=2)
+        self.logarithmic = logarithmic[None, :] & positive
+        if gm_id is not None:
+            rows = np.arange(len(count))
+            self.highest, self.lowest = gm_id[:, 0], gm_id[rows, count - 1]
+
+    def at(self, x, grid):
+        """Every quantity where each row's grid reaches x: currents and conductances in log, the rest linear."""
+        low, high, fraction = segments(x, grid, self.count)
+        rows = np.arange(len(x))
+        start, stop = self.curves[rows, :, low], self.curves[rows, :, high]
+        fraction = fraction[:, None]
+        linear = start + fraction * (stop - start)
+        with np.errstate(invalid="ignore", divide="ignore"):
+            logarithmic = np.exp(np.log(start) + fraction * (np.log(stop) - np.log(start)))
+        values = np.where(self.logarithmic, logarithmic, linear)
+        vgs = self.vgs[rows, low] + fraction[:, 0] * (self.vgs[rows, high] - self.vgs[rows, low])
+        return np.concatenate([values, vgs[:, None]], axis=1)
+
+    def at_gm_id(self, gm_id):
+        # gm/ID falls along the branch, so its negative rises
+        values = self.at(-gm_id, -self.gm_id)
+        values[:, GM] = gm_id * values[:, ID]
+        return values
+
+
+def _operating_point(values, gm_id, vgs=None):
+    """An OperatingPoint of arrays from the rows that Branch.at gives (the quantities, then VGS)."""
+    quantities = {name: values[:, index] for index, name in enumerate(QUANTITIES)}
+    return OperatingPoint(vgs=values[:, len(QUANTITIES)] if vgs is None else vgs, gm_id=gm_id, **quantities)
+
 
 @dataclass(frozen=True)
 class SquareLaw:
@@ -278,7 +479,10 @@ class ResistorTable:
 
 
 class Tables:
-    """The tables of one kit in one folder, opened when first asked for."""
+    """The tables of one kit in one folder, opened when first asked for.
+
+    A temperature that `make tables` does not sweep gets its tables swept on first use and kept in the folder.
+    """
 
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -286,19 +490,29 @@ class Tables:
             raise TableError(f"{self.folder}: no table folder; run `make tables` first")
         self._open = {}
 
+    def _path(self, device, corner, temp):
+        check_temp(temp)
+        path = self.folder / table_name(device, corner, temp)
+        if path.is_file():
+            return path
+        if temp in TEMPS:
+            raise TableError(f"{path}: no {device} table at {corner}, {temp:g} C; `make tables` builds it")
+        add(self.folder, device, corner, temp)
+        return path
+
     def mos(self, device, corner, temp):
         key = (device, corner, float(temp))
         if key not in self._open:
-            table = MosTable(self.folder / table_name(device, corner, temp))
+            table = MosTable(self._path(device, corner, temp))
             if (table.device, table.corner, table.temp) != key:
                 raise TableError(f"{table.path}: holds {table.device} at {table.corner}, {table.temp:g} C")
             self._open[key] = table
         return self._open[key]
 
-    def resistor(self, corner):
-        key = ("res_xhigh_po", corner)
+    def resistor(self, corner, temp):
+        key = (RESISTOR, corner, float(temp))
         if key not in self._open:
-            self._open[key] = ResistorTable(self.folder / f"res_xhigh_po_{corner}.npz")
+            self._open[key] = ResistorTable(self._path(RESISTOR, corner, temp))
         return self._open[key]
 
 

@@ -4,6 +4,7 @@ import re
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +14,10 @@ from .cells import NMOS, Corner, GainCell, vga_gain_db
 from .curve import COLUMNS, read_prediction
 from .gain import POINTS, VGA_COLUMNS
 from .lookup import Tables, TableError, fit_square_law
+from .tables import check_temp
 
 LIMITS = Path("signoff/vga.limits.toml")
+CONFIG = Path("signoff/vga.toml")
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.1
 # bias of the square-law fit, near that of the input pair and the loads
@@ -66,10 +69,9 @@ def square_law_departure(table, length, vds=FIT_VDS, levels=(5.0, 10.0, 15.0, 20
 def curves(record, tables, corner_list, xs):
     rows = []
     for corner in corner_list:
-        cell = GainCell(record, tables, corner)
-        laws = square_laws(record, tables, corner)
-        for x in xs:
-            point = cell.at(x, laws)
+        points = GainCell(record, tables, corner).points(xs, square_laws(record, tables, corner))
+        for index, x in enumerate(xs):
+            point = points.row(index)
             rows.append({"corner": corner.name, "x": x, "gain_db": point.gain_db,
                          "square_law_db": point.square_law_db, "pole_mhz": point.pole_hz / 1e6,
                          "loaded_pole_mhz": point.loaded_pole_hz / 1e6})
@@ -102,16 +104,18 @@ def compare(committed_text, rows, tolerance_db=0.01):
     return found
 
 
-def bench(name, record, netlist, corner, library):
-    """A bench deck with the kit, the cell, the corner and the record's K and I_B."""
+def bench(name, record, netlist, corner, kit="sky130A"):
+    """A bench deck with the kit's models of the corner as signoff sim includes them, the cell, and the record's
+    K and I_B."""
     cell = record["gain_cell"]
     text = (ROOT / "benches" / name).read_text()
     text = re.sub(r"^\.param k = .*$", f".param k = {cell['k']:g}", text, count=1, flags=re.M)
     text = re.sub(r"^\.param ib = .*$", f".param ib = {cell['ib_ua']:g}u", text, count=1, flags=re.M)
     text = re.sub(r"^\.param x = .*$", f".param x = {cell['k'] - 0.5:g}", text, count=1, flags=re.M)
     lines = text.splitlines()
-    lines[1:1] = [f".lib {library} {corner.process}", f".include {Path(netlist).resolve()}",
-                  f".param vdd = {corner.vdd:g}", f".temp {corner.temp:g}"]
+    lines[1:1] = ngspice.corner_models(corner.process, corner.res, corner.cap, kit) + [
+        f".option seed=1 {spice_options()}", f".include {Path(netlist).resolve()}", f".param vdd = {corner.vdd:g}",
+        f".temp {corner.temp:g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -129,7 +133,7 @@ def pole_check(record, tables, netlist, folder, corner, kit="sky130A"):
     """Predicted output pole of the unloaded cell at the top of the window against an .ac run."""
     x = record["gain_cell"]["k"] - 0.5
     point = GainCell(record, tables, corner).at(x)
-    output = ngspice.run(folder, bench("pole.sp", record, netlist, corner, ngspice.model_library(kit)))
+    output = ngspice.run(folder, bench("pole.sp", record, netlist, corner, kit))
     simulated = printed(output, "f3db_hz")
     return {"x": x, "predicted_hz": point.pole_hz, "simulated_hz": simulated,
             "predicted_gain_db": point.gain_db, "simulated_gain_db": printed(output, "gain_db"),
@@ -142,10 +146,9 @@ def timing(record, tables, netlist, folder, corner_list, kit="sky130A"):
     started = time.perf_counter()
     curves(record, tables, corner_list, xs)
     predicted = time.perf_counter() - started
-    library = ngspice.model_library(kit)
     started = time.perf_counter()
     for corner in corner_list:
-        ngspice.run(Path(folder) / corner.name, bench("stage_curve.sp", record, netlist, corner, library))
+        ngspice.run(Path(folder) / corner.name, bench("stage_curve.sp", record, netlist, corner, kit))
     simulated = time.perf_counter() - started
     return predicted, simulated
 
@@ -191,9 +194,22 @@ def control_points(record, points=POINTS):
     return [low + index * (high - low) / (points - 1) for index in range(points)]
 
 
+def select(corner_list, names=(), temp=None):
+    """The corners named (every corner when none is), each at temp when one is given."""
+    unknown = sorted(set(names) - {corner.name for corner in corner_list})
+    if unknown:
+        raise TableError(f"no corner {', '.join(unknown)} in the limits; they hold "
+                         f"{', '.join(corner.name for corner in corner_list)}")
+    chosen = [corner for corner in corner_list if not names or corner.name in names]
+    if temp is None:
+        return chosen
+    check_temp(temp)
+    return [replace(corner, temp=float(temp)) for corner in chosen]
+
+
 def _vga_corner(job):
     record, folder, corner = job
-    return [(corner.name, vctrl, gain, x) for vctrl, gain, x in
+    return [(corner.name, corner.temp, vctrl, gain, x) for vctrl, gain, x in
             vga_gain_db(record, Tables(folder), corner, control_points(record))]
 
 
@@ -207,24 +223,42 @@ def vga_curves(record, folder, corner_list, workers=None):
 def render_vga(rows, record_path):
     lines = [f"# generated by alegainsizer predict vga from {record_path} and the device tables",
              ",".join(VGA_COLUMNS)]
-    for corner, vctrl, gain, x in rows:
-        lines.append(f"{corner},{vctrl:.6f},{gain:.4f},{x:.4f}")
+    for corner, temp, vctrl, gain, x in rows:
+        lines.append(f"{corner},{temp:g},{vctrl:.6f},{gain:.4f},{x:.4f}")
     return "\n".join(lines) + "\n"
 
 
-def vga_timing(record, folder, netlists, work, corner_list, kit="sky130A"):
-    """Seconds to predict the VGA's curve at every corner on one process, and to run the gain bench in ngspice."""
-    started = time.perf_counter()
-    for corner in corner_list:
-        _vga_corner((record, folder, corner))
-    predicted = time.perf_counter() - started
-    library = ngspice.model_library(kit)
+def spice_options(config=CONFIG):
+    """The [spice] options of the sign-off configuration, which signoff writes into every deck."""
+    try:
+        return tomllib.loads(Path(config).read_text()).get("spice", {}).get("options", "")
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{config}: no readable configuration ({error})") from None
+
+
+def gain_deck(corner, netlists, kit="sky130A", config=CONFIG):
+    """benches/gain.sp at one corner with the header that signoff sim writes: the corner's model files, the
+    configuration's options, the temperature and the supply, then the netlists."""
     text = (ROOT / "benches" / "gain.sp").read_text().splitlines()
-    started = time.perf_counter()
+    deck = [text[0]] + ngspice.corner_models(corner.process, corner.res, corner.cap, kit)
+    deck += [f".option seed=1 {spice_options(config)}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    deck += [f".include {Path(netlist).resolve()}" for netlist in netlists] + text[1:]
+    return "\n".join(deck) + "\n"
+
+
+def vga_timing(record, folder, netlists, work, corner_list, kit="sky130A"):
+    """Seconds by corner to predict the VGA's curve on one process, and to run the gain bench at the same
+    corner in ngspice, one run after another on one thread each."""
+    predicted, simulated = {}, {}
     for corner in corner_list:
-        deck = [text[0], f".lib {library} {corner.process}", f".temp {corner.temp:g}",
-                f".param vdd = {corner.vdd:g}", ".option rshunt=1e12 itl1=500 gminsteps=0"]
-        deck += [f".include {Path(netlist).resolve()}" for netlist in netlists] + text[1:]
-        ngspice.run(Path(work) / corner.name, "\n".join(deck) + "\n")
-    simulated = time.perf_counter() - started
+        started = time.perf_counter()
+        _vga_corner((record, folder, corner))
+        predicted[corner.name] = time.perf_counter() - started
+    decks = [(corner.name, Path(work) / corner.name, gain_deck(corner, netlists, kit)) for corner in corner_list]
+    for name, run_folder, deck in decks:
+        started = time.perf_counter()
+        output = ngspice.run(run_folder, deck)
+        simulated[name] = time.perf_counter() - started
+        if len(re.findall(r"^gain_db = ", output, re.M)) != POINTS:
+            raise ngspice.SpiceError(f"{run_folder}: the gain bench did not print {POINTS} points")
     return predicted, simulated

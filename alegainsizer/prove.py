@@ -175,11 +175,12 @@ def against_prediction(folder, corners, prediction=gain.PREDICTION):
     found = {}
     for corner in corners:
         simulated = gain.parse((folder / corner / "run.log").read_text())
-        if corner not in predicted:
-            raise gain.GainError(f"{prediction} has no corner {corner}")
+        temps = [points for (name, _), points in predicted.items() if name == corner]
+        if len(temps) != 1:
+            raise gain.GainError(f"{prediction} has {len(temps)} temperatures of corner {corner}, not one")
         points = []
         for vctrl, value in simulated:
-            match = [model for control, model in predicted[corner] if abs(control - vctrl) < gain.SAME_VCTRL]
+            match = [model for control, model in temps[0] if abs(control - vctrl) < gain.SAME_VCTRL]
             if len(match) != 1:
                 raise gain.GainError(f"no single prediction at VCTRL = {vctrl:g} V at {corner}")
             points.append((vctrl, match[0], value))

@@ -23,6 +23,7 @@ R_C_PARALLEL = (3, 4, 5)
 MID_UNITS = (6, 7, 8)
 LOWS = tuple(round(0.1 + 0.05 * index, 2) for index in range(7))
 HIGHS = tuple(round(0.7 + 0.05 * index, 2) for index in range(8))
+OPENED = {}
 
 
 @dataclass(frozen=True)
@@ -113,16 +114,18 @@ def with_candidate(record, candidate):
 def sweep(record, folder, corner, r_c_parallel, mid_units):
     """Gain, x and the controller's margin over SWEEP at one corner, and the cell's poles at the top."""
     changed = with_candidate(record, Candidate(r_c_parallel, mid_units, (SWEEP[0], SWEEP[-1])))
-    tables = Tables(folder)
+    # a worker sweeps several candidates at one corner, so it keeps the tables it has read
+    if str(folder) not in OPENED:
+        OPENED[str(folder)] = Tables(folder)
+    tables = OPENED[str(folder)]
     control, cell = Controller(changed, tables, corner), GainCell(changed, tables, corner)
-    rows = []
-    for vctrl in SWEEP:
-        currents = control.currents(vctrl)
-        point = cell.at(currents["x"], itail=currents["itail"], iload=currents["iload"], ib=currents["ib"])
-        # cell 3 drives 1 pF, cells 1 and 2 the next cell's input
-        load = point.conductance / (2 * math.pi * (point.capacitance + 1e-12))
-        rows.append((vctrl, 3 * point.gain_db, currents["x"], currents["margin"], point.loaded_pole_hz, load,
-                     currents["ib"]))
+    currents = control.currents_at(SWEEP)
+    points = cell.points(currents["x"], itail=currents["itail"], iload=currents["iload"], ib=currents["ib"])
+    # cell 3 drives 1 pF, cells 1 and 2 the next cell's input
+    loads = points.conductance / (2 * math.pi * (points.capacitance + 1e-12))
+    rows = [(vctrl, 3 * float(points.gain_db[index]), float(currents["x"][index]), float(currents["margin"][index]),
+             float(points.loaded_pole_hz[index]), float(loads[index]), currents["ib"])
+            for index, vctrl in enumerate(SWEEP)]
     return corner.name, rows
 
 

@@ -1,10 +1,12 @@
 """Device tables from ngspice sweeps of the kit's models."""
 
 import argparse
+import fcntl
 import shutil
 import sys
 import tempfile
 import time
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +18,7 @@ LENGTHS_UM = (0.15, 0.18, 0.25, 0.3, 0.5, 1.0, 2.0)
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 125)
 MOS = ("nfet_01v8", "pfet_01v8")
+RESISTOR = "res_xhigh_po"
 PNP = ("pnp_05v5_W0p68L0p68", "pnp_05v5_W3p40L3p40")
 RESISTOR_CORNERS = {"nom": "tt", "high": "hh", "low": "ll"}
 RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
@@ -173,8 +176,8 @@ def pnp_table(folder):
     return {"ie": current}
 
 
-def resistor_deck(library, corner):
-    lines = [f"* res_xhigh_po with 0.1 V across it, against common mode, at {corner}",
+def resistor_deck(library, corner, temp):
+    lines = [f"* res_xhigh_po with 0.1 V across it, against common mode, at {corner}, {temp} C",
              f".lib {library} {RESISTOR_CORNERS[corner]}", "vcm cm 0 1.2"]
     index = 0
     for width, suffix in RESISTOR_WIDTHS.items():
@@ -182,30 +185,24 @@ def resistor_deck(library, corner):
             lines += [f"vh{index} h{index} cm 0.05", f"vl{index} cm l{index} 0.05",
                       f"xr{index} h{index} l{index} 0 sky130_fd_pr__res_xhigh_po_{suffix} l={length:g}"]
             index += 1
-    lines += [".control", "set filetype=binary"]
-    for t_index, temp in enumerate(TEMPS):
-        lines += [f"option temp = {temp}",
-                  f"dc vcm {RESISTOR_VCM[0]:g} {RESISTOR_VCM[-1]:g} {RESISTOR_VCM[1] - RESISTOR_VCM[0]:g}",
-                  f"write temp{t_index}.raw"]
-    lines += [".endc", ".end"]
+    lines += [".control", "set filetype=binary", f"option temp = {temp}",
+              f"dc vcm {RESISTOR_VCM[0]:g} {RESISTOR_VCM[-1]:g} {RESISTOR_VCM[1] - RESISTOR_VCM[0]:g}",
+              "write sweep.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def resistor_table(folder):
-    """Resistance in Ohm, arrays (width, length, temp, vcm)."""
-    shape = (len(RESISTOR_WIDTHS), len(RESISTOR_LENGTHS_UM), len(TEMPS), len(RESISTOR_VCM))
-    resistance = np.empty(shape)
-    for t_index in range(len(TEMPS)):
-        path = Path(folder) / f"temp{t_index}.raw"
-        raw = ngspice.read_raw(path)
-        if not np.allclose(vector(raw, "v(cm)", path), RESISTOR_VCM, atol=1e-6):
-            raise TableError(f"{path}: the sweep does not follow the grid")
-        for index in range(len(RESISTOR_WIDTHS) * len(RESISTOR_LENGTHS_UM)):
-            current = vector(raw, f"vh{index}", path)
-            if np.any(current == 0):
-                raise TableError(f"{path}: no current in resistor {index}")
-            resistance[index // len(RESISTOR_LENGTHS_UM), index % len(RESISTOR_LENGTHS_UM), t_index] = \
-                0.1 / np.abs(current)
+    """Resistance in Ohm at one temperature, arrays (width, length, temp, vcm) with one temp."""
+    resistance = np.empty((len(RESISTOR_WIDTHS), len(RESISTOR_LENGTHS_UM), 1, len(RESISTOR_VCM)))
+    path = Path(folder) / "sweep.raw"
+    raw = ngspice.read_raw(path)
+    if not np.allclose(vector(raw, "v(cm)", path), RESISTOR_VCM, atol=1e-6):
+        raise TableError(f"{path}: the sweep does not follow the grid")
+    for index in range(len(RESISTOR_WIDTHS) * len(RESISTOR_LENGTHS_UM)):
+        current = vector(raw, f"vh{index}", path)
+        if np.any(current == 0):
+            raise TableError(f"{path}: no current in resistor {index}")
+        resistance[index // len(RESISTOR_LENGTHS_UM), index % len(RESISTOR_LENGTHS_UM), 0] = 0.1 / np.abs(current)
     return {"resistance": resistance}
 
 
@@ -234,12 +231,28 @@ def jobs(library, grid, devices=MOS, corners=CORNERS, temps=TEMPS, pnp=True, res
                          {"device": "pnp_05v5", "corner": corner, "devices": np.array(PNP),
                           "temps": np.array(PNP_TEMPS, dtype=float), "veb": np.array(PNP_VEB)}))
     for corner in resistors:
-        found.append(Job(f"res_xhigh_po_{corner}.npz", resistor_deck(library, corner), resistor_table,
-                         {"device": "res_xhigh_po", "corner": corner,
-                          "widths_um": np.array(list(RESISTOR_WIDTHS)),
-                          "lengths_um": np.array(RESISTOR_LENGTHS_UM),
-                          "temps": np.array(TEMPS, dtype=float), "vcm": np.array(RESISTOR_VCM)}))
+        for temp in temps:
+            found.append(Job(table_name(RESISTOR, corner, temp), resistor_deck(library, corner, temp), resistor_table,
+                             {"device": RESISTOR, "corner": corner,
+                              "widths_um": np.array(list(RESISTOR_WIDTHS)),
+                              "lengths_um": np.array(RESISTOR_LENGTHS_UM),
+                              "temps": np.array([temp], dtype=float), "vcm": np.array(RESISTOR_VCM)}))
     return found
+
+
+def sweep(work, scratch, kit, generator, workers=None):
+    """Run the jobs' decks in scratch and write their tables into scratch/tables; seconds of ngspice."""
+    started = time.perf_counter()
+    ngspice.run_all([(scratch / "runs" / job.name[:-4], job.deck) for job in work], workers)
+    elapsed = time.perf_counter() - started
+    staged = scratch / "tables"
+    staged.mkdir()
+    for job in work:
+        arrays = job.convert(scratch / "runs" / job.name[:-4])
+        # uncompressed: float32 sweeps shrink by a quarter at most, and load several times faster
+        np.savez(staged / job.name, kit=kit, generator=generator, **job.meta,
+                 **{name: value.astype(np.float32) if value.ndim == 4 else value for name, value in arrays.items()})
+    return staged, elapsed
 
 
 def build(out, kit="sky130A", grid=FULL, workers=None, generator="alegainsizer tables", **selection):
@@ -250,22 +263,63 @@ def build(out, kit="sky130A", grid=FULL, workers=None, generator="alegainsizer t
     out.parent.mkdir(parents=True, exist_ok=True)
     scratch = Path(tempfile.mkdtemp(prefix=".tables-", dir=out.parent))
     try:
-        started = time.perf_counter()
-        ngspice.run_all([(scratch / "runs" / job.name[:-4], job.deck) for job in work], workers)
-        elapsed = time.perf_counter() - started
-        staged = scratch / "tables"
-        staged.mkdir()
-        for job in work:
-            arrays = job.convert(scratch / "runs" / job.name[:-4])
-            np.savez_compressed(staged / job.name, kit=kit, generator=generator, **job.meta,
-                                **{name: value.astype(np.float32) if value.ndim == 4 else value
-                                   for name, value in arrays.items()})
+        staged, elapsed = sweep(work, scratch, kit, generator, workers)
         if out.exists():
             shutil.rmtree(out)
         staged.rename(out)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
     return len(work), elapsed
+
+
+def check_temp(temp):
+    if not TEMPS[0] <= temp <= TEMPS[-1]:
+        raise TableError(f"{temp:g} C lies outside {TEMPS[0]} to {TEMPS[-1]} C, the range of the device tables")
+
+
+def folder_grid(folder):
+    """The kit and the grid of the MOS tables already in a folder."""
+    for path in sorted(Path(folder).glob("[np]fet_01v8_*.npz")):
+        try:
+            with np.load(path, allow_pickle=False) as data:
+                return str(data["kit"]), Grid(*(tuple(float(value) for value in data[key])
+                                                for key in ("vgs", "vds", "vsb", "lengths_um")))
+        except (KeyError, ValueError, OSError, zipfile.BadZipFile) as error:
+            raise TableError(f"{path}: not a readable table ({error})") from None
+    raise TableError(f"{folder}: no MOS table to take the kit and the grid from; run `make tables` first")
+
+
+def add(folder, device, corner, temp, workers=2):
+    """Tables at a temperature that `make tables` does not sweep, built on first use by the same decks, with the
+    kit and the grid of the folder's MOS tables: the nfet and the pfet together, or the resistor alone."""
+    folder = Path(folder)
+    check_temp(temp)
+    if device in MOS:
+        if corner not in CORNERS:
+            raise TableError(f"no MOS corner {corner}; the kit's are {', '.join(CORNERS)}")
+        selection = {"devices": MOS, "corners": (corner,), "resistors": ()}
+    elif device == RESISTOR:
+        if corner not in RESISTOR_CORNERS:
+            raise TableError(f"no resistor corner {corner}; the tables have {', '.join(RESISTOR_CORNERS)}")
+        selection = {"devices": (), "corners": (), "resistors": (corner,)}
+    else:
+        raise TableError(f"no table of {device}")
+    with open(folder / ".lock", "w") as lock:
+        # one process builds; the others wait and then find the table
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kit, grid = folder_grid(folder)
+        work = [job for job in jobs(ngspice.model_library(kit), grid, temps=(temp,), pnp=False, **selection)
+                if not (folder / job.name).is_file()]
+        if not work:
+            return []
+        scratch = Path(tempfile.mkdtemp(prefix=".add-", dir=folder))
+        try:
+            staged, _ = sweep(work, scratch, kit, f"alegainsizer, on demand for {corner} at {temp:g} C", workers)
+            for job in work:
+                (staged / job.name).rename(folder / job.name)
+        finally:
+            shutil.rmtree(scratch, ignore_errors=True)
+    return [job.name for job in work]
 
 
 def main(argv=None):

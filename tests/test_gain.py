@@ -105,7 +105,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     operating_points(tmp_path)
     (tmp_path / "prediction.csv").write_text(prediction([0] * 31))
     monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
-    assert gain.main([str(path), "tt"]) == 0
+    assert gain.main([str(path), "tt", "27"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["error_db"]) == pytest.approx(2.01, abs=1e-4)
     assert float(printed["error_signed_db"]) == pytest.approx(-2.01, abs=1e-4)
@@ -164,15 +164,15 @@ def test_benches_use_the_record_window(record_dict):
             assert value == pytest.approx(wanted), f"{name}.sp has {param} = {value}, the record {wanted}"
 
 
-def prediction(shifts, corner="tt", control=CONTROL):
-    rows = "".join(f"{corner},{vctrl:.6f},{value + shift:.4f},0\n"
+def prediction(shifts, corner="tt", control=CONTROL, temp=27):
+    rows = "".join(f"{corner},{temp:g},{vctrl:.6f},{value + shift:.4f},0\n"
                    for vctrl, value, shift in zip(control, line(control), shifts))
-    return "# generated for a test\ncorner,vctrl,gain_db,x\n" + rows
+    return "# generated for a test\ncorner,temp,vctrl,gain_db,x\n" + rows
 
 
 def model(shifts, corner="tt"):
     points = gain.parse(log(CONTROL, line()))
-    return gain.model_error(points, gain.read_prediction(prediction(shifts))[corner])
+    return gain.model_error(points, gain.read_prediction(prediction(shifts))[(corner, 27.0)])
 
 
 def test_model_error_just_past_three_db():
@@ -190,14 +190,16 @@ def test_model_error_needs_every_point():
     del text[10]
     points = gain.parse(log(CONTROL, line()))
     with pytest.raises(gain.GainError, match="no single prediction"):
-        gain.model_error(points, gain.read_prediction("\n".join(text))["tt"])
+        gain.model_error(points, gain.read_prediction("\n".join(text))[("tt", 27.0)])
 
 
 def test_garbled_prediction_fails():
     with pytest.raises(gain.GainError, match="unreadable"):
-        gain.read_prediction("corner,vctrl,gain_db,x\ntt,0.2,minus,0\n")
+        gain.read_prediction("corner,temp,vctrl,gain_db,x\ntt,27,0.2,minus,0\n")
+    with pytest.raises(gain.GainError, match="unreadable"):
+        gain.read_prediction("corner,temp,vctrl,gain_db,x\ntt,warm,0.2,-3,0\n")
     with pytest.raises(gain.GainError, match="columns"):
-        gain.read_prediction("corner,vctrl,gain\ntt,0.2,-3\n")
+        gain.read_prediction("corner,vctrl,gain_db,x\ntt,0.2,-3,0\n")
 
 
 def test_main_compares_with_the_corner_of_the_run(tmp_path, monkeypatch, capsys):
@@ -205,16 +207,43 @@ def test_main_compares_with_the_corner_of_the_run(tmp_path, monkeypatch, capsys)
     operating_points(tmp_path)
     (tmp_path / "prediction.csv").write_text(prediction([0.4] * 31, corner="ss_hot"))
     monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
-    assert gain.main([str(tmp_path / "run.log"), "ss_hot"]) == 0
+    assert gain.main([str(tmp_path / "run.log"), "ss_hot", "27"]) == 0
     assert "model_error_db = 0.4\n" in capsys.readouterr().out
+    assert gain.main([str(tmp_path / "run.log"), "tt", "27"]) == 1
+    assert "no prediction at tt, 27 C" in capsys.readouterr().err
+
+
+def test_main_compares_with_the_temperature_of_the_run(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(log(CONTROL, line()))
+    operating_points(tmp_path)
+    text = prediction([0.4] * 31) + prediction([-0.7] * 31, temp=85).split("\n", 2)[2]
+    (tmp_path / "prediction.csv").write_text(text)
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert gain.main([str(tmp_path / "run.log"), "tt"]) == 0
+    assert "model_offset_db = -0.7\n" in capsys.readouterr().out
+    assert gain.main([str(tmp_path / "run.log"), "tt", "27"]) == 0
+    assert "model_offset_db = 0.4\n" in capsys.readouterr().out
+    assert gain.main([str(tmp_path / "run.log"), "tt", "84.9"]) == 1
+    assert "no prediction at tt, 84.9 C; `alegainsizer predict vga --corner tt --temp 84.9" in capsys.readouterr().err
+
+
+def test_main_without_a_temperature_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(log(CONTROL, line()))
+    operating_points(tmp_path)
+    (tmp_path / "prediction.csv").write_text(prediction([0] * 31))
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert gain.main([str(tmp_path / "run.log"), "tt"]) == 1
-    assert "no corner tt" in capsys.readouterr().err
+    assert "no temperature given" in capsys.readouterr().err
+    assert gain.main([str(tmp_path / "run.log"), "tt", "warm"]) == 1
+    assert "temperature 'warm' is not a number" in capsys.readouterr().err
 
 
 def test_committed_prediction_follows_the_bench_window(record_dict):
     from alegainsizer import predict
     committed = gain.read_prediction((ROOT / gain.PREDICTION).read_text())
-    assert set(committed) == {corner.name for corner in predict.corners(ROOT / predict.LIMITS)}
+    assert set(committed) == {(corner.name, corner.temp) for corner in predict.corners(ROOT / predict.LIMITS)}
     for points in committed.values():
         assert [vctrl for vctrl, _ in points] == pytest.approx(predict.control_points(record_dict), abs=1e-6)
 
@@ -243,7 +272,7 @@ def test_point_outside_the_supply_is_refused(tmp_path, monkeypatch, capsys):
     (tmp_path / "prediction.csv").write_text(prediction([0] * 31))
     monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
     operating_points(tmp_path, others={30: {**sane_point(), "v(xdut.out2p)": 2.6}})
-    assert gain.main([str(tmp_path / "run.log"), "tt"]) == 1
+    assert gain.main([str(tmp_path / "run.log"), "tt", "27"]) == 1
     assert "op_30.raw" in capsys.readouterr().err
 
 
@@ -253,7 +282,7 @@ def test_missing_operating_point_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
     operating_points(tmp_path)
     (tmp_path / "op_12.raw").unlink()
-    assert gain.main([str(tmp_path / "run.log"), "tt"]) == 1
+    assert gain.main([str(tmp_path / "run.log"), "tt", "27"]) == 1
     assert "op_12.raw: no raw file" in capsys.readouterr().err
 
 
@@ -262,11 +291,11 @@ def test_false_point_at_tt_and_85_c_is_refused(tmp_path, monkeypatch, capsys):
     case = CASES / "false_point"
     (tmp_path / "run.log").write_text((case / "run.txt").read_text())
     (tmp_path / "prediction.csv").write_text(prediction([0] * 31, control=[0.25 + index * 0.65 / 30
-                                                                             for index in range(31)]))
+                                                                             for index in range(31)], temp=85))
     monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
     sane, false = read_listing(case / "op_5.txt"), read_listing(case / "op_6.txt")
     operating_points(tmp_path, point=sane, others={6: false})
-    assert gain.main([str(tmp_path / "run.log"), "tt"]) == 1
+    assert gain.main([str(tmp_path / "run.log"), "tt", "85"]) == 1
     assert "op_6.raw: 26 of 513 nodes" in capsys.readouterr().err
 
     # judged on its figures alone, the glitch no longer counts as range either
@@ -283,6 +312,6 @@ def test_retried_points_are_counted(tmp_path, monkeypatch, capsys):
     (tmp_path / "prediction.csv").write_text(prediction([0] * 31))
     monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
     operating_points(tmp_path)
-    assert gain.main([str(tmp_path / "run.log"), "tt"]) == 0
+    assert gain.main([str(tmp_path / "run.log"), "tt", "27"]) == 0
     assert "retries = 1\n" in capsys.readouterr().out
     assert gain.retries(log(CONTROL, line())) == 0

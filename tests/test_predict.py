@@ -101,3 +101,62 @@ def test_corners_follow_the_include(tmp_path):
     (tmp_path / "study.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n\n[[corner]]\nname = "sf_cold"\n'
                                          'process = "sf"\nvdd = 1.8\ntemp = -40\n')
     assert [corner.name for corner in predict.corners(tmp_path / "study.toml")] == ["tt", "sf_cold"]
+
+
+def test_a_curve_solved_at_once_equals_its_points_alone(found, sizing):
+    """The rows of one solve do not lean on each other: the window in one array, in reverse and one at a time."""
+    cell = cells.GainCell(sizing, found, TYPICAL)
+    xs = predict.window(sizing)
+    together = cell.points(xs).gain_db
+    backwards = cell.points(xs[::-1]).gain_db[::-1]
+    alone = [cell.at(x).gain_db for x in xs]
+    assert list(together) == list(backwards)
+    assert list(together) == pytest.approx(alone, abs=1e-9)
+
+    control = cells.Controller(sizing, found, TYPICAL)
+    vctrls = predict.control_points(sizing)
+    currents = control.currents_at(vctrls)
+    for index in (0, 12, 30):
+        one = control.currents(vctrls[index])
+        for name in ("itail", "iload", "x", "margin"):
+            assert currents[name][index] == pytest.approx(one[name], rel=1e-9, abs=1e-15)
+
+
+def test_first_x_outside_the_law_is_named(found, sizing):
+    with pytest.raises(ValueError, match="x = 2 lies outside"):
+        cells.GainCell(sizing, found, TYPICAL).points([0.0, 2.0, -1.5])
+
+
+def test_corners_chosen_and_moved_in_temperature():
+    every = predict.corners(ROOT / predict.LIMITS)
+    warm = predict.select(every, ["tt"], 85)
+    assert [(corner.name, corner.process, corner.temp) for corner in warm] == [("tt", "tt", 85.0)]
+    assert predict.select(every) == every
+    with pytest.raises(lookup.TableError, match="no corner nokit_corner"):
+        predict.select(every, ["tt", "nokit_corner"])
+    assert predict.select(every, [], 125)[0].temp == 125.0
+
+
+@pytest.mark.parametrize("temp", [-40.1, 125.1, 150])
+def test_temperature_outside_the_tables_is_refused(temp, found):
+    with pytest.raises(lookup.TableError, match="outside -40 to 125 C"):
+        predict.select(predict.corners(ROOT / predict.LIMITS), ["tt"], temp)
+    with pytest.raises(lookup.TableError, match="outside -40 to 125 C"):
+        found.mos("nfet_01v8", "tt", temp)
+
+
+def test_gain_deck_has_the_header_of_signoff_sim(tmp_path):
+    corner = predict.corners(ROOT / predict.LIMITS)[1]
+    deck = predict.gain_deck(corner, [tmp_path / "gain_cell.spice"])
+    lines = deck.splitlines()
+    assert lines[0] == (ROOT / "benches" / "gain.sp").read_text().splitlines()[0]
+    assert "parameters_fet_ss.spice" in deck and "rescap/res_high__cap_high.spice" in deck
+    assert ".option seed=1 rshunt=1e12 itl1=500 gminsteps=0" in lines
+    assert ".temp 125" in lines and ".param vdd=1.8" in lines
+    assert f".include {tmp_path / 'gain_cell.spice'}" in lines
+
+
+def test_timing_refuses_a_short_gain_run(found, sizing, tmp_path, monkeypatch):
+    monkeypatch.setattr(predict.ngspice, "run", lambda folder, deck: "vctrl = 0.25\ngain_db = -38.1\n")
+    with pytest.raises(predict.ngspice.SpiceError, match="did not print 31 points"):
+        predict.vga_timing(sizing, FIXTURE, [tmp_path / "gain_cell.spice"], tmp_path / "runs", [TYPICAL])

@@ -97,10 +97,10 @@ def project(tmp_path, monkeypatch):
 CONTROL = [0.25 + index * 0.65 / 30 for index in range(31)]
 
 
-def prediction_csv(corners, shift=0.5):
-    lines = ["# generated for a test", "corner,vctrl,gain_db,x"]
+def prediction_csv(corners, shift=0.5, temp=27):
+    lines = ["# generated for a test", "corner,temp,vctrl,gain_db,x"]
     for corner in corners:
-        lines += [f"{corner},{v:.6f},{10 * v + shift:.4f},0" for v in CONTROL]
+        lines += [f"{corner},{temp},{v:.6f},{10 * v + shift:.4f},0" for v in CONTROL]
     return "\n".join(lines) + "\n"
 
 
@@ -129,5 +129,8 @@ def test_prediction_against_the_gain_runs(tmp_path):
     (tmp_path / "prediction.csv").write_text(prediction_csv(("tt", "ff_hot")))
     curves = prove.against_prediction(tmp_path / "gain", ["tt", "ff_hot"], tmp_path / "prediction.csv")
     assert all(abs(model - simulated - 0.5) < 1e-3 for _, model, simulated in curves["ff_hot"])
-    with pytest.raises(gain.GainError, match="no corner ss_hot"):
+    with pytest.raises(gain.GainError, match="0 temperatures of corner ss_hot"):
         prove.against_prediction(tmp_path / "gain", ["ss_hot"], tmp_path / "prediction.csv")
+    (tmp_path / "two.csv").write_text(prediction_csv(("tt",)) + prediction_csv(("tt",), temp=85).split("\n", 2)[2])
+    with pytest.raises(gain.GainError, match="2 temperatures of corner tt"):
+        prove.against_prediction(tmp_path / "gain", ["tt"], tmp_path / "two.csv")

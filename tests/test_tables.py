@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 
 import numpy as np
@@ -31,7 +32,8 @@ def test_every_deck_of_the_full_build():
     names = {job.name for job in work}
     assert len([name for name in names if name.startswith(("nfet", "pfet"))]) == 2 * 5 * 3
     assert "nfet_01v8_ss_-40.npz" in names and "pfet_01v8_fs_125.npz" in names
-    assert {"pnp_05v5_tt.npz", "res_xhigh_po_high.npz", "res_xhigh_po_low.npz"} <= names
+    assert {"pnp_05v5_tt.npz", "res_xhigh_po_high_-40.npz", "res_xhigh_po_low_125.npz"} <= names
+    assert len([name for name in names if name.startswith("res_xhigh_po")]) == 3 * 3
 
 
 def test_unknown_kit_fails_and_writes_nothing(tmp_path, capsys):
@@ -160,3 +162,63 @@ def test_predict_with_a_garbled_table_writes_nothing(tmp_path, capsys):
     assert code == 1
     assert "pfet_01v8_tt_27.npz: not a readable table" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_table_built_on_demand_equals_the_one_of_make_tables(tmp_path):
+    """The pfet and the resistor at tt, 27 C swept on demand, beside the nfet that gives the kit and the grid,
+    hold the same numbers as the fixture's tables from tables.build()."""
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    shutil.copy(FIXTURE / "nfet_01v8_tt_27.npz", folder)
+    assert tables.add(folder, "pfet_01v8", "tt", 27) == ["pfet_01v8_tt_27.npz"]
+    assert tables.add(folder, "res_xhigh_po", "nom", 27, workers=1) == ["res_xhigh_po_nom_27.npz"]
+    for name in ("pfet_01v8_tt_27.npz", "res_xhigh_po_nom_27.npz"):
+        with np.load(FIXTURE / name) as made, np.load(folder / name) as demanded:
+            assert set(made.files) == set(demanded.files)
+            for key in made.files:
+                if key != "generator":
+                    assert np.array_equal(made[key], demanded[key]), f"{name}: {key}"
+    assert tables.add(folder, "pfet_01v8", "tt", 27) == []
+    assert sorted(path.name for path in folder.iterdir()) == [
+        ".lock", "nfet_01v8_tt_27.npz", "pfet_01v8_tt_27.npz", "res_xhigh_po_nom_27.npz"]
+
+
+def test_tables_sweep_a_new_temperature_once(tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(FIXTURE, folder)
+    found = lookup.Tables(folder)
+    warm = found.mos("pfet_01v8", "tt", 85)
+    assert (warm.device, warm.temp) == ("pfet_01v8", 85.0)
+    assert (folder / "nfet_01v8_tt_85.npz").is_file()
+    with np.load(folder / "nfet_01v8_tt_85.npz") as data:
+        assert "on demand for tt at 85 C" in str(data["generator"])
+        assert list(data["lengths_um"]) == list(tables.FIXTURE.lengths)
+    stamp = (folder / "nfet_01v8_tt_85.npz").stat().st_mtime_ns
+    assert lookup.Tables(folder).mos("nfet_01v8", "tt", 85).temp == 85.0
+    assert (folder / "nfet_01v8_tt_85.npz").stat().st_mtime_ns == stamp
+    # the threshold falls as the device warms
+    cold = found.mos("pfet_01v8", "tt", 27)
+    assert warm.at_vgs(1.0, 0.9, 0.9).vth < cold.at_vgs(1.0, 0.9, 0.9).vth - 0.02
+
+
+def test_missing_table_of_make_tables_is_named(tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(FIXTURE, folder)
+    with pytest.raises(tables.TableError, match="no nfet_01v8 table at ss, -40 C; `make tables` builds it"):
+        lookup.Tables(folder).mos("nfet_01v8", "ss", -40)
+    with pytest.raises(tables.TableError, match="no res_xhigh_po table at high, 125 C"):
+        lookup.Tables(folder).resistor("high", 125)
+    assert not (folder / "nfet_01v8_ss_-40.npz").exists()
+
+
+def test_demand_that_cannot_be_met_fails(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    with pytest.raises(tables.TableError, match="no MOS table to take the kit and the grid from"):
+        lookup.Tables(empty).mos("nfet_01v8", "tt", 85)
+    with pytest.raises(tables.TableError, match="no MOS corner xx"):
+        tables.add(empty, "nfet_01v8", "xx", 85)
+    with pytest.raises(tables.TableError, match="no resistor corner tt"):
+        tables.add(empty, "res_xhigh_po", "tt", 85)
+    with pytest.raises(tables.TableError, match="-41 C lies outside -40 to 125 C"):
+        tables.add(empty, "nfet_01v8", "tt", -41)
