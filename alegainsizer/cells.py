@@ -101,29 +101,21 @@ def device(name, point, width, length, fingers, vds, vsb):
 
 def diode(table, name, width, length, fingers, current, vsb=0.0):
     """Diode-connected devices, VDS equal to VGS, one per current."""
-    current = rows(current)
-    vgs = np.full(current.shape, 0.7)
+    density = rows(current) / width
+    vgs = np.full(density.shape, 0.7)
     for _ in range(50):
-        point = table.at_current_densities(length, current / width, vgs, vsb)
-        settled = np.abs(point.vgs - vgs) < 1e-6
+        found = table.gate_voltages_at_densities(length, density, vgs, vsb)
+        settled = np.abs(found - vgs) < 1e-6
         if settled.all():
             break
-        vgs = np.where(settled, vgs, point.vgs)
+        vgs = np.where(settled, vgs, found)
+    point = table.at_current_densities(length, density, vgs, vsb)
     return device(name, point, width, length, fingers, point.vgs, vsb)
 
 
 def copy(table, name, width, length, fingers, vgs, vds, vsb=0.0):
     """Mirror outputs at the gate voltage of their diode."""
     return device(name, table.at_gate_voltages(length, vgs, vds, vsb), width, length, fingers, vds, vsb)
-
-
-def interpolate(x, grid, values):
-    """np.interp of each row of values (row, grid point) at that row's x, on one shared grid."""
-    high = np.clip(np.searchsorted(grid, x, side="right"), 1, len(grid) - 1)
-    low = high - 1
-    fraction = np.clip((x - grid[low]) / (grid[high] - grid[low]), 0.0, 1.0)
-    index = np.arange(len(x))
-    return values[index, low] + fraction * (values[index, high] - values[index, low])
 
 
 class GainCell:
@@ -154,27 +146,35 @@ class GainCell:
         self.trim_fingers = int(2 * Fraction(str(cell["trim"])))
         self.mirror_fingers = int(cell["mirror"]["fingers"])
 
-    def _on_tail(self, xs, label, name, current, pair):
-        """Pairs on their tail mirrors, with the source node where pair(current / 2, vgs, node) agrees.
+    def _on_tail(self, xs, label, name, current, pair, units, fingers, diode_load):
+        """Pairs on their tail mirrors, with the source node where half the tail current and the VGS agree.
 
-        pair gives one side of the pair for half the tail current at that VGS and source node.
+        pair names one side of the pair, units input devices wide and drawn with fingers fingers; a diode
+        load has VDS = VGS.
         """
-        mirror, unit = self.cell["mirror"], self.mirror_fingers
+        mirror, unit, inp = self.cell["mirror"], self.mirror_fingers, self.cell["input"]
         reference = diode(self.nmos, name + "_diode", mirror["w"] * unit, mirror["l"], unit, current)
+        tail_width, width = mirror["w"] * 2 * unit, inp["w"] * units
         vgs = np.full(len(xs), 0.8)
         for _ in range(50):
             node = self.vcm - vgs
             if np.any(node <= 0):
                 raise TableError(f"x = {xs[np.argmax(node <= 0)]:g}: no headroom for the {label} at "
                                  f"{self.corner.name}")
-            tail = copy(self.nmos, name, mirror["w"] * 2 * unit, mirror["l"], 2 * unit, reference.vgs, node)
-            device = pair(tail.current / 2, vgs, node)
-            settled = np.abs(device.vgs - vgs) < 1e-6
+            tail = self.nmos.currents_at_gate_voltages(mirror["l"], reference.vgs, node) * tail_width
+            found = self.nmos.gate_voltages_at_densities(inp["l"], tail / 2 / width, vgs, node)
+            settled = np.abs(found - vgs) < 1e-6
             if settled.all():
-                return reference, tail, device
-            vgs = np.where(settled, vgs, device.vgs)
-        raise TableError(f"x = {xs[np.argmin(settled)]:g}: the {label}'s source node does not settle in 50 steps "
-                         f"at {self.corner.name}")
+                break
+            vgs = np.where(settled, vgs, found)
+        else:
+            raise TableError(f"x = {xs[np.argmin(settled)]:g}: the {label}'s source node does not settle in 50 "
+                             f"steps at {self.corner.name}")
+        tail = copy(self.nmos, name, tail_width, mirror["l"], 2 * unit, reference.vgs, node)
+        side = bias(self.nmos, pair, width, inp["l"], fingers, tail.current / 2, vgs, node)
+        if diode_load:
+            side.vds = side.vgs
+        return reference, tail, side
 
     def operating_points(self, xs, itail=None, iload=None, ib=None):
         """Every device at each x, or at the given currents into ITAIL and ILOAD and the given I_B."""
@@ -189,20 +189,13 @@ class GainCell:
             raise TableError(f"no current into a tail ({itail[row]:.3g} A, {iload[row]:.3g} A) at "
                              f"{self.corner.name}")
         cell, vcm, vdd = self.cell, self.vcm, self.corner.vdd
-        inp, src, trim = cell["input"], cell["source"], cell["trim_mirror"]
-        width_in = inp["w"] * self.input_fingers
-        width_load = inp["w"] * self.load_fingers
+        src, trim = cell["source"], cell["trim_mirror"]
 
-        # input pair on its tail mirror, diode loads on theirs
-        tail_diode, tail, m1 = self._on_tail(
-            xs, "input tail", "tail", itail,
-            lambda current, vgs, node: bias(self.nmos, "m1", width_in, inp["l"], 1, current, vgs, node))
-
-        def load(current, vgs, node):
-            device = bias(self.nmos, "m3", width_load, inp["l"], self.load_fingers, current, vgs, node)
-            device.vds = device.vgs
-            return device
-        load_diode, load_tail, m3 = self._on_tail(xs, "load tail", "load_tail", iload, load)
+        # input pair on its tail mirror, diode loads on theirs; the input units are separate single-finger
+        # devices, the loads one device of many fingers
+        tail_diode, tail, m1 = self._on_tail(xs, "input tail", "tail", itail, "m1", self.input_fingers, 1, False)
+        load_diode, load_tail, m3 = self._on_tail(xs, "load tail", "load_tail", iload, "m3", self.load_fingers,
+                                                  self.load_fingers, True)
 
         # PMOS sources from their diode, trim sinks take the rest
         source_diode = diode(self.pmos, "source_diode", src["w"] * 2, src["l"], 2, np.full(len(xs), ib))
@@ -296,8 +289,8 @@ class Controller:
         self._grid()
 
     def _share(self, fingers, vsd):
-        return copy(self.pmos, "share", self.punit["w"] * fingers, self.punit["l"], fingers, self.pbias_vsg,
-                    vsd).current
+        width = self.punit["w"] * fingers
+        return self.pmos.currents_at_gate_voltages(self.punit["l"], self.pbias_vsg, vsd) * width
 
     def _vsg(self, densities, vsd):
         """VSG of a pair device; below the table's gm/ID branch, the branch's first slope carries on."""
@@ -322,18 +315,29 @@ class Controller:
                            self.currents_grid).vgs
 
     def _source(self, gate, current):
-        where = np.log(np.clip(current, self.currents_grid[0], self.currents_grid[-1]))
-        drain = np.interp(where, self.log_currents, self.drain)
-        column = np.stack([np.interp(where, self.log_currents, self.vsg[:, index])
-                           for index in range(len(self.vsd_grid))], axis=1)
-        source = gate + column[:, len(self.vsd_grid) // 2]
-        for _ in range(20):
-            vsg = interpolate(source - drain, self.vsd_grid, column)
-            settled = np.abs(gate + vsg - source) < 1e-7
-            if settled.all():
-                break
-            source = np.where(settled, source, gate + vsg)
-        return source
+        where = np.log(np.minimum(np.maximum(current, self.currents_grid[0]), self.currents_grid[-1]))
+        drain, column = self._at_current(where)
+
+        # VSG is piecewise linear in VSD, so VSD = gate - drain + VSG(VSD) is solved on each segment, and on
+        # the flat ends outside the grid; VSG changes far slower than VSD, so one segment holds the root
+        grid, offset = self.vsd_grid, gate - drain
+        slope = np.diff(column, axis=1) / np.diff(grid)
+        vsd = (offset[:, None] + column[:, :-1] - slope * grid[:-1]) / (1 - slope)
+        inside = (grid[:-1] <= vsd) & (vsd <= grid[1:])
+        below, above = offset + column[:, 0], offset + column[:, -1]
+        found = np.where(inside.any(axis=1), vsd[np.arange(len(vsd)), np.argmax(inside, axis=1)],
+                         np.where(below < grid[0], below, above))
+        return drain + found
+
+    def _at_current(self, where):
+        """The drain diode's VGS and the pair's VSG at every VSD of the grid, at log currents inside the grid."""
+        grid = self.log_currents
+        high = np.minimum(np.maximum(np.searchsorted(grid, where, side="right"), 1), len(grid) - 1)
+        low = high - 1
+        fraction = (where - grid[low]) / (grid[high] - grid[low])
+        drain = self.drain[low] + fraction * (self.drain[high] - self.drain[low])
+        column = self.vsg[low] + fraction[:, None] * (self.vsg[high] - self.vsg[low])
+        return drain, column
 
     def _node(self, current):
         """The gate of a cell's tail diode, which the share and the copy drive."""
@@ -371,17 +375,16 @@ class Controller:
 
         result = {"ib": self.ib}
         fingers = self.tail_fingers
+        width = self.diode["w"] * fingers
         for name, share_fingers, side in (("itail", self.input_fingers, control_current),
                                           ("iload", self.load_fingers, mid_current)):
             # the copy of one pair side, whose drain sits at the cell's tail diode
-            reference = diode(self.nmos, "d", self.diode["w"] * fingers, self.diode["l"], fingers,
-                              np.maximum(side, 1e-3 * self.ib))
+            reference = diode(self.nmos, "d", width, self.diode["l"], fingers, np.maximum(side, 1e-3 * self.ib))
             node = np.full(len(vctrl), 0.65)
             current = np.zeros(len(vctrl))
             running = np.ones(len(vctrl), dtype=bool)
             for _ in range(6):
-                copied = copy(self.nmos, "copy", self.diode["w"] * fingers, self.diode["l"], fingers, reference.vgs,
-                              node).current
+                copied = self.nmos.currents_at_gate_voltages(self.diode["l"], reference.vgs, node) * width
                 current = np.where(running, self._share(share_fingers, self.corner.vdd - node) - copied, current)
                 running &= current > 0
                 if not running.any():

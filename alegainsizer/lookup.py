@@ -245,8 +245,9 @@ class MosTable:
         fraction = (values - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
         return upper - 1, upper, fraction
 
-    def _row_curves(self, length, vds, vsb):
-        """Every quantity against VGS for each (VDS, VSB) row, as an array (row, quantity, VGS)."""
+    def _row_curves(self, length, vds, vsb, core=False):
+        """Every quantity against VGS for each (VDS, VSB) row, as an array (row, quantity, VGS); with core, the
+        current and gm alone."""
         index = self._length_index(length)
         if index is None:
             raise TableError(f"{self.path}: no length {length:g} um in the table")
@@ -254,16 +255,16 @@ class MosTable:
                                        np.atleast_1d(np.asarray(vsb, dtype=float)))
         s_low, s_high, s_fraction = self._row_weights("vsb", vsb, "VSB")
         d_low, d_high, d_fraction = self._row_weights("vds", vds, "VDS")
-        stack = self.stack[index]
+        stack = self.stack[index, :, :, :CORE] if core else self.stack[index]
         total = 0.0
         for s_index, s_weight in ((s_low, 1 - s_fraction), (s_high, s_fraction)):
             for d_index, d_weight in ((d_low, 1 - d_fraction), (d_high, d_fraction)):
                 total = total + (s_weight * d_weight)[:, None, None] * stack[s_index, d_index]
         return total
 
-    def _row_branch(self, length, vds, vsb):
+    def _row_branch(self, length, vds, vsb, core=False):
         """The gm/ID branch of every row, packed to the front of each row, as _branch keeps it."""
-        curves = self._row_curves(length, vds, vsb)
+        curves = self._row_curves(length, vds, vsb, core)
         rows, columns = curves.shape[0], curves.shape[2]
         current, gm = curves[:, ID], curves[:, GM]
         gm_id = np.where(current > FLOOR_A_PER_UM, gm / np.maximum(current, FLOOR_A_PER_UM), 0.0)
@@ -281,10 +282,11 @@ class MosTable:
         packed_vgs[row, place[row, column]] = self.vgs[column]
         packed_gm_id = gm_id.copy()
         packed_gm_id[row, place[row, column]] = gm_id[row, column]
-        return Branch(packed_vgs, packed_gm_id, packed, keep.sum(axis=1), self.logarithmic)
+        return Branch(packed_vgs, packed_gm_id, packed, keep.sum(axis=1), self.logarithmic[:curves.shape[1]])
 
-    def _row_branches(self, length, vds, vsb):
-        return [(weight, self._row_branch(table_length, vds, vsb)) for table_length, weight in self._bracket(length)]
+    def _row_branches(self, length, vds, vsb, core=False):
+        return [(weight, self._row_branch(table_length, vds, vsb, core))
+                for table_length, weight in self._bracket(length)]
 
     def _row_point(self, branches, gm_id, length):
         total = 0.0
@@ -329,23 +331,39 @@ class MosTable:
 
     def at_current_densities(self, length, id_per_um, vds, vsb=0.0):
         """at_current_density for many points; every argument may be an array, and the fields come back as arrays."""
+        density, vds, vsb, branches = self._density_branches(length, id_per_um, vds, vsb, core=False)
+        if len(branches) == 1:
+            values = self._single(branches[0][1], density)
+            values[:, ID] = density
+            return _operating_point(values, gm_id=values[:, GM] / density)
+        return self._bisect(branches, density, length)
+
+    def gate_voltages_at_densities(self, length, id_per_um, vds, vsb=0.0):
+        """VGS of at_current_densities alone, found from the current and gm curves."""
+        density, vds, vsb, branches = self._density_branches(length, id_per_um, vds, vsb, core=True)
+        if len(branches) == 1:
+            return self._single(branches[0][1], density)[:, -1]
+        return self.at_current_densities(length, density, vds, vsb).vgs
+
+    def _density_branches(self, length, id_per_um, vds, vsb, core):
         density, vds, vsb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
                                                   for value in (id_per_um, vds, vsb)))
         if not np.all(density > 0):
             raise TableError(f"current density {density[~(density > 0)][0]!r} A/um is not positive")
-        branches = self._row_branches(length, vds, vsb)
-        target = np.log(density)
-        outside = ~self._inside(branches, target)
+        branches = self._row_branches(length, vds, vsb, core)
+        outside = ~self._inside(branches, np.log(density))
         if outside.any():
             row = int(np.argmax(outside))
             raise TableError(f"{self.path}: {density[row]:.3g} A/um lies outside the table at L = {length:g} um, "
                              f"VDS = {vds[row]:g} V, VSB = {vsb[row]:g} V")
-        if len(branches) == 1:
-            branch = branches[0][1]
-            values = branch.at(target, np.log(np.maximum(branch.curves[:, ID], FLOOR_A_PER_UM)))
-            values[:, ID] = density
-            return _operating_point(values, gm_id=values[:, GM] / density)
+        return density, vds, vsb, branches
 
+    @staticmethod
+    def _single(branch, density):
+        return branch.at(np.log(density), np.log(np.maximum(branch.curves[:, ID], FLOOR_A_PER_UM)))
+
+    def _bisect(self, branches, density, length):
+        target = np.log(density)
         low = np.max([branch.lowest for _, branch in branches], axis=0)
         high = np.min([branch.highest for _, branch in branches], axis=0)
         running = np.ones(len(target), dtype=bool)
@@ -361,16 +379,24 @@ class MosTable:
 
     def at_gate_voltages(self, length, vgs, vds, vsb=0.0):
         """at_vgs for many points; every argument may be an array, and the fields come back as arrays."""
-        vgs, vds, vsb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
-                                              for value in (vgs, vds, vsb)))
-        curves = self._row_curves(length, vds, vsb)
-        grid = np.broadcast_to(self.vgs, (len(vgs), len(self.vgs)))
-        branch = Branch(grid, None, curves, np.full(len(vgs), len(self.vgs)), self.logarithmic)
-        values = branch.at(vgs, grid)
+        vgs, values = self._at_grid(length, vgs, vds, vsb, core=False)
         return _operating_point(values, gm_id=values[:, GM] / values[:, ID], vgs=vgs)
 
+    def currents_at_gate_voltages(self, length, vgs, vds, vsb=0.0):
+        """The current density (A/um) of at_gate_voltages alone."""
+        return self._at_grid(length, vgs, vds, vsb, core=True)[1][:, ID]
 
-ID, GM = QUANTITIES.index("id"), QUANTITIES.index("gm")
+    def _at_grid(self, length, vgs, vds, vsb, core):
+        vgs, vds, vsb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
+                                              for value in (vgs, vds, vsb)))
+        curves = self._row_curves(length, vds, vsb, core)
+        grid = np.broadcast_to(self.vgs, (len(vgs), len(self.vgs)))
+        branch = Branch(grid, None, curves, np.full(len(vgs), len(self.vgs)), self.logarithmic[:curves.shape[1]])
+        return vgs, branch.at(vgs, grid)
+
+
+# id and gm lead QUANTITIES, so the lookups that need VGS or the current alone read the first two
+ID, GM, CORE = 0, 1, 2
 
 
 def segments(x, grid, count):

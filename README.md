@@ -32,7 +32,7 @@ The kit is sky130A under `$PDK_ROOT`. Versions are pinned in pyproject.toml and 
 
 | step | command | writes |
 |---|---|---|
-| device tables | `make tables` | build/tables/DEVICE_CORNER_TEMP.npz, pnp_05v5_CORNER.npz, res_xhigh_po_CORNER.npz |
+| device tables | `make tables` | build/tables/DEVICE_CORNER_TEMP.npz for nfet_01v8, pfet_01v8 and res_xhigh_po at -40, 27 and 125 C, and pnp_05v5_CORNER.npz; a corner at another temperature from -40 to 125 C gets its tables swept into the same folder when first asked for |
 | sizing | `make size` (`.venv/bin/alegainsizer size vga`) | build/sizing/vga.sizing.json and vga.prediction.csv; prints where they differ from design/, which a designer copies over by hand |
 | theory | `make theory` (`.venv/bin/alegainsizer theory`) | nothing; prints eq. (1) to (3), the three-cell range at K and at K = 1, and the loop corner |
 | prediction | `make predict` | nothing; checks design/gain_cell.prediction.csv and design/vga.prediction.csv against the tables and the cell's output pole against an .ac run (`make predict PREDICT_FLAGS=` writes them afresh) |
@@ -42,6 +42,8 @@ The kit is sky130A under `$PDK_ROOT`. Versions are pinned in pyproject.toml and 
 | sign-off | `make signoff` | build/signoff/vga/report.json |
 | stage curve | `.venv/bin/alegainsizer stage LOG` | the stage bench's curve beside eq. (1) |
 | plots | `.venv/bin/alegainsizer predict gain_cell --plot build/signoff/vga/spec/stage_curve` | build/predict/gain_cell_CORNER.png, the prediction beside the extracted curve |
+| prediction at one corner and temperature | `.venv/bin/alegainsizer predict vga --corner tt --temp 85` | build/predict/vga.prediction.csv; `GAIN_PREDICTION=build/predict/vga.prediction.csv signoff sim signoff/vga.toml gain --schematic --corner tt --at temp=85` then compares the simulated gain with it |
+| speed of the prediction | `.venv/bin/alegainsizer predict vga --timing build/netlist` | build/predict/runs; prints the seconds of the prediction on one process and of benches/gain.sp in ngspice, corner by corner |
 | device names | `.venv/bin/alegainsizer check-netlist NETLIST` | nothing; fails on a device outside the allowed kit set |
 | proof | `.venv/bin/alegainsizer prove vga` | build/signoff/vga.sim.BENCH and build/prove/vga_CORNER.png; prints range, error, bandwidth, supply current, PSRR and slope per corner on the schematic, and the predicted against the simulated gain |
 | saturation | `.venv/bin/alegainsizer prove vga --saturation` | build/saturation; fails when a device outside the start-up branch leaves saturation at one of the five corners or the six crossings of signoff/crossings.toml, or when an operating point has a node outside the supply |
