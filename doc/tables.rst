@@ -28,7 +28,7 @@ Each MOS deck loads sky130.lib.spice at one process corner and temperature and h
    * - VSB
      - 0 to 1.0 V in 0.1 V steps
 
-A table (build/tables/DEVICE_CORNER_TEMP.npz) holds these quantities per um of width at every point. The capacitances include overlap and junction parts, because ngspice's intrinsic cgd is about 120 times too low in saturation.
+A table (build/tables/DEVICE_CORNER_TEMP.npz) holds these quantities per um of width at every point. The files are written uncompressed, since compression saves only a quarter of their size and slows every read. The capacitances include overlap and junction parts, because ngspice's intrinsic cgd is about 120 times too low in saturation.
 
 .. list-table:: Quantities
    :header-rows: 1
@@ -48,16 +48,25 @@ A table (build/tables/DEVICE_CORNER_TEMP.npz) holds these quantities per um of w
    * - cdb, csb
      - drain and source junction capacitance
 
-The same build writes pnp_05v5 tables for the bandgap (both drawn sizes, emitter current against V_EB from 0.3 to 1.0 V, -40 to 125 C in 5 C steps, every process corner) and res_xhigh_po tables (every drawn width, five lengths, nominal, high and low resistor corners, common mode from 0.1 to 1.7 V with 0.1 V across the resistor).
+The same build writes pnp_05v5 tables for the bandgap (both drawn sizes, emitter current against V_EB from 0.3 to 1.0 V, -40 to 125 C in 5 C steps, every process corner) and res_xhigh_po tables (every drawn width, five lengths, common mode from 0.1 to 1.7 V with 0.1 V across the resistor), one per resistor corner (nom, high, low) and temperature, named as the MOS tables are (res_xhigh_po_nom_27.npz).
 
 In ngspice the kit's res_xhigh_po does not change with temperature, because its body is a resistor whose value is an expression of its own voltage, which ngspice turns into a behavioural source that drops the model's tc1 and tc2. The 0.69 um by 40 um resistor reads 126.1 kOhm at -40, 27 and 125 C alike (nominal corner, 1.2 V common mode), and sign-off simulates it the same way.
 
-Every deck runs single-threaded in its own folder, and the decks run in parallel up to the cores the process may use. The 38 decks took 42.7 s on the 8 cores of this machine and 140.3 s under ``taskset -c 0,1``, both with ``python -m alegainsizer.tables`` on commit 20b3758.
+Every deck runs single-threaded in its own folder, and the decks run in parallel up to the cores the process may use. The 44 decks took 48.0 s on the 8 cores of this machine and 158.2 s under ``taskset -c 0,1``, both with ``alegainsizer tables`` on commit b852421.
+
+Other temperatures
+~~~~~~~~~~~~~~~~~~
+
+A corner may sit at any temperature from -40 to 125 C, the range of the sweeps above. Where the folder holds no table at that temperature, the first lookup sweeps one with the same decks and keeps it there: both MOS tables of the process corner together, or the resistor table of the resistor corner. The kit and the grid are taken from the MOS tables already in the folder, and a lock file lets one process sweep while the others wait for it. A table at -40, 27 or 125 C is never swept on demand, and its absence is reported with the device, corner and temperature that ``make tables`` would have written. A temperature outside -40 to 125 C is refused. tests/test_tables.py builds the pfet and the resistor at tt, 27 C on demand and finds every array equal to the one that tables.build() wrote.
+
+``alegainsizer predict vga --corner tt --temp 85`` writes build/predict/vga.prediction.csv (rows keyed by corner and temperature, as in design/vga.prediction.csv), and its first run, which sweeps the three tables at 85 C, took 14.7 s on 8 cores. The gain bench's post script takes the temperature of the run from SIGNOFF_TEMP and finds the prediction of that corner and temperature, in the file that GAIN_PREDICTION names or else in design/vga.prediction.csv. A run at a temperature that the file does not hold fails as a whole, its range and gain error with it, and names the command that writes the prediction. On commit b852421, ``GAIN_PREDICTION=build/predict/vga.prediction.csv signoff sim signoff/vga.toml gain --schematic --corner tt --at temp=85 --samples 0`` printed a model_error of 0.3 dB (0.2942 dB, within the 3 dB of row model_error), with 54.71 dB of range simulated against 54.72 dB predicted.
 
 Lookups
 -------
 
 A lookup fixes L, VDS and VSB, takes the part of the curve above the peak of gm/ID, and finds VGS there from a gm/ID or a current density. Currents and conductances are interpolated in log against VGS and the capacitances linearly, and gm is returned as gm/ID times ID, so the two stay consistent. Lengths between table lengths are interpolated in 1/L at equal gm/ID. With these rules the gain cell predicted from the 25 mV grid agrees with one from a 5 mV grid within 0.02 dB. A plain linear interpolation of ID against VGS put the mirror copies 0.13 dB off.
+
+Each lookup also takes arrays, one row per bias point (at_current_densities, at_gm_ids and at_gate_voltages), and the cell models solve every point of a curve together with them. A row lookup interpolates each row in VDS and VSB, keeps each row's gm/ID branch packed to the front of the row, and interpolates every quantity with one set of indices. The fixed points of the diodes and tails iterate on the current and gm curves alone and take the full point once they have settled, and a row that has settled is held while the others go on, so each row reaches the value that it reaches alone. tests/test_lookup.py holds the row lookups to the scalar ones within 1e-9 relative (1e-7 for a current density) at points on and between the grid, for both devices and for lengths on and between the table's. The committed predictions, written by the scalar models, agree with the row models within 1e-4 dB.
 
 The tables hold one finger width. The kit bins its models by finger width, so a device drawn with other fingers carries a different current per um. One 8 um finger carries 11.6% more than twice a 4 um finger at the same bias (tests/test_tables.py lists this as a known miss). In the gain cell this reaches only the mirrors (5 um fingers), whose ratio it leaves alone, and the trim sinks (1.5 um), whose output conductance it moves.
 
@@ -206,4 +215,40 @@ The output node of one cell carries the drain of M1, the diode load M3 (cgg + cd
 Speed
 -----
 
-``alegainsizer predict gain_cell --timing build/netlist/gain_cell.spice`` predicts the stage curve at five corners (110 points) and runs the ngspice sweep it stands for, benches/stage_curve.sp on the schematic at the five corners one after another. On commit 20b3758, with nothing else running, it took 8.2 s against 45.9 s. With the 8 um sources (commit 2b33bbd), while two other ngspice runs held two of the eight cores, it took 10.9 s against 54.2 s.
+``alegainsizer predict vga --timing build/netlist`` predicts the VGA's curve (31 points) at each corner on one process and runs the gain bench that it stands for, benches/gain.sp on the schematic with the header that ``signoff sim`` writes (the corner's model files, the configuration's spice options), one corner after another on one thread. On commit b852421 under ``taskset -c 3``:
+
+.. list-table:: Time of the VGA's curve
+   :header-rows: 1
+
+   * - Corner
+     - Tables
+     - ngspice
+     - Ratio
+   * - tt
+     - 0.25 s
+     - 5.6 s
+     - 22
+   * - ss_hot
+     - 0.21 s
+     - 3.4 s
+     - 16
+   * - ss_cold
+     - 0.20 s
+     - 52.0 s
+     - 262
+   * - ff_cold
+     - 0.20 s
+     - 45.7 s
+     - 230
+   * - ff_hot
+     - 0.20 s
+     - 2.7 s
+     - 14
+   * - all five
+     - 1.06 s
+     - 109.4 s
+     - 103
+
+The prediction's time includes reading the tables, about 0.05 s of each corner. At -40 C ngspice starts every operating point of the bench by source stepping, which makes the cold corners ten times slower than the others. Before the row models (commit 12f5210) ``predict vga`` took 10.3 s for the five corners on five processes, one corner each, about twice the simulation at tt. The same run of ``predict gain_cell --timing build/netlist/gain_cell.spice`` (22 points at each of the five corners, now with the same header) took 0.17 s against 27.0 s.
+
+``alegainsizer size vga`` sweeps nine controller sizings at each of the five corners and judges 504 candidates on the sweeps. It took 85.4 s on the 8 cores and 262.6 s under ``taskset -c 0,1`` on commit 12f5210, and 10.2 s and 13.0 s on commit b852421, with the same record as its result.
