@@ -249,7 +249,7 @@ def sweep(work, scratch, kit, generator, workers=None):
     staged.mkdir()
     for job in work:
         arrays = job.convert(scratch / "runs" / job.name[:-4])
-        # uncompressed: float32 sweeps shrink by a quarter at most, and load several times faster
+        # uncompressed: compression saves about a quarter of the size and slows every read
         np.savez(staged / job.name, kit=kit, generator=generator, **job.meta,
                  **{name: value.astype(np.float32) if value.ndim == 4 else value for name, value in arrays.items()})
     return staged, elapsed

@@ -210,7 +210,7 @@ Output pole
 
 The output node of one cell carries the drain of M1, the diode load M3 (cgg + cdd - cgd - cdg), the PMOS source and the trim sink. Junction capacitance of a device with nf fingers is scaled by its share of drain diffusion. Loaded by the next cell, the node also carries that cell's cgg plus its gain times cgd. The resistor's capacitance to substrate and the wiring are left out.
 
-``alegainsizer predict gain_cell --pole build/netlist/gain_cell.spice`` compares the unloaded pole at x = 1.5 at tt with an .ac run of the schematic cell (benches/pole.sp). The tables give 1708 MHz and ngspice 1548 MHz, 10.3% high, within the 15% that tests/test_predict.py::test_pole_against_an_ac_run holds. Loaded by the next cell the tables give 1197 MHz, against a -3 dB point of 1111 MHz in the schematic stage bench at tt (tests/cases/stage_tt_schematic.txt). The extracted cell's wiring lowers its -3 dB point to 672 MHz, which the tables cannot see.
+``alegainsizer predict gain_cell --pole build/netlist/gain_cell.spice`` compares the unloaded pole at x = 1.5 at tt with an .ac run of the schematic cell (benches/pole.sp, with the header that signoff sim writes). The tables give 1170 MHz and ngspice 1044 MHz, 12.1% high, within the 15% that tests/test_predict.py::test_pole_against_an_ac_run holds, and loaded by the next cell the tables give 904 MHz (``make predict`` in .ci/run on a clean clone of commit 0d1d51e). With the 8 um sources the tables gave 1197 MHz loaded, against a -3 dB point of 1111 MHz in the schematic stage bench at tt (tests/cases/stage_tt_schematic.txt, commit 220cdb2). The extracted cell's wiring lowers its -3 dB point to 672 MHz, which the tables cannot see.
 
 Speed
 -----
