@@ -6,7 +6,7 @@ import numpy as np
 from dataclasses import dataclass, replace
 from fractions import Fraction
 
-from .lookup import SquareLaw, TableError
+from .lookup import SquareLaw, TableError, as_rows
 
 NMOS = "nfet_01v8"
 PMOS = "pfet_01v8"
@@ -73,10 +73,6 @@ class StagePoint:
         return StagePoint(devices={name: part.row(index) for name, part in self.devices.items()}, **values)
 
 
-def rows(value):
-    return np.atleast_1d(np.asarray(value, dtype=float))
-
-
 def drain_share(fingers):
     """Drain diffusion of an nf-finger device over that of nf separate fingers."""
     return ((fingers + 1) // 2) / fingers
@@ -84,7 +80,7 @@ def drain_share(fingers):
 
 def bias(table, name, width, length, fingers, current, vds, vsb=0.0):
     """A device of given total width carrying current, looked up at its density."""
-    point = table.at_current_densities(length, rows(current) / width, vds, vsb)
+    point = table.at_current_densities(length, as_rows(current) / width, vds, vsb)
     return device(name, point, width, length, fingers, vds, vsb)
 
 
@@ -101,7 +97,7 @@ def device(name, point, width, length, fingers, vds, vsb):
 
 def diode(table, name, width, length, fingers, current, vsb=0.0):
     """Diode-connected devices, VDS equal to VGS, one per current."""
-    density = rows(current) / width
+    density = as_rows(current) / width
     vgs = np.full(density.shape, 0.7)
     for _ in range(50):
         found = table.gate_voltages_at_densities(length, density, vgs, vsb)
@@ -178,12 +174,12 @@ class GainCell:
 
     def operating_points(self, xs, itail=None, iload=None, ib=None):
         """Every device at each x, or at the given currents into ITAIL and ILOAD and the given I_B."""
-        xs = rows(xs)
+        xs = as_rows(xs)
         if itail is None and not np.all((-1 < xs) & (xs < self.k)):
             raise ValueError(f"x = {xs[~((-1 < xs) & (xs < self.k))][0]:g} lies outside (-1, K = {self.k:g})")
         ib = self.ib if ib is None else ib
-        itail = (1 + xs) * ib if itail is None else rows(itail)
-        iload = (self.k - xs) * ib if iload is None else rows(iload)
+        itail = (1 + xs) * ib if itail is None else as_rows(itail)
+        iload = (self.k - xs) * ib if iload is None else as_rows(iload)
         if np.any(itail <= 0) or np.any(iload <= 0):
             row = np.argmax((itail <= 0) | (iload <= 0))
             raise TableError(f"no current into a tail ({itail[row]:.3g} A, {iload[row]:.3g} A) at "
@@ -217,7 +213,7 @@ class GainCell:
 
     def points(self, xs, square_law=None, **currents):
         """Stage gain at low frequency, its output pole alone and loaded by the next cell, at each x."""
-        xs = rows(xs)
+        xs = as_rows(xs)
         parts = self.operating_points(xs, **currents)
         m1, m3, source, sink = parts["m1"], parts["m3"], parts["source"], parts["trim_sink"]
         others = m3.gds + m1.gds + source.gds + sink.gds + 1 / self.r_load
@@ -350,7 +346,7 @@ class Controller:
 
     def currents_at(self, vctrls):
         """I_B and the currents into one cell's ITAIL and ILOAD diodes at each control voltage."""
-        vctrl = rows(vctrls)
+        vctrl = as_rows(vctrls)
         tails = [np.full(len(vctrl), self.tail)] * 2
         for _ in range(3):
             mid_tail, control_tail = tails

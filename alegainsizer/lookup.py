@@ -251,8 +251,7 @@ class MosTable:
         index = self._length_index(length)
         if index is None:
             raise TableError(f"{self.path}: no length {length:g} um in the table")
-        vds, vsb = np.broadcast_arrays(np.atleast_1d(np.asarray(vds, dtype=float)),
-                                       np.atleast_1d(np.asarray(vsb, dtype=float)))
+        vds, vsb = as_rows(vds, vsb)
         s_low, s_high, s_fraction = self._row_weights("vsb", vsb, "VSB")
         d_low, d_high, d_fraction = self._row_weights("vds", vds, "VDS")
         stack = self.stack[index, :, :, :CORE] if core else self.stack[index]
@@ -301,8 +300,7 @@ class MosTable:
 
     def at_gm_ids(self, length, gm_id, vds, vsb=0.0):
         """at_gm_id for many points; every argument may be an array, and the fields come back as arrays."""
-        gm_id, vds, vsb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
-                                                for value in (gm_id, vds, vsb)))
+        gm_id, vds, vsb = as_rows(gm_id, vds, vsb)
         return self._row_point(self._row_branches(length, vds, vsb), gm_id, length)
 
     @staticmethod
@@ -318,14 +316,12 @@ class MosTable:
                 log_current = np.log(np.maximum(branch.curves[:, ID], FLOOR_A_PER_UM))
             top = log_current[np.arange(len(target)), branch.count - 1]
             return (top >= target) & (target >= log_current[:, 0])
-        low = np.max([branch.lowest for _, branch in branches], axis=0)
-        high = np.min([branch.highest for _, branch in branches], axis=0)
+        low, high = gm_id_span(branches)
         return (self._log_density(branches, low) >= target) & (target >= self._log_density(branches, high))
 
     def covers_densities(self, length, id_per_um, vds, vsb=0.0):
         """Which of the current densities (A/um) the table holds at these biases."""
-        density, vds, vsb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
-                                                  for value in (id_per_um, vds, vsb)))
+        density, vds, vsb = as_rows(id_per_um, vds, vsb)
         with np.errstate(divide="ignore", invalid="ignore"):
             return (density > 0) & self._inside(self._row_branches(length, vds, vsb), np.log(density))
 
@@ -346,8 +342,7 @@ class MosTable:
         return self.at_current_densities(length, density, vds, vsb).vgs
 
     def _density_branches(self, length, id_per_um, vds, vsb, core):
-        density, vds, vsb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
-                                                  for value in (id_per_um, vds, vsb)))
+        density, vds, vsb = as_rows(id_per_um, vds, vsb)
         if not np.all(density > 0):
             raise TableError(f"current density {density[~(density > 0)][0]!r} A/um is not positive")
         branches = self._row_branches(length, vds, vsb, core)
@@ -364,8 +359,7 @@ class MosTable:
 
     def _bisect(self, branches, density, length):
         target = np.log(density)
-        low = np.max([branch.lowest for _, branch in branches], axis=0)
-        high = np.min([branch.highest for _, branch in branches], axis=0)
+        low, high = gm_id_span(branches)
         running = np.ones(len(target), dtype=bool)
         for _ in range(60):
             middle = 0.5 * (low + high)
@@ -387,12 +381,23 @@ class MosTable:
         return self._at_grid(length, vgs, vds, vsb, core=True)[1][:, ID]
 
     def _at_grid(self, length, vgs, vds, vsb, core):
-        vgs, vds, vsb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
-                                              for value in (vgs, vds, vsb)))
+        vgs, vds, vsb = as_rows(vgs, vds, vsb)
         curves = self._row_curves(length, vds, vsb, core)
         grid = np.broadcast_to(self.vgs, (len(vgs), len(self.vgs)))
         branch = Branch(grid, None, curves, np.full(len(vgs), len(self.vgs)), self.logarithmic[:curves.shape[1]])
         return vgs, branch.at(vgs, grid)
+
+
+def as_rows(*values):
+    """Scalars and arrays as 1-D arrays of one common length, one row per point."""
+    found = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float)) for value in values))
+    return found if len(values) > 1 else found[0]
+
+
+def gm_id_span(branches):
+    """The gm/ID that every branch of each row reaches: its least and its greatest."""
+    return (np.max([branch.lowest for _, branch in branches], axis=0),
+            np.min([branch.highest for _, branch in branches], axis=0))
 
 
 # id and gm lead QUANTITIES, so the lookups that need VGS or the current alone read the first two

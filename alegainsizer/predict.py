@@ -113,9 +113,7 @@ def bench(name, record, netlist, corner, kit="sky130A"):
     text = re.sub(r"^\.param ib = .*$", f".param ib = {cell['ib_ua']:g}u", text, count=1, flags=re.M)
     text = re.sub(r"^\.param x = .*$", f".param x = {cell['k'] - 0.5:g}", text, count=1, flags=re.M)
     lines = text.splitlines()
-    lines[1:1] = ngspice.corner_models(corner.process, corner.res, corner.cap, kit) + [
-        f".option seed=1 {spice_options()}", f".include {Path(netlist).resolve()}", f".param vdd = {corner.vdd:g}",
-        f".temp {corner.temp:g}"]
+    lines[1:1] = signoff_header(corner, kit) + [f".include {Path(netlist).resolve()}"]
     return "\n".join(lines) + "\n"
 
 
@@ -236,12 +234,17 @@ def spice_options(config=CONFIG):
         raise TableError(f"{config}: no readable configuration ({error})") from None
 
 
+def signoff_header(corner, kit="sky130A", config=CONFIG):
+    """The lines that signoff sim writes above a bench: the corner's model files, the configuration's options,
+    the temperature and the supply."""
+    return ngspice.corner_models(corner.process, corner.res, corner.cap, kit) + [
+        f".option seed=1 {spice_options(config)}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+
+
 def gain_deck(corner, netlists, kit="sky130A", config=CONFIG):
-    """benches/gain.sp at one corner with the header that signoff sim writes: the corner's model files, the
-    configuration's options, the temperature and the supply, then the netlists."""
+    """benches/gain.sp at one corner with the header that signoff sim writes, then the netlists."""
     text = (ROOT / "benches" / "gain.sp").read_text().splitlines()
-    deck = [text[0]] + ngspice.corner_models(corner.process, corner.res, corner.cap, kit)
-    deck += [f".option seed=1 {spice_options(config)}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    deck = [text[0]] + signoff_header(corner, kit, config)
     deck += [f".include {Path(netlist).resolve()}" for netlist in netlists] + text[1:]
     return "\n".join(deck) + "\n"
 

@@ -64,10 +64,8 @@ def deck(corner, vctrl, netlists=NETLISTS):
     includes = [f".include {Path(path).resolve()}" for path in netlists]
     return "\n".join([
         f"* saturation of the vga at {corner.name}, VCTRL = {vctrl:g} V",
-        *ngspice.corner_models(corner.process, corner.res, corner.cap),
-        f".temp {corner.temp:g}",
+        *predict.signoff_header(corner),
         *includes,
-        ".option rshunt=1e12 itl1=500 gminsteps=0",
         "",
         f"vdd VDD 0 {corner.vdd:g}",
         "vref VREF 0 1.2",
