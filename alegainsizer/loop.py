@@ -14,6 +14,7 @@ STEPS = ("top", "rail_high", "rail_low")
 SETTLING = ("top", "rail_high")
 # the bench steps its input at this time; the output before it is the settled offset
 STEP_S = 20e-6
+OPERATING_POINTS = tuple(f"op_{name}.raw" for name in SWEEPS) + tuple(f"op_step_{name}.raw" for name in STEPS)
 
 
 class LoopError(ValueError):
@@ -76,8 +77,13 @@ def figures(folder):
     return found
 
 
+def compute(folder):
+    post.operating_points(folder, OPERATING_POINTS, LoopError)
+    return figures(folder)
+
+
 def main(argv=None):
-    return post.run_folder("loop", argv, figures, (LoopError,))
+    return post.run_folder("loop", argv, compute, (LoopError,))
 
 
 if __name__ == "__main__":

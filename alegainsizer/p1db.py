@@ -14,6 +14,8 @@ TONE_HZ = 1e6
 # the first 2 us hold the start of the tone; 4 whole periods follow
 WINDOW_S = (2e-6, 6e-6)
 OHMS = 50.0
+# written before the transients of each end
+OPERATING_POINTS = ("op_low.raw", "op_high.raw")
 
 
 class P1dbError(ValueError):
@@ -114,9 +116,13 @@ def expected(text):
     raise P1dbError("the log prints no p1db_levels")
 
 
+def compute(folder):
+    post.operating_points(folder, OPERATING_POINTS, P1dbError)
+    return figures(folder, expected((Path(folder) / "run.log").read_text()))
+
+
 def main(argv=None):
-    return post.run_folder("p1db", argv, lambda folder: figures(folder, expected((folder / "run.log").read_text())),
-                           (P1dbError,))
+    return post.run_folder("p1db", argv, compute, (P1dbError,))
 
 
 if __name__ == "__main__":

@@ -86,24 +86,46 @@ def single_figures(text, names, error):
 SUPPLY_MARGIN_V = 0.05
 
 
-def within_supply(path, error, supply="v(vdd)", margin=SUPPLY_MARGIN_V):
-    """Refuse an operating point, written by ngspice as a binary raw file, with a node outside 0 V to VDD."""
+def outside_supply(path, error, supply="v(vdd)", margin=SUPPLY_MARGIN_V, every_point=False):
+    """Why an operating point, written by ngspice as a binary raw file, has a node outside 0 V to VDD, or None.
+
+    Only the first point of the file is read, unless every_point is set, as for a dc sweep. A missing or
+    unreadable file, one without the supply and a voltage that is not finite raise error."""
     try:
         vectors = ngspice.read_raw(path)
     except ngspice.SpiceError as problem:
         raise error(str(problem)) from None
     if supply not in vectors:
         raise error(f"{path}: no {supply} among the node voltages")
-    top = float(vectors[supply][0])
-    voltages = {name: float(values[0]) for name, values in vectors.items() if name.startswith("v(")}
-    if not all(math.isfinite(value) for value in voltages.values()):
-        raise error(f"{path}: a node voltage that is not finite")
-    outside = {name: value for name, value in voltages.items() if not -margin <= value <= top + margin}
-    if outside:
-        name = max(outside, key=lambda node: max(-outside[node], outside[node] - top))
-        raise error(f"{path}: {len(outside)} of {len(voltages)} nodes lie outside 0 to {top:g} V, "
-                    f"{name} at {outside[name]:g} V: a false operating point")
-    return len(voltages)
+    count = len(vectors[supply]) if every_point else 1
+    if len(vectors[supply]) < 1:
+        raise error(f"{path}: no point")
+    nodes = {name: values for name, values in vectors.items() if name.startswith("v(")}
+    for index in range(count):
+        where = f"{path}, point {index} of {count}" if every_point else f"{path}"
+        top = float(vectors[supply][index])
+        voltages = {name: float(values[index]) for name, values in nodes.items()}
+        if not all(math.isfinite(value) for value in voltages.values()):
+            raise error(f"{where}: a node voltage that is not finite")
+        outside = {name: value for name, value in voltages.items() if not -margin <= value <= top + margin}
+        if outside:
+            name = max(outside, key=lambda node: max(-outside[node], outside[node] - top))
+            return (f"{where}: {len(outside)} of {len(voltages)} nodes lie outside 0 to {top:g} V, "
+                    f"{name} at {outside[name]:g} V")
+    return None
+
+
+def within_supply(path, error, supply="v(vdd)", margin=SUPPLY_MARGIN_V, every_point=False):
+    """Refuse an operating point with a node outside 0 V to VDD (outside_supply); the count of node voltages."""
+    problem = outside_supply(path, error, supply, margin, every_point)
+    if problem:
+        raise error(f"{problem}: a false operating point")
+    return sum(name.startswith("v(") for name in ngspice.read_raw(path))
+
+
+def operating_points(folder, names, error, every_point=False):
+    """within_supply for each of these raw files of a run folder; the node count of each."""
+    return {name: within_supply(Path(folder) / name, error, every_point=every_point) for name in names}
 
 
 def read_columns(path, error):
@@ -132,19 +154,21 @@ def read_columns(path, error):
     return data[:, 0], data[:, 1]
 
 
-def report(name, where, compute, errors):
-    """Print the figures that compute() returns as "name = value"; 1 on any error, named with where."""
+def report(name, where, compute, errors, form=".6g"):
+    """Print the figures that compute() returns as "name = value"; 1 on any error, named with where.
+
+    form "" prints each value exactly, in the fewest digits that read back to the same number."""
     try:
         result = compute()
     except (OSError, *errors) as error:
         print(f"{name}: {where}: {error}", file=sys.stderr)
         return 1
     for figure, value in result.items():
-        print(f"{figure} = {value:.6g}")
+        print(f"{figure} = {value:{form}}")
     return 0
 
 
-def run(name, argv, compute, errors):
+def run(name, argv, compute, errors, form=".6g"):
     """Find the bench log, compute its figures and print them; 1 on any error."""
     argv = sys.argv[1:] if argv is None else argv
     if argv:
@@ -154,10 +178,10 @@ def run(name, argv, compute, errors):
     else:
         print(f"{name}: give the log or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    return report(name, log, lambda: compute(log, corner), errors)
+    return report(name, log, lambda: compute(log, corner), errors, form)
 
 
-def run_folder(name, argv, compute, errors):
+def run_folder(name, argv, compute, errors, form=".6g"):
     """As run, for a post script that reads the whole run folder: its run.log and the waveforms beside it."""
     argv = sys.argv[1:] if argv is None else argv
     if argv:
@@ -167,4 +191,4 @@ def run_folder(name, argv, compute, errors):
     else:
         print(f"{name}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    return report(name, folder, lambda: compute(folder), errors)
+    return report(name, folder, lambda: compute(folder), errors, form)

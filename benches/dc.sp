@@ -24,6 +24,7 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 * control window in 40 steps
 let step = (vhi - vlo) / 40
 dc vctrl $&vlo $&vhi $&step
+write sweep.raw
 let idd = -1e3 * i(vdd)
 let worst = vecmax(idd)
 echo "idd_ma = $&worst"
@@ -31,10 +32,12 @@ echo "idd_ma = $&worst"
 * control pin at both rails
 alter vctrl dc = 0
 op
+write op_rail_low.raw
 let low = -1e3 * i(vdd)
 echo "idd_rail_low_ma = $&low"
 alter vctrl dc = $&rail
 op
+write op_rail_high.raw
 let high = -1e3 * i(vdd)
 echo "idd_rail_high_ma = $&high"
 .endc

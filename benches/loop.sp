@@ -3,6 +3,7 @@
 .param vhi = 0.9
 .csparam vlo = vlo
 .csparam vhi = vhi
+.csparam rail = vdd
 
 vdd VDD 0 {vdd}
 vref VREF 0 1.2
@@ -25,6 +26,7 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 * gain against frequency at the ends of the window and at the rails
 alter vctrl dc = $&vlo
 op
+write op_bottom.raw
 ac dec 20 0.001 1e7
 let gain = db(v(OUTP) - v(OUTN))
 wrdata ac_bottom gain
@@ -32,6 +34,7 @@ destroy all
 
 alter vctrl dc = $&vhi
 op
+write op_top.raw
 ac dec 20 0.001 1e7
 let gain = db(v(OUTP) - v(OUTN))
 wrdata ac_top gain
@@ -39,32 +42,41 @@ destroy all
 
 alter vctrl dc = 0
 op
+write op_rail_low.raw
 ac dec 20 0.001 1e7
 let gain = db(v(OUTP) - v(OUTN))
 wrdata ac_rail_low gain
 destroy all
 
-alter vctrl dc = 1.8
+alter vctrl dc = $&rail
 op
+write op_rail_high.raw
 ac dec 20 0.001 1e7
 let gain = db(v(OUTP) - v(OUTN))
 wrdata ac_rail_high gain
 destroy all
 
-* a 1 mV step at the input, which the loop takes back out of the output
+* a 1 mV step at the input, which the loop takes back out of the output; each transient solves its own
+* operating point, so the op before it is written for the post script's supply check
 alter vctrl dc = $&vhi
+op
+write op_step_top.raw
 tran 0.2u 400u
 let out = v(OUTP) - v(OUTN)
 wrdata step_top out
 destroy all
 
-alter vctrl dc = 1.8
+alter vctrl dc = $&rail
+op
+write op_step_rail_high.raw
 tran 0.2u 400u
 let out = v(OUTP) - v(OUTN)
 wrdata step_rail_high out
 destroy all
 
 alter vctrl dc = 0
+op
+write op_step_rail_low.raw
 tran 0.2u 400u
 let out = v(OUTP) - v(OUTN)
 wrdata step_rail_low out

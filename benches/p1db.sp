@@ -30,6 +30,10 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 * source peaks for -30 to +10 dBm in the termination in 2 dB steps: twice the termination's peak
 * VCTRL at the bottom of the window
 alter vctrl dc = $&vlo
+* the operating point that the transients start from, for the post script's supply check
+op
+write op_low.raw
+destroy all
 let index = 0
 foreach peak 0.02 0.02518 0.0317 0.03991 0.05024 0.06325 0.07962 0.1002 0.1262 0.1589 0.2 0.2518 0.317 0.3991 0.5024 0.6325 0.7962 1.002 1.262 1.589 2
   alter @vsrc[sin] = [ 0 $peak 1e6 ]
@@ -49,6 +53,9 @@ end
 
 * VCTRL at the top of the window
 alter vctrl dc = $&vhi
+op
+write op_high.raw
+destroy all
 let index = 0
 foreach peak 0.02 0.02518 0.0317 0.03991 0.05024 0.06325 0.07962 0.1002 0.1262 0.1589 0.2 0.2518 0.317 0.3991 0.5024 0.6325 0.7962 1.002 1.262 1.589 2
   alter @vsrc[sin] = [ 0 $peak 1e6 ]

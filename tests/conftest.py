@@ -35,13 +35,19 @@ def fixture_tables():
 
 
 def write_raw(path, vectors):
-    """A binary ngspice raw file of one operating point from {name: value}, names as ngspice writes them."""
+    """A binary ngspice raw file from {name: value}, names as ngspice writes them; a list of values per name
+    makes one point per value, as a dc sweep."""
     names = list(vectors)
+    columns = [list(vectors[name]) if isinstance(vectors[name], (list, tuple)) else [vectors[name]] for name in names]
+    points = max(len(column) for column in columns)
+    columns = [column * points if len(column) == 1 else column for column in columns]
+    assert all(len(column) == points for column in columns)
     header = ["Title: test operating point", "Plotname: Operating Point", "Flags: real",
-              f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
     header += [f"\t{index}\t{name}\t{'current' if name.startswith('i(') else 'voltage'}"
                for index, name in enumerate(names)]
-    body = struct.pack(f"<{len(names)}d", *(float(vectors[name]) for name in names))
+    rows = [float(column[point]) for point in range(points) for column in columns]
+    body = struct.pack(f"<{len(rows)}d", *rows)
     Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode("ascii") + body)
     return Path(path)
 

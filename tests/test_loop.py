@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from alegainsizer import loop, post
+from conftest import CASES, read_listing, sane_point, write_raw
 
 FREQUENCY = np.logspace(-3, 7, 201)
 
@@ -90,3 +91,57 @@ def test_falling_first_column_fails(tmp_path):
     write(tmp_path, "ac_top", [(3, 1), (2, 1), (1, 1)])
     with pytest.raises(loop.LoopError, match="does not rise"):
         post.read_columns(tmp_path / "ac_top", loop.LoopError)
+
+
+def sound_run(folder):
+    for name in loop.SWEEPS:
+        write(folder, f"ac_{name}", zip(FREQUENCY, first_order(20e3 if name != "rail_low" else 1e-5)))
+    time = np.linspace(0, 400e-6, 2001)
+    for name in loop.STEPS:
+        write(folder, f"step_{name}", zip(time, decay(time, 8e-6)))
+    for name in loop.OPERATING_POINTS:
+        write_raw(folder / name, sane_point())
+
+
+def test_every_analysis_has_its_operating_point():
+    assert len(loop.OPERATING_POINTS) == 7 == len(set(loop.OPERATING_POINTS))
+
+
+def test_sound_run_prints_the_figures(tmp_path, capsys):
+    sound_run(tmp_path)
+    assert loop.main([str(tmp_path)]) == 0
+    assert "fhp_top_khz = " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", loop.OPERATING_POINTS)
+def test_false_point_of_the_loop_bench_is_refused(tmp_path, capsys, name):
+    # the probe's state at the bottom of the window (cell 2's sense midpoint at -10.7 V), before any analysis
+    sound_run(tmp_path)
+    write_raw(tmp_path / name, read_listing(CASES / "bench_false_points" / "loop_op.txt"))
+    assert loop.main([str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert f"{name}: 5 of" in error and "xxcell2" in error and "false operating point" in error
+
+
+@pytest.mark.parametrize("value", [1.851, -0.051])
+def test_node_just_past_a_rail_is_refused(tmp_path, capsys, value):
+    sound_run(tmp_path)
+    write_raw(tmp_path / "op_step_rail_high.raw", {**sane_point(), "v(xdut.tail)": value})
+    assert loop.main([str(tmp_path)]) == 1
+    assert "op_step_rail_high.raw: 1 of 4 nodes" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", [1.849, -0.049])
+def test_node_just_inside_a_rail_passes(tmp_path, value):
+    sound_run(tmp_path)
+    for name in loop.OPERATING_POINTS:
+        write_raw(tmp_path / name, {**sane_point(), "v(xdut.tail)": value})
+    assert loop.main([str(tmp_path)]) == 0
+
+
+@pytest.mark.parametrize("name", ["op_bottom.raw", "op_step_rail_low.raw"])
+def test_missing_operating_point_fails(tmp_path, capsys, name):
+    sound_run(tmp_path)
+    (tmp_path / name).unlink()
+    assert loop.main([str(tmp_path)]) == 1
+    assert f"{name}: no raw file" in capsys.readouterr().err

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from alegainsizer import p1db
+from conftest import CASES, read_listing, sane_point, write_raw
 
 
 def test_zero_dbm_into_fifty_ohm_by_hand():
@@ -50,17 +51,28 @@ def test_one_level_fails():
         p1db.compression_point([(-30, 10.0)])
 
 
-def test_garbled_waveform_fails(tmp_path):
+def sound_points(folder):
+    for name in p1db.OPERATING_POINTS:
+        write_raw(folder / name, sane_point())
+
+
+def test_garbled_waveform_fails(tmp_path, capsys):
+    sound_points(tmp_path)
     (tmp_path / "run.log").write_text("p1db_levels = 1\n")
     for name in ("in", "out1", "out2", "out"):
         for case in p1db.CASES:
             (tmp_path / f"tone_{case}_{name}_0").write_text(" 0.0  0.1 \n 1e-6  garbled \n")
     assert p1db.main([str(tmp_path)]) == 1
+    assert "unreadable line" in capsys.readouterr().err
 
 
-def test_missing_level_count_fails(tmp_path):
+def test_missing_level_count_fails(tmp_path, capsys):
+    sound_points(tmp_path)
     (tmp_path / "run.log").write_text("Circuit: p1db bench\n")
+    write_end(tmp_path, "low", [20.0, 20.0, 19.0, 15.0], POWERS)
+    write_end(tmp_path, "high", [20.0, 20.0, 19.0, 15.0], POWERS)
     assert p1db.main([str(tmp_path)]) == 1
+    assert "no p1db_levels" in capsys.readouterr().err
 
 
 def test_expansion_is_not_compression():
@@ -107,8 +119,58 @@ def test_end_without_reference_is_left_out(tmp_path):
     assert result["ip1db_dbm"] == pytest.approx(0.0, abs=0.05)
 
 
-def test_no_end_with_a_reference_fails(tmp_path):
+def test_no_end_with_a_reference_fails(tmp_path, capsys):
+    sound_points(tmp_path)
     (tmp_path / "run.log").write_text("p1db_levels = 4\n")
     for case in p1db.CASES:
         write_end(tmp_path, case, [20.0, 23.0, 26.0, 15.0], POWERS)
     assert p1db.main([str(tmp_path)]) == 1
+    assert "neither end" in capsys.readouterr().err
+
+
+def sound_run(folder):
+    sound_points(folder)
+    (folder / "run.log").write_text("p1db_levels = 4\n")
+    write_end(folder, "low", [20.0, 20.0, 19.0, 15.0], POWERS)
+    write_end(folder, "high", [-30.0, -30.0, -30.0, -31.0], POWERS)
+
+
+def test_sound_run_prints_the_figures(tmp_path, capsys):
+    sound_run(tmp_path)
+    assert p1db.main([str(tmp_path)]) == 0
+    assert "ip1db_dbm = " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", p1db.OPERATING_POINTS)
+def test_false_point_of_the_p1db_bench_is_refused(tmp_path, capsys, name):
+    # the probe's state at the bottom of the window (cell 2's sense midpoint at -10.7 V), at either end
+    sound_run(tmp_path)
+    write_raw(tmp_path / name, read_listing(CASES / "bench_false_points" / "p1db_op.txt"))
+    assert p1db.main([str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert f"{name}: 5 of" in error and "xxcell2" in error and "false operating point" in error
+
+
+@pytest.mark.parametrize("value", [1.851, -0.051])
+@pytest.mark.parametrize("name", p1db.OPERATING_POINTS)
+def test_node_just_past_a_rail_is_refused(tmp_path, capsys, name, value):
+    sound_run(tmp_path)
+    write_raw(tmp_path / name, {**sane_point(), "v(xdut.tail)": value})
+    assert p1db.main([str(tmp_path)]) == 1
+    assert f"{name}: 1 of 4 nodes" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", [1.849, -0.049])
+def test_node_just_inside_a_rail_passes(tmp_path, value):
+    sound_run(tmp_path)
+    for name in p1db.OPERATING_POINTS:
+        write_raw(tmp_path / name, {**sane_point(), "v(xdut.tail)": value})
+    assert p1db.main([str(tmp_path)]) == 0
+
+
+@pytest.mark.parametrize("name", p1db.OPERATING_POINTS)
+def test_missing_operating_point_fails(tmp_path, capsys, name):
+    sound_run(tmp_path)
+    (tmp_path / name).unlink()
+    assert p1db.main([str(tmp_path)]) == 1
+    assert f"{name}: no raw file" in capsys.readouterr().err
