@@ -92,8 +92,18 @@ def operating_points(folder, count=POINTS):
 
 
 def retries(text):
-    """Points that the bench solved a second time after a supply current that no operating point of the VGA has."""
-    return len(list(post.figure_lines(text, ("retried_vctrl",), GainError)))
+    """Points that the bench solved a second time, those of them with a supply current that no operating point of the
+    VGA has, and those that its test of the labelled nets sent back (a point can have both)."""
+    every = [value for _, value in post.figure_lines(text, ("retried_vctrl",), GainError)]
+    counts = [len(every)]
+    for name in ("retried_supply_vctrl", "retried_nets_vctrl"):
+        left = list(every)
+        for _, vctrl in post.figure_lines(text, (name,), GainError):
+            if vctrl not in left:
+                raise GainError(f"{name} = {vctrl:g} without a retried_vctrl of its own")
+            left.remove(vctrl)
+        counts.append(len(every) - len(left))
+    return tuple(counts)
 
 
 def compute(log, corner, temp):
@@ -112,7 +122,9 @@ def compute(log, corner, temp):
     path = Path(os.environ.get("GAIN_PREDICTION", PREDICTION))
     predicted = prediction_at(read_prediction(path.read_text()), corner, temp, path)
     difference = model_error(points, predicted)
-    return {**result, "model_error_db": abs(difference), "model_offset_db": difference, "retries": retries(text)}
+    every, supply, nets = retries(text)
+    return {**result, "model_error_db": abs(difference), "model_offset_db": difference, "retries": every,
+            "supply_retries": supply, "net_retries": nets}
 
 
 def main(argv=None):

@@ -1,11 +1,15 @@
-"""Output offset of the offset bench, read from its ngspice log."""
+"""Output offset of the offset bench, read from its ngspice log and the operating points it writes."""
 
 import math
 import sys
+from pathlib import Path
 
 from . import post, record
 
 SOLUTIONS = ("first_", "")
+# the order in which solutions are taken: the refined one, then the first
+ORDER = ("", "first_")
+RAW = {"first_": "first.raw", "": "refined.raw"}
 NAMES = tuple(f"{solution}{node}_v" for solution in SOLUTIONS
               for node in ("outp", "outn", "ainp", "ainn", "gsp", "gsn")) + \
     tuple(f"{solution}ladder_a" for solution in SOLUTIONS)
@@ -16,18 +20,28 @@ VREF = 1.2
 # the outputs sit at VREF; far from it is a false operating point of ngspice, not of the VGA
 VCM = VREF
 CM_BAND = 0.15
-SUPPLY = 1.8
+# at most one tail's current crosses the degeneration, when one side of the pair takes both tails;
+# the half on top covers the tails' mirror error and the unit's value read from the ladder current
+CORRECTION_MARGIN = 1.5
 
 
 class OffsetError(ValueError):
     pass
 
 
-def parse(text, units=None):
+def label(solution):
+    return "refined" if solution == "" else "first"
+
+
+def parse(text, units=None, folder=None):
+    """The figures of the first sound solution; folder holds the operating points beside the log."""
     found = post.single_figures(text, NAMES, OffsetError)
     if not all(math.isfinite(value) for value in found.values()):
         raise OffsetError("an output voltage is not finite")
-    return choose(found, units or record_units())
+    if folder is None:
+        raise OffsetError("no folder with the operating points of the solutions")
+    outside = {solution: post.outside_supply(Path(folder) / RAW[solution], OffsetError) for solution in ORDER}
+    return choose(found, units or record_units(), outside)
 
 
 def drop(found, solution):
@@ -36,28 +50,17 @@ def drop(found, solution):
                abs(found[f"{solution}outn_v"] - found[f"{solution}ainp_v"]))
 
 
-def outside_supply(found, solution):
-    """Why this solution is no operating point of any circuit fed from 0 V and VDD, or None."""
-    label = "refined" if solution == "" else "first"
-    for node in ("outp", "outn"):
-        value = found[f"{solution}{node}_v"]
-        if not -0.1 <= value <= SUPPLY + 0.1:
-            return f"{label}: {node}_v = {value:g} V lies outside the supply: a false operating point"
-    return None
-
-
 def unsettled(found, solution):
     """Why this solution is not the VGA's settled operating point, or None.
 
     A broken loop can hold either condition at DC, so neither refuses the run: the offset is still
     printed, with settled = 0, and the row loop_offset_settled judges it.
     """
-    label = "refined" if solution == "" else "first"
     level = 0.5 * (found[f"{solution}outp_v"] + found[f"{solution}outn_v"])
     if abs(level - VCM) > CM_BAND:
-        return f"{label}: output common mode {level:g} V lies more than {CM_BAND:g} V from {VCM:g} V"
+        return f"{label(solution)}: output common mode {level:g} V lies more than {CM_BAND:g} V from {VCM:g} V"
     if drop(found, solution) > DROP_LIMIT:
-        return (f"{label}: {1e3 * drop(found, solution):.3g} mV across an integrator resistor, "
+        return (f"{label(solution)}: {1e3 * drop(found, solution):.3g} mV across an integrator resistor, "
                 "which carries no current at DC when the loop has settled")
     return None
 
@@ -78,41 +81,62 @@ def correction(found, solution, units):
     return 1e6 * abs(found[f"{solution}gsp_v"] - found[f"{solution}gsn_v"]) / degeneration
 
 
-def choose(found, units):
-    """The refined solution where it has settled, else the first; else the first possible one, unsettled.
+def tail_ua(found, solution, units):
+    """Each transconductor tail in uA: tail units of I_B over the units per I_B, with I_B the tap over R_B."""
+    ib = units["tap"] * units["r_b_parallel"] * found[f"{solution}ladder_a"]
+    return 1e6 * ib * units["tail"] / units["per_ib"]
 
-    Only a run whose two solutions both lie outside the supply is refused.
+
+def false_state(found, solution, units, outside):
+    """Why this solution is no operating point of the VGA, or None."""
+    if outside[solution]:
+        return f"{label(solution)}: {outside[solution]}"
+    steered = correction(found, solution, units)
+    if steered is not None and steered > CORRECTION_MARGIN * tail_ua(found, solution, units):
+        return (f"{label(solution)}: a correction of {steered:.4g} uA, more than {CORRECTION_MARGIN:g} times "
+                f"the {tail_ua(found, solution, units):.3g} uA that a transconductor tail carries")
+    return None
+
+
+def choose(found, units, outside):
+    """The refined solution where it is sound and has settled, else the first; else the first sound one, unsettled.
+
+    A run with no sound solution is refused.
     """
-    possible = [solution for solution in ("", "first_") if outside_supply(found, solution) is None]
-    if not possible:
-        raise OffsetError("; ".join(outside_supply(found, solution) for solution in ("", "first_")))
-    settled = [solution for solution in possible if unsettled(found, solution) is None]
-    solution = (settled or possible)[0]
+    sound = [solution for solution in ORDER if false_state(found, solution, units, outside) is None]
+    if not sound:
+        raise OffsetError("no sound solution: " + "; ".join(false_state(found, solution, units, outside)
+                                                            for solution in ORDER))
+    settled = [solution for solution in sound if unsettled(found, solution) is None]
+    solution = (settled or sound)[0]
     return {"outp_v": found[f"{solution}outp_v"], "outn_v": found[f"{solution}outn_v"],
             "refined": 1.0 if solution == "" else 0.0,
             "settled": 1.0 if settled else 0.0,
+            "sound_solutions": float(len(sound)),
             "correction_ua": correction(found, solution, units)}
 
 
 def record_units(path=record.DEFAULT):
-    """Ladder and degeneration units of the sizing record."""
+    """The ladder, R_B, degeneration and tail units of the sizing record."""
     sizing = record.load(path)
-    return {"ladder": sizing["bias"]["ladder_units"],
-            "degeneration": sizing["offset_loop"]["gm"]["degeneration_units"]}
+    bias, gm = sizing["bias"], sizing["offset_loop"]["gm"]
+    return {"ladder": bias["ladder_units"], "tap": bias["tap_units"], "r_b_parallel": bias["r_b_parallel"],
+            "per_ib": sizing["gain_cell"]["ib_ua"] / bias["unit_ua"],
+            "degeneration": gm["degeneration_units"], "tail": gm["tail_units"]}
 
 
 def figures(outputs):
     """OUTP less OUTN in mV, so a higher OUTP reads positive."""
     result = {"vos_mv": 1e3 * (outputs["outp_v"] - outputs["outn_v"]),
               "output_cm_v": 0.5 * (outputs["outp_v"] + outputs["outn_v"])}
-    for name in ("refined", "settled", "correction_ua"):
+    for name in ("refined", "settled", "sound_solutions", "correction_ua"):
         if outputs.get(name) is not None:
             result[name] = outputs[name]
     return result
 
 
 def main(argv=None):
-    return post.run("offset", argv, lambda log, corner: figures(parse(log.read_text())),
+    return post.run("offset", argv, lambda log, corner: figures(parse(log.read_text(), folder=log.parent)),
                     (OffsetError, record.RecordError))
 
 

@@ -3,6 +3,11 @@
 .param vhi = 0.9
 .csparam vlo = vlo
 .csparam vhi = vhi
+* half and twice the supply current of the sizing record (562 units of 5 uA)
+.param idd_min = 1.405m
+.param idd_max = 5.62m
+.csparam idd_min = idd_min
+.csparam idd_max = idd_max
 
 vdd VDD 0 {vdd}
 vref VREF 0 1.2
@@ -22,27 +27,54 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 + v(xdut.xxloop.ainp)=1.2 v(xdut.xxloop.ainn)=1.2 v(xdut.xxloop.aoutp)=1.14 v(xdut.xxloop.aoutn)=1.14
 
 .control
+* nets that keep their names in the extracted top cell
+set labelled = ( OUTP OUTN xdut.out1p xdut.out1n xdut.out2p xdut.out2n xdut.nbias xdut.pbias xdut.xxloop.ainp xdut.xxloop.ainn xdut.xxloop.aoutp xdut.xxloop.aoutn xdut.xxloop.gs1 xdut.xxloop.gs2 )
+
 * 31 points, vlo to vhi
 foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
   let vc = vlo + $point * (vhi - vlo) / 30
   alter vctrl dc = $&vc
   op
-  * a supply current outside 0 to 10 mA marks a false operating point (the kit's res_xhigh_po has
-  * solutions with tens of volts inside it): solve again from scratch, by source stepping
+  * a supply current outside half to twice the record's, a labelled net outside the supply or more
+  * than 0.5 V across the loop's degeneration or sense resistors marks a false operating point (the
+  * kit's res_xhigh_po has solutions with tens of volts inside it): solve again from scratch, by source stepping
   let idd_op = -i(vdd)
-  let suspect = (idd_op lt 0) or (idd_op gt 10m)
+  let supply_suspect = (idd_op lt idd_min) or (idd_op gt idd_max)
+  let nets_suspect = 0
+  foreach net $labelled
+    let nets_suspect = nets_suspect or (v($net) lt -50m) or (v($net) gt v(VDD) + 50m)
+  end
+  let nets_suspect = nets_suspect or (abs(v(xdut.xxloop.gs1) - v(xdut.xxloop.gs2)) gt 0.5)
+  let nets_suspect = nets_suspect or (abs(v(OUTP) - v(xdut.xxloop.ainn)) gt 0.5)
+  let nets_suspect = nets_suspect or (abs(v(OUTN) - v(xdut.xxloop.ainp)) gt 0.5)
+  if supply_suspect
+    echo "retried_supply_vctrl = $&vc"
+  end
+  if nets_suspect
+    echo "retried_nets_vctrl = $&vc"
+  end
+  let suspect = supply_suspect or nets_suspect
+  set retry = $&suspect
   if suspect
     echo "retried_vctrl = $&vc"
     reset
     alter vctrl dc = $&vc
     option noopiter
     op
-    option noopiter = 0
   end
   write op_{$point}.raw
   let cm = (v(OUTP) + v(OUTN)) / 2
   echo "output_cm_v = $&cm"
+
+  * ac solves its own operating point from the state that the op left, and it can land on a false
+  * one from there; after a retry it starts from a fresh circuit, as the retry did, to solve the same
+  if $retry
+    reset
+    alter vctrl dc = $&vc
+    option noopiter
+  end
   ac lin 1 1e6 1e6
+  option noopiter = 0
   let g = db(v(OUTP) - v(OUTN))
   echo "vctrl = $&vc"
   echo "gain_db = $&g"

@@ -1,5 +1,10 @@
 * offset bench: inputs shorted at their common mode, top of the control window, offset loop closed
 .param vhi = 0.9
+* half and twice the supply current of the sizing record (562 units of 5 uA)
+.param idd_min = 1.405m
+.param idd_max = 5.62m
+.csparam idd_min = idd_min
+.csparam idd_max = idd_max
 
 vdd VDD 0 {vdd}
 vref VREF 0 1.2
@@ -17,6 +22,9 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 + v(xdut.xxloop.ainp)=1.2 v(xdut.xxloop.ainn)=1.2 v(xdut.xxloop.aoutp)=1.14 v(xdut.xxloop.aoutn)=1.14
 
 .control
+* nets that keep their names in the extracted top cell
+set labelled = ( OUTP OUTN xdut.out1p xdut.out1n xdut.out2p xdut.out2n xdut.nbias xdut.pbias xdut.xxloop.ainp xdut.xxloop.ainn xdut.xxloop.aoutp xdut.xxloop.aoutn xdut.xxloop.gs1 xdut.xxloop.gs2 )
+
 * where Newton and source stepping fail, ngspice's transient op runs 10 us by default, too short for the
 * integrator to settle; 400 us lands on the true solution in a sample at -40 C where the default left
 * the outputs at 2.3 V (first solution) and 14 mV across an integrator resistor (refined one)
@@ -28,17 +36,34 @@ optran 1 0 1 100n 400u 0
 * and the transconductor's sources and the ladder current, from which it takes the correction
 * (device currents are not probed, since extraction renumbers the devices)
 op
-* a supply current outside 0 to 10 mA marks a false operating point (the kit's res_xhigh_po has
-* solutions with tens of volts inside it): solve again from scratch, by source stepping
+
+* a supply current outside half to twice the record's, a labelled net outside the supply or more
+* than 0.5 V across the loop's degeneration or sense resistors marks a false operating point (the
+* kit's res_xhigh_po has solutions with tens of volts inside it): solve again from scratch, by source stepping
 let idd_op = -i(vdd)
-let suspect = (idd_op lt 0) or (idd_op gt 10m)
+let supply_suspect = (idd_op lt idd_min) or (idd_op gt idd_max)
+let nets_suspect = 0
+foreach net $labelled
+  let nets_suspect = nets_suspect or (v($net) lt -50m) or (v($net) gt v(VDD) + 50m)
+end
+let nets_suspect = nets_suspect or (abs(v(xdut.xxloop.gs1) - v(xdut.xxloop.gs2)) gt 0.5)
+let nets_suspect = nets_suspect or (abs(v(OUTP) - v(xdut.xxloop.ainn)) gt 0.5)
+let nets_suspect = nets_suspect or (abs(v(OUTN) - v(xdut.xxloop.ainp)) gt 0.5)
+if supply_suspect
+  echo "retried_supply = 1"
+end
+if nets_suspect
+  echo "retried_nets = 1"
+end
+let suspect = supply_suspect or nets_suspect
 if suspect
   echo "retried = 1"
   reset
   option noopiter
   op
-  option noopiter = 0
 end
+write first.raw
+option noopiter = 0
 echo "first_outp_v = $&v(OUTP)"
 echo "first_outn_v = $&v(OUTN)"
 echo "first_ainp_v = $&v(xdut.xxloop.ainp)"
@@ -47,8 +72,38 @@ echo "first_gsp_v = $&v(xdut.xxloop.gs1)"
 echo "first_gsn_v = $&v(xdut.xxloop.gs2)"
 let ladder = -i(vref)
 echo "first_ladder_a = $&ladder"
+
+* refined solution
 option reltol=1e-6
 op
+* a supply current outside half to twice the record's, a labelled net outside the supply or more
+* than 0.5 V across the loop's degeneration or sense resistors marks a false operating point (the
+* kit's res_xhigh_po has solutions with tens of volts inside it): solve again from scratch, by source stepping
+let idd_op = -i(vdd)
+let supply_suspect = (idd_op lt idd_min) or (idd_op gt idd_max)
+let nets_suspect = 0
+foreach net $labelled
+  let nets_suspect = nets_suspect or (v($net) lt -50m) or (v($net) gt v(VDD) + 50m)
+end
+let nets_suspect = nets_suspect or (abs(v(xdut.xxloop.gs1) - v(xdut.xxloop.gs2)) gt 0.5)
+let nets_suspect = nets_suspect or (abs(v(OUTP) - v(xdut.xxloop.ainn)) gt 0.5)
+let nets_suspect = nets_suspect or (abs(v(OUTN) - v(xdut.xxloop.ainp)) gt 0.5)
+if supply_suspect
+  echo "retried_supply_refined = 1"
+end
+if nets_suspect
+  echo "retried_nets_refined = 1"
+end
+let suspect = supply_suspect or nets_suspect
+if suspect
+  echo "retried_refined = 1"
+  reset
+  option reltol=1e-6
+  option noopiter
+  op
+end
+write refined.raw
+option noopiter = 0
 echo "outp_v = $&v(OUTP)"
 echo "outn_v = $&v(OUTN)"
 echo "ainp_v = $&v(xdut.xxloop.ainp)"

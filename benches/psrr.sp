@@ -1,5 +1,10 @@
 * supply rejection bench: differential gain and supply gain at 1 MHz at the top of the control window
 .param vhi = 0.9
+* half and twice the supply current of the sizing record (562 units of 5 uA)
+.param idd_min = 1.405m
+.param idd_max = 5.62m
+.csparam idd_min = idd_min
+.csparam idd_max = idd_max
 
 vdd VDD 0 dc {vdd} ac 0
 vref VREF 0 1.2
@@ -19,20 +24,46 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 + v(xdut.xxloop.ainp)=1.2 v(xdut.xxloop.ainn)=1.2 v(xdut.xxloop.aoutp)=1.14 v(xdut.xxloop.aoutn)=1.14
 
 .control
+* nets that keep their names in the extracted top cell
+set labelled = ( OUTP OUTN xdut.out1p xdut.out1n xdut.out2p xdut.out2n xdut.nbias xdut.pbias xdut.xxloop.ainp xdut.xxloop.ainn xdut.xxloop.aoutp xdut.xxloop.aoutn xdut.xxloop.gs1 xdut.xxloop.gs2 )
+
 * operating point, for the post script's check of every node against the supply
 op
-* a supply current outside 0 to 10 mA marks a false operating point (the kit's res_xhigh_po has
-* solutions with tens of volts inside it): solve again from scratch, by source stepping
+
+* a supply current outside half to twice the record's, a labelled net outside the supply or more
+* than 0.5 V across the loop's degeneration or sense resistors marks a false operating point (the
+* kit's res_xhigh_po has solutions with tens of volts inside it): solve again from scratch, by source stepping
 let idd_op = -i(vdd)
-let suspect = (idd_op lt 0) or (idd_op gt 10m)
+let supply_suspect = (idd_op lt idd_min) or (idd_op gt idd_max)
+let nets_suspect = 0
+foreach net $labelled
+  let nets_suspect = nets_suspect or (v($net) lt -50m) or (v($net) gt v(VDD) + 50m)
+end
+let nets_suspect = nets_suspect or (abs(v(xdut.xxloop.gs1) - v(xdut.xxloop.gs2)) gt 0.5)
+let nets_suspect = nets_suspect or (abs(v(OUTP) - v(xdut.xxloop.ainn)) gt 0.5)
+let nets_suspect = nets_suspect or (abs(v(OUTN) - v(xdut.xxloop.ainp)) gt 0.5)
+if supply_suspect
+  echo "retried_supply = 1"
+end
+if nets_suspect
+  echo "retried_nets = 1"
+end
+let suspect = supply_suspect or nets_suspect
+set retry = $&suspect
 if suspect
   echo "retried = 1"
   reset
   option noopiter
   op
-  option noopiter = 0
 end
 write op.raw
+
+* ac solves its own operating point from the state that the op left, and it can land on a false
+* one from there; after a retry it starts from a fresh circuit, as the retry did, to solve the same
+if $retry
+  reset
+  option noopiter
+end
 
 * differential gain
 ac lin 1 1e6 1e6

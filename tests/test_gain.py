@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from alegainsizer import figures, gain
+from alegainsizer import figures, gain, ngspice
 from conftest import CASES, ROOT, read_listing, sane_point, write_raw
 
 CONTROL = [0.1 + index * 0.8 / 30 for index in range(31)]
@@ -313,5 +313,219 @@ def test_retried_points_are_counted(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
     operating_points(tmp_path)
     assert gain.main([str(tmp_path / "run.log"), "tt", "27"]) == 0
-    assert "retries = 1\n" in capsys.readouterr().out
-    assert gain.retries(log(CONTROL, line())) == 0
+    assert "retries = 1\nsupply_retries = 0\nnet_retries = 0\n" in capsys.readouterr().out
+    assert gain.retries(log(CONTROL, line())) == (0, 0, 0)
+
+
+def retried_log(reasons):
+    """A log whose points at these VCTRL were solved again, each with its reasons (supply, nets)."""
+    text = log(CONTROL, line())
+    for vctrl, names in reasons.items():
+        lines = "".join(f"retried_{name}_vctrl = {vctrl}\n" for name in names)
+        text = text.replace(f"vctrl = {vctrl}\n", f"{lines}retried_vctrl = {vctrl}\nvctrl = {vctrl}\n", 1)
+    return text
+
+
+def test_retries_are_counted_by_reason():
+    text = retried_log({"0.1": ["supply"], "0.9": ["nets"], "0.5": ["supply", "nets"]})
+    assert gain.retries(text) == (3, 2, 2)
+
+
+@pytest.mark.parametrize("name", ["supply", "nets"])
+def test_reason_without_its_retry_fails(name):
+    text = log(CONTROL, line()).replace("vctrl = 0.1\n", f"retried_{name}_vctrl = 0.1\nvctrl = 0.1\n", 1)
+    with pytest.raises(gain.GainError, match="without a retried_vctrl"):
+        gain.retries(text)
+    text = retried_log({"0.1": [name, name]})
+    with pytest.raises(gain.GainError, match="without a retried_vctrl"):
+        gain.retries(text)
+    garbled = retried_log({"0.1": [name]}).replace(f"retried_{name}_vctrl = 0.1", f"retried_{name}_vctrl = low")
+    with pytest.raises(gain.GainError, match="unreadable"):
+        gain.retries(garbled)
+
+
+# the deck's test of the labelled nets, run in ngspice on a stand-in for the VGA
+
+LABELLED = ("outp", "outn", "xdut.out1p", "xdut.out1n", "xdut.out2p", "xdut.out2n", "xdut.nbias", "xdut.pbias",
+            "xdut.xxloop.ainp", "xdut.xxloop.ainn", "xdut.xxloop.aoutp", "xdut.xxloop.aoutn", "xdut.xxloop.gs1",
+            "xdut.xxloop.gs2")
+STUB_VDD = 1.8
+
+
+def sound_nets():
+    found = {f"v({net})": 1.2 for net in LABELLED}
+    found.update({"v(xdut.nbias)": 0.72, "v(xdut.pbias)": 0.65, "v(xdut.xxloop.aoutp)": 1.14,
+                  "v(xdut.xxloop.aoutn)": 1.14, "v(xdut.xxloop.gs1)": 0.39, "v(xdut.xxloop.gs2)": 0.39,
+                  "i(vdd)": -2.8e-3})
+    return found
+
+
+def stub(point):
+    """The VGA as sources: each labelled net at its voltage in point, the supply current of its i(vdd), and
+    outputs that follow the input by 5 and the supply by 0.01 in the ac runs."""
+    def level(net):
+        return f"{point[f'v({net})']:.10g}"
+
+    lines = [".subckt vga VDD VSS INP INN OUTP OUTN VCTRL VREF", f"iload VDD VSS {-point['i(vdd)']:.10g}"]
+    for net in ("out1p", "out1n", "out2p", "out2n", "nbias", "pbias"):
+        lines.append(f"v{net} {net} VSS {level('xdut.' + net)}")
+    for side, first, second in (("p", "INP", "INN"), ("n", "INN", "INP")):
+        lines += [f"eout{side} OUT{side.upper()} sup{side} {first} {second} 5",
+                  f"esup{side} sup{side} lev{side} VDD VSS 0.01",
+                  f"vlev{side} lev{side} VSS {point[f'v(out{side})'] - 0.01 * STUB_VDD:.10g}"]
+    lines += ["xxloop VSS vga_offset_loop", ".ends", ".subckt vga_offset_loop VSS"]
+    for net in ("ainp", "ainn", "aoutp", "aoutn", "gs1", "gs2"):
+        lines.append(f"v{net} {net} VSS {level('xdut.xxloop.' + net)}")
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def run_stub(folder, bench, point):
+    """What the bench prints when every operating point it solves is point."""
+    body = deck(bench).split("\n", 1)[1]
+    text = f"* {bench} bench on a stand-in for the VGA\n.param vdd={STUB_VDD}\n" + stub(point) + body
+    return ngspice.run(folder, text)
+
+
+def retried(output, name):
+    return len(re.findall(rf"^{name} = ", output, re.M))
+
+
+def test_sound_point_is_solved_once(tmp_path):
+    output = run_stub(tmp_path, "gain", sound_nets())
+    assert retried(output, "retried_vctrl") == 0
+    assert retried(output, "retried_nets_vctrl") == 0
+    assert len(gain.parse(output)) == gain.POINTS
+
+
+@pytest.mark.parametrize("net, level, fires", [
+    ("outp", -0.051, True), ("outp", -0.049, False), ("xdut.out1n", 1.851, True), ("xdut.out1n", 1.849, False),
+    ("xdut.xxloop.gs1", 1.851, True), ("xdut.xxloop.gs2", -0.051, True)])
+def test_labelled_net_just_past_the_supply_is_solved_again(tmp_path, net, level, fires):
+    point = sound_nets()
+    point[f"v({net})"] = level
+    if net == "outp":
+        point["v(xdut.xxloop.ainn)"] = level
+    if net.startswith("xdut.xxloop.gs"):
+        point["v(xdut.xxloop.gs1)"] = point["v(xdut.xxloop.gs2)"] = level
+    output = run_stub(tmp_path, "gain", point)
+    assert retried(output, "retried_nets_vctrl") == (gain.POINTS if fires else 0)
+    assert retried(output, "retried_vctrl") == (gain.POINTS if fires else 0)
+
+
+@pytest.mark.parametrize("first, second, fires", [(0.9, 0.399, True), (0.399, 0.9, True), (0.9, 0.401, False),
+                                                  (0.401, 0.9, False)])
+def test_degeneration_just_past_half_a_volt_in_both_orders(tmp_path, first, second, fires):
+    point = {**sound_nets(), "v(xdut.xxloop.gs1)": first, "v(xdut.xxloop.gs2)": second}
+    output = run_stub(tmp_path, "gain", point)
+    assert retried(output, "retried_nets_vctrl") == (gain.POINTS if fires else 0)
+
+
+@pytest.mark.parametrize("shift, fires", [(0.501, True), (-0.501, True), (0.499, False), (-0.499, False)])
+@pytest.mark.parametrize("side", ["outp", "outn"])
+def test_sense_resistor_just_past_half_a_volt_on_both_sides(tmp_path, side, shift, fires):
+    # the integrator's input draws no current, so its sense resistors carry none at DC
+    point = {**sound_nets(), f"v({side})": 1.2 + shift}
+    output = run_stub(tmp_path, "gain", point)
+    assert retried(output, "retried_nets_vctrl") == (gain.POINTS if fires else 0)
+
+
+# half and twice the record's 2.81 mA
+@pytest.mark.parametrize("current, fires", [(5.63e-3, True), (5.61e-3, False), (1.41e-3, False),
+                                            (1.40e-3, True)])
+def test_supply_current_alone_is_not_a_net_retry(tmp_path, current, fires):
+    output = run_stub(tmp_path, "gain", {**sound_nets(), "i(vdd)": -current})
+    assert retried(output, "retried_vctrl") == (gain.POINTS if fires else 0)
+    assert retried(output, "retried_supply_vctrl") == (gain.POINTS if fires else 0)
+    assert retried(output, "retried_nets_vctrl") == 0
+    assert gain.retries(output) == ((gain.POINTS, gain.POINTS, 0) if fires else (0, 0, 0))
+
+
+def test_missing_labelled_net_fails(tmp_path):
+    point = sound_nets()
+    text = deck("gain").split("\n", 1)[1]
+    stand_in = stub(point).replace("vgs2 gs2 VSS 0.39\n", "")
+    with pytest.raises(ngspice.SpiceError, match=r"v\(xdut\.xxloop\.gs2\).*invalid"):
+        ngspice.run(tmp_path, f"* gain bench without gs2\n.param vdd={STUB_VDD}\n" + stand_in + text)
+
+
+# the false point of sample 26 at tt on commit 0a1260b (issue 23), from benches/probes/gain_false_state.py
+
+FALSE_STATE = CASES / "gain_false_state"
+
+
+def test_false_point_of_sample_26_is_refused_without_the_retry(tmp_path, monkeypatch, capsys):
+    # the deck of the run tested the supply current alone, which this state leaves at 2.83 mA
+    (tmp_path / "run.log").write_text((FALSE_STATE / "0a1260b_sample_26_run.txt").read_text())
+    (tmp_path / "prediction.csv").write_text(prediction([0] * 31, control=[0.25 + index * 0.65 / 30
+                                                                             for index in range(31)]))
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    false = read_listing(FALSE_STATE / "0a1260b_sample_26_op_4.txt")
+    operating_points(tmp_path, others={4: false})
+    assert gain.main([str(tmp_path / "run.log"), "tt", "27"]) == 1
+    assert "op_4.raw: 15 of 513 nodes lie outside 0 to 1.8 V, v(xdut.xxloop.xrd0x.x0.t1) at 43.0163 V" in \
+        capsys.readouterr().err
+    assert gain.retries((tmp_path / "run.log").read_text()) == (0, 0, 0)
+
+
+def test_false_point_of_sample_26_is_solved_again(tmp_path):
+    false = read_listing(FALSE_STATE / "0a1260b_sample_26_op_4.txt")
+    assert 0 < -false["i(vdd)"] < 10e-3
+    output = run_stub(tmp_path, "gain", false)
+    assert gain.retries(output) == (gain.POINTS, 0, gain.POINTS)
+
+
+def test_false_point_of_sample_23_is_refused_without_the_retry(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text((FALSE_STATE / "73f2342_sample_23_run.txt").read_text())
+    (tmp_path / "prediction.csv").write_text(prediction([0] * 31, control=[0.25 + index * 0.65 / 30
+                                                                             for index in range(31)]))
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    operating_points(tmp_path, others={9: read_listing(FALSE_STATE / "73f2342_sample_23_op_9.txt")})
+    assert gain.main([str(tmp_path / "run.log"), "tt", "27"]) == 1
+    assert "output common mode -0.758608 V at VCTRL = 0.445 V" in capsys.readouterr().err
+    with pytest.raises(gain.GainError, match="op_9.raw: 14 of 513 nodes"):
+        gain.operating_points(tmp_path)
+
+
+def test_false_point_of_sample_23_is_solved_again(tmp_path):
+    false = read_listing(FALSE_STATE / "73f2342_sample_23_op_9.txt")
+    assert 0 < -false["i(vdd)"] < 10e-3
+    output = run_stub(tmp_path, "gain", false)
+    assert gain.retries(output) == (gain.POINTS, 0, gain.POINTS)
+
+
+def test_false_point_of_b5488bf_is_left_to_the_supply_current(tmp_path):
+    # every labelled net of this state lies within the supply; only its -124 mA of supply current marks it
+    false = read_listing(CASES / "false_point" / "op_6.txt")
+    output = run_stub(tmp_path, "gain", false)
+    assert gain.retries(output) == (gain.POINTS, gain.POINTS, 0)
+
+
+@pytest.mark.parametrize("bench", ["gain", "psrr"])
+def test_ac_after_a_retry_starts_from_a_fresh_circuit(bench):
+    text = deck(bench)
+    after = text[text.index("write op"):]
+    block = re.search(r"^\s*if \$retry\n(.*?)^\s*end\n", after, re.M | re.S).group(1)
+    lines = [line.strip() for line in block.splitlines()]
+    assert (lines[0], lines[-1]) == ("reset", "option noopiter")
+    assert after.index("if $retry") < after.index("ac lin")
+
+
+def test_sample_35_read_a_false_gain_after_its_retry():
+    # the retry solved point 25 again on its supply current, then the ac solved its own operating point
+    text = (FALSE_STATE / "73f2342_sample_35_run.txt").read_text()
+    assert gain.retries(text) == (1, 0, 0)
+    point = [value for vctrl, value in gain.parse(text) if abs(vctrl - 0.791667) < 1e-5]
+    assert point == [pytest.approx(-28.111, abs=1e-3)]
+    sound = read_listing(FALSE_STATE / "73f2342_sample_35_op_25.txt")
+    assert all(-0.05 <= value <= 1.85 for name, value in sound.items() if name.startswith("v("))
+
+
+@pytest.mark.xfail(strict=True, reason="the post script reads the op files alone, and the ac analysis solves an "
+                   "operating point of its own, which can be false behind a sound op file")
+def test_false_ac_point_behind_a_sound_operating_point_is_refused(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text((FALSE_STATE / "73f2342_sample_35_run.txt").read_text())
+    (tmp_path / "prediction.csv").write_text(prediction([0] * 31, control=[0.25 + index * 0.65 / 30
+                                                                             for index in range(31)]))
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    operating_points(tmp_path, others={25: read_listing(FALSE_STATE / "73f2342_sample_35_op_25.txt")})
+    assert gain.main([str(tmp_path / "run.log"), "tt", "27"]) == 1

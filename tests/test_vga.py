@@ -178,7 +178,7 @@ def test_open_integrator_resistor_fails_the_offset_rows(tmp_path):
     assert "open_end" in netlists[1].read_text()
     text = bench_run(tmp_path / "run", "offset.sp", netlists)
     # signoff counts a refused run as no catch, so the railed loop must still give its offset
-    found = offset.figures(offset.parse(text))
+    found = offset.figures(offset.parse(text, folder=tmp_path / "run"))
     assert abs(found["vos_mv"]) > 20 and found["settled"] == 0, found
 
 
@@ -211,4 +211,4 @@ def test_intact_loop_meets_the_offset_at_tt(tmp_path):
     from alegainsizer import offset
     text = bench_run(tmp_path / "run", "offset.sp", [ROOT / "build" / "netlist" / "gain_cell.spice",
                                                       ROOT / "build" / "netlist" / "vga.spice"])
-    assert abs(offset.figures(offset.parse(text))["vos_mv"]) < 1
+    assert abs(offset.figures(offset.parse(text, folder=tmp_path / "run"))["vos_mv"]) < 1
