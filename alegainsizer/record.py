@@ -1,6 +1,7 @@
 """The sizing record, the one interface between the sizer and the generators."""
 
 import json
+import math
 from fractions import Fraction
 from pathlib import Path
 
@@ -31,6 +32,10 @@ DEVICE_FIELDS = {
 
 CONTROLLER_NUMBERS = ("x_centre", "x_half")
 BIAS_NUMBERS = ("unit_ua", "ladder_units", "tap_units", "mid_units", "r_b_parallel")
+STARTUP_WINDOWS = ("idd_ma", "pbias_v", "nbias_v", "out_v")
+# the zero-current state draws microamps with PBIAS near VDD and NBIAS near VSS, and no window may reach it
+DEAD_GUARD_V = 0.3
+DEAD_GUARD_MA = 0.5
 
 
 class RecordError(ValueError):
@@ -86,6 +91,7 @@ def check(record, path="record"):
     if (2 * Fraction(str(cell["trim"]))).denominator != 1 or cell["trim"] <= 0:
         raise RecordError(f"{path}: 2 trim is not a positive whole number of trim sink fingers")
     check_controller(record, path)
+    check_startup(record, path)
     return record
 
 
@@ -117,6 +123,45 @@ def check_controller(record, path):
             raise RecordError(f"{path}: a controller share of {float(share):g} I_B is not a whole number of "
                               "mirror units")
 
+
+def check_startup(record, path):
+    """The start-up targets by corner, when the record carries them: each window two rising numbers, the
+    supply current positive and the voltages within the supply."""
+    if "startup" not in record:
+        return
+    section = record["startup"]
+    if not isinstance(section, dict) or not isinstance(section.get("source"), str) or not section["source"].strip():
+        raise RecordError(f"{path}: startup must be an object with a source")
+    corners = section.get("corners")
+    if not isinstance(corners, dict) or not corners:
+        raise RecordError(f"{path}: startup.corners must name at least one corner")
+    for corner, windows in corners.items():
+        if not isinstance(windows, dict) or set(windows) != set(STARTUP_WINDOWS):
+            raise RecordError(f"{path}: startup.corners.{corner} must hold exactly {', '.join(STARTUP_WINDOWS)}")
+        for name, window in windows.items():
+            where = f"{path}: startup.corners.{corner}.{name}"
+            if not (isinstance(window, list) and len(window) == 2 and all(number(value) for value in window)
+                    and all(math.isfinite(value) for value in window)):
+                raise RecordError(f"{where} must be two numbers")
+            if not window[0] < window[1]:
+                raise RecordError(f"{where} does not rise")
+            if name != "idd_ma" and not 0 <= window[0] < window[1] <= record["vdd"]:
+                raise RecordError(f"{where} lies outside the supply")
+            if (name == "idd_ma" and window[0] < DEAD_GUARD_MA
+                    or name == "pbias_v" and window[1] > record["vdd"] - DEAD_GUARD_V
+                    or name == "nbias_v" and window[0] < DEAD_GUARD_V):
+                raise RecordError(f"{where} reaches the zero-current state")
+
+
+def startup_targets(record, corner, path="record"):
+    """The windows that a started VGA must reach at one corner, as {name: (low, high)}."""
+    if "startup" not in record:
+        raise RecordError(f"{path}: no startup section")
+    check_startup(record, path)
+    corners = record["startup"]["corners"]
+    if corner not in corners:
+        raise RecordError(f"{path}: startup has no targets for corner {corner!r}, only {', '.join(corners)}")
+    return {name: tuple(window) for name, window in corners[corner].items()}
 
 
 def stage_points(record):

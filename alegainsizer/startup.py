@@ -1,70 +1,131 @@
-"""Start-up of the VGA from a supply ramp, read from the start-up bench's log and waveforms."""
+"""Start-up of the VGA from two supply ramps and from a held bias, judged against the sizing record's targets."""
 
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import post
+from . import ngspice, post, record
 
-CASES = ("low", "high")
+CASES = ("fast", "slow", "held")
+ENDS = ("low", "high")
 SIGNALS = ("pbias", "nbias", "outp", "outn", "idd")
-TOLERANCE = 0.01
+# the record's window of each signal, and its scale to volts or amperes
+TARGETS = {"pbias": ("pbias_v", 1.0), "nbias": ("nbias_v", 1.0), "outp": ("out_v", 1.0), "outn": ("out_v", 1.0),
+           "idd": ("idd_ma", 1e-3)}
 DEADLINE_S = 10e-6
-# the VGA draws 2.4 to 3.3 mA; an operating point far below that is the zero-current state itself,
-# and a ramp that settles into it would pass
-MIN_IDD_A = 0.5e-3
 
 
 class StartupError(ValueError):
     pass
 
 
-def settled_values(text):
-    """The operating point of every signal in both cases, as the log prints it."""
-    names = tuple(f"op_{case}_{signal}" for case in CASES for signal in SIGNALS)
-    found = post.single_figures(text, names, StartupError)
-    if any(value == 0 for value in found.values()):
-        raise StartupError("an operating point of 0 leaves no tolerance to settle into")
-    for case in CASES:
-        if found[f"op_{case}_idd"] < MIN_IDD_A:
-            raise StartupError(f"op_{case}_idd = {found[f'op_{case}_idd']:.3g} A is below {MIN_IDD_A:g} A: "
-                               "the operating point is the zero-current state")
-    return found
+def targets(sizing, corner):
+    """{signal: (low, high)} in volts and amperes that a started VGA reaches at this corner."""
+    if not corner:
+        raise StartupError("no corner: give it after the run folder or set SIGNOFF_CORNER")
+    windows = record.startup_targets(sizing, corner)
+    return {signal: (windows[name][0] * scale, windows[name][1] * scale) for signal, (name, scale) in TARGETS.items()}
 
 
-def settle_time(time, wave, target, tolerance=TOLERANCE):
-    """The time after which the wave stays within tolerance of target, or infinity if it ends outside."""
-    outside = np.flatnonzero(np.abs(wave - target) > tolerance * abs(target))
+def start_times(text):
+    """Seconds at which each case's supply reaches VDD or its bias is released, as the log prints them."""
+    found = post.single_figures(text, tuple(f"{case}_start_us" for case in CASES), StartupError)
+    return {case: found[f"{case}_start_us"] * 1e-6 for case in CASES}
+
+
+def settle_time(time, wave, low, high):
+    """The time after which the wave stays within low to high, or None if it ends outside."""
+    outside = np.flatnonzero((wave < low) | (wave > high))
     if not outside.size:
         return float(time[0])
     if outside[-1] == len(time) - 1:
-        return float("inf")
+        return None
     return float(time[outside[-1] + 1])
 
 
-def figures(folder, text):
-    targets = settled_values(text)
-    times = {}
+def check_supply(path, start, margin=post.SUPPLY_MARGIN_V):
+    """Refuse a run whose nodes, inner nodes of the kit's models included, leave 0 V to VDD after start."""
+    try:
+        vectors = ngspice.read_raw(path)
+    except ngspice.SpiceError as problem:
+        raise StartupError(str(problem)) from None
+    if "time" not in vectors or "v(vdd)" not in vectors:
+        raise StartupError(f"{path}: no time or v(vdd)")
+    judged = vectors["time"] >= start
+    if not judged.any():
+        raise StartupError(f"{path}: ends before {start * 1e6:g} us")
+    supply = vectors["v(vdd)"][judged]
+    worst, excess = None, 0.0
+    for name, values in vectors.items():
+        if not name.startswith("v("):
+            continue
+        values = values[judged]
+        if not np.all(np.isfinite(values)):
+            raise StartupError(f"{path}: {name} is not finite")
+        beyond = float(np.max(np.maximum(-margin - values, values - supply - margin)))
+        if beyond > excess:
+            worst, excess = name, beyond
+    if worst:
+        raise StartupError(f"{path}: {worst} lies {excess + margin:.3g} V outside 0 V to VDD after "
+                           f"{start * 1e6:g} us: a false state")
+
+
+def figures(folder, text, windows):
+    """Figures of every case, and the signals that decided each: the last to settle, or those that never do."""
+    folder = Path(folder)
+    starts = start_times(text)
+    result, deciding = {}, {}
     for case in CASES:
-        for signal in SIGNALS:
-            time, wave = post.read_columns(Path(folder) / f"ramp_{case}_{signal}", StartupError)
-            times[(case, signal)] = settle_time(time, wave, targets[f"op_{case}_{signal}"])
-    worst = max(times, key=times.get)
-    result = {f"settle_{case}_us": max(times[(case, signal)] for signal in SIGNALS) * 1e6 for case in CASES}
-    result["settle_us"] = times[worst] * 1e6
-    result["settled"] = 1.0 if times[worst] <= DEADLINE_S else 0.0
-    return result, worst
+        deadline = starts[case] + DEADLINE_S
+        times = {}
+        for end in ENDS:
+            for signal in SIGNALS:
+                path = folder / f"{case}_{end}_{signal}"
+                time, wave = post.read_columns(path, StartupError)
+                if time[-1] < deadline:
+                    raise StartupError(f"{path}: ends at {time[-1] * 1e6:.4g} us, before the deadline")
+                times[(end, signal)] = settle_time(time, wave, *windows[signal])
+            # the start itself moves inner nodes outside the supply for tens of nanoseconds (the offset loop's
+            # transconductor sources reach 4.0 V after the 1 us ramp at tt), so only the judged stretch is held
+            check_supply(folder / f"{case}_{end}.raw", deadline)
+        never = [key for key, value in times.items() if value is None]
+        if never:
+            result[f"settled_{case}"] = 0.0
+            deciding[case] = never
+            continue
+        last = max(times, key=times.get)
+        result[f"settle_{case}_us"] = (times[last] - starts[case]) * 1e6
+        result[f"settled_{case}"] = 1.0 if times[last] <= deadline else 0.0
+        deciding[case] = [last]
+    result["settled"] = min(result[f"settled_{case}"] for case in CASES)
+    return result, deciding
 
 
-def report(folder):
-    result, worst = figures(folder, (folder / "run.log").read_text())
-    print(f"startup: last to settle is {worst[1]} with VCTRL at the {worst[0]} end", file=sys.stderr)
+def report(folder, corner, sizing_path=record.DEFAULT):
+    folder = Path(folder)
+    result, deciding = figures(folder, (folder / "run.log").read_text(), targets(record.load(sizing_path), corner))
+    for case, keys in deciding.items():
+        names = ", ".join(f"{signal} at the {end} end" for end, signal in keys)
+        if f"settle_{case}_us" not in result:
+            verdict = "outside its target at the end of the run"
+        else:
+            verdict = "last to settle" if result[f"settled_{case}"] else "settles after the deadline"
+        print(f"startup: {case}: {verdict}: {names}", file=sys.stderr)
     return result
 
 
 def main(argv=None):
-    return post.run_folder("startup", argv, report, (StartupError,))
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        folder, corner = Path(argv[0]), argv[1] if len(argv) > 1 else None
+    elif "SIGNOFF_DIR" in os.environ:
+        folder, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER")
+    else:
+        print("startup: give the run folder and the corner, or set SIGNOFF_DIR and SIGNOFF_CORNER", file=sys.stderr)
+        return 2
+    return post.report("startup", folder, lambda: report(folder, corner), (StartupError, record.RecordError))
 
 
 if __name__ == "__main__":

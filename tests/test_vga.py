@@ -126,13 +126,23 @@ def test_benches_use_the_record_window(record_dict):
             assert float(found["vlo"]) == low, bench
 
 
-def bench_run(folder, bench, netlists):
-    """A bench deck at tt on the given netlists, with the options that sign-off uses."""
-    from alegainsizer import ngspice
+def bench_deck(bench, netlists, corner=None):
+    """A bench deck on the given netlists, at tt with the options that sign-off uses, or at a corner of
+    signoff/vga.limits.toml with the header that signoff sim writes."""
+    from alegainsizer import ngspice, predict
     text = (ROOT / "benches" / bench).read_text().splitlines()
-    deck = [text[0], f".lib {ngspice.model_library()} tt", ".temp 27", ".param vdd = 1.8",
-            ".option rshunt=1e12 itl1=500 gminsteps=0"] + [f".include {path}" for path in netlists] + text[1:]
-    return ngspice.run(folder, "\n".join(deck) + "\n")
+    if corner is None:
+        header = [f".lib {ngspice.model_library()} tt", ".temp 27", ".param vdd = 1.8",
+                  ".option rshunt=1e12 itl1=500 gminsteps=0"]
+    else:
+        found = {entry.name: entry for entry in predict.corners(ROOT / "signoff" / "vga.limits.toml")}
+        header = predict.signoff_header(found[corner], config=ROOT / "signoff" / "vga.toml")
+    return "\n".join([text[0]] + header + [f".include {path}" for path in netlists] + text[1:]) + "\n"
+
+
+def bench_run(folder, bench, netlists, corner=None):
+    from alegainsizer import ngspice
+    return ngspice.run(folder, bench_deck(bench, netlists, corner))
 
 
 def patched_netlists(tmp_path, patch):
@@ -153,23 +163,70 @@ def patched_netlists(tmp_path, patch):
     return netlists
 
 
-def test_startup_at_tt(tmp_path):
-    from alegainsizer import startup
-    netlists = [ROOT / "build" / "netlist" / "gain_cell.spice", ROOT / "build" / "netlist" / "vga.spice"]
-    text = bench_run(tmp_path / "run", "startup.sp", netlists)
-    result, _ = startup.figures(tmp_path / "run", text)
-    assert result["settled"] == 1 and result["settle_us"] < 5
+NO_KICK_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def test_without_the_startup_kick(tmp_path):
-    from alegainsizer import startup
-    netlists = patched_netlists(tmp_path, "no_startup_kick.patch")
-    assert "xps3" not in netlists[1].read_text()
-    text = bench_run(tmp_path / "run", "startup.sp", netlists)
-    # without the kick the operating point itself is the zero-current state, which the post script refuses;
-    # a refused run fails the row as settled = 0 would
-    with pytest.raises(startup.StartupError, match="zero-current state"):
-        startup.figures(tmp_path / "run", text)
+@pytest.fixture(scope="module")
+def startup_runs(tmp_path_factory):
+    """The start-up bench on the schematic at tt, and on the copy without the kick device at three corners,
+    two runs at a time; {name: (run folder, log)}."""
+    from alegainsizer import ngspice
+    work = tmp_path_factory.mktemp("startup")
+    intact = [ROOT / "build" / "netlist" / "gain_cell.spice", ROOT / "build" / "netlist" / "vga.spice"]
+    no_kick = patched_netlists(work, "no_startup_kick.patch")
+    assert "xps3" not in no_kick[1].read_text()
+    jobs = {"intact_tt": (intact, "tt")} | {f"no_kick_{corner}": (no_kick, corner) for corner in NO_KICK_CORNERS}
+    logs = ngspice.run_all([(work / name, bench_deck("startup.sp", netlists, corner))
+                            for name, (netlists, corner) in jobs.items()], workers=2)
+    return {name: (work / name, log) for name, log in zip(jobs, logs)}
+
+
+def startup_figures(startup_runs, name, corner):
+    from alegainsizer import record, startup
+    folder, log = startup_runs[name]
+    sizing = record.load(ROOT / "design" / "vga.sizing.json")
+    return startup.figures(folder, log, startup.targets(sizing, corner))[0]
+
+
+def test_startup_at_tt(startup_runs):
+    from alegainsizer import post, startup
+    result = startup_figures(startup_runs, "intact_tt", "tt")
+    print(result)
+    assert result["settled"] == 1
+    assert all(result[f"settle_{case}_us"] < 5 for case in ("fast", "slow", "held"))
+    # the switches hold the zero-current state until the release at 2 us
+    folder = startup_runs["intact_tt"][0]
+    for end in ("low", "high"):
+        for signal, held in (("pbias", 1.8), ("nbias", 0.0)):
+            time, wave = post.read_columns(folder / f"held_{end}_{signal}", startup.StartupError)
+            assert abs(wave[time < 1.99e-6] - held).max() < 1e-3
+
+
+def without_kick(corner, figure, reason=None):
+    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+    return pytest.param(corner, figure, marks=marks, id=f"{corner}-{figure}")
+
+
+# without ps3 the bias amplifier still starts the bias: in the zero-current state R_B sits at VSS, below the
+# tap, so the subthreshold current of the amplifier's tail drives its output up until the follower conducts
+# and pulls PBIAS down (on the 1 ms ramp at tt from VDD = 1.2 V on)
+RAMP_STARTS = "the copy without the kick starts on this ramp through the bias amplifier's tail leakage"
+
+
+@pytest.mark.parametrize("corner, figure", [
+    *(without_kick(corner, figure, RAMP_STARTS) for corner in NO_KICK_CORNERS
+      for figure in ("settled_fast", "settled_slow")),
+    without_kick("tt", "settled_held"),
+    without_kick("ss_cold", "settled_held"),
+    without_kick("ff_hot", "settled_held", "at 125 C the held copy starts once released, through the same leakage"),
+    without_kick("tt", "settled"),
+    without_kick("ss_cold", "settled"),
+    without_kick("ff_hot", "settled", "at 125 C every case starts the copy, so the row misses the fault"),
+])
+def test_without_the_startup_kick(startup_runs, corner, figure):
+    result = startup_figures(startup_runs, f"no_kick_{corner}", corner)
+    print(result)
+    assert result[figure] == 0
 
 
 def test_open_integrator_resistor_fails_the_offset_rows(tmp_path):
