@@ -310,3 +310,48 @@ One fresh reviewer read the specification, the layout and CI sections of the pla
      - low
      - .ci/run timed on two cores with each part.
      - .ci/run on two cores on a fresh clone of commit abfaa40: 26 min 31 s, each part in doc/vga.rst, section Extraction and simulation time.
+
+False operating points of the benches
+-------------------------------------
+
+Runs of the offset and gain benches past CI's samples, and a reading of the start-up bench, showed figures judged on states that no circuit has, and a row that a dead start-up branch could pass. These are findings of measurement and of reading the benches, not of a reviewer. The fixes are in the benches and their post scripts, not in the circuit or the plan, so no fresh review of a changed plan was run. Rows 2, 4 and 6 were found while the fixes were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Offset bench, sample 80 at -40 C on commit 0a1260b: the refined solution holds the transconductor's sources at 49.79 V and -1.11 V, no current flows in the integrator's resistors, and the post script takes it (-5.55 mV, 4230 uA of correction), so offset_samples passes on a figure that no circuit gives.
+     - high
+     - Each solution is written to a raw file; a solution with a node more than 50 mV outside the supply, or a correction above 1.5 times one transconductor tail, is false, and the next sound solution is taken; a run with none is refused. The deck solves a solution again when the supply current or a labelled net marks it.
+     - tests/test_offset.py (the case, each bound just past and just inside, both orders, missing and garbled raw files, the deck run on the case's cells)
+   * - 2
+     - Offset bench, sample 47 at -40 C on commit 73f2342: both solutions hold R_B's inner node at 484 V with 0.56 mA of supply current and PBIAS and NBIAS at 0.64 V, inside the retry's band of 0 to 10 mA and with every labelled net inside the supply. The earlier post script read -0.57 mV; the new one would refuse the run.
+     - high
+     - The retry's band is half to twice the sizing record's supply current (1.405 to 5.62 mA) in the gain, psrr, bw and offset benches. The sample now reads -0.55 mV from a sound solution.
+     - tests/test_offset.py (the band against the record); the 300-sample offset run in doc/vga.rst, section False operating points
+   * - 3
+     - Gain bench, sample 26 at tt on commit 0a1260b: 43 V inside the degeneration unit with 2.83 mA of supply current, -106.1 dB at 0.337 V, so the deck never solved the point again and the post script refused the whole run; in CI's samples that fails range_mismatch on a point that a second solve gives.
+     - high
+     - The gain and psrr decks solve a point again when a labelled net lies outside the supply or 0.5 V stands across the degeneration or a sense resistor, besides the supply current.
+     - tests/test_gain.py and tests/test_psrr.py (the decks' test in ngspice on a stand-in, the kept states); 60 gain samples at tt all give a range
+   * - 4
+     - After a retry the .ac solves its own operating point from the retried state and lands on a false one again behind a sound op file (samples 22 and 35 at tt on commit 73f2342: 31.1 dB of range with 14.4 dB of error, and 47.7 dB with 36.1 dB), and the post script takes it.
+     - high
+     - After a retry the circuit is reset again and the .ac runs by source stepping. Where no retry ran, an .ac can still differ from the op that the post script reads.
+     - tests/test_gain.py (the .ac after a retry; the remaining case as a listed miss)
+   * - 5
+     - The loop, p1db, dc and bw benches judge their rows without reading their operating points against the supply.
+     - medium
+     - Each writes its operating points and its post script refuses a node outside the supply (bw and dc get post scripts). loop, p1db and dc do not solve a false point again, so it fails the run.
+     - tests/test_bw.py, test_dc.py, test_loop.py and test_p1db.py (a false point of each bench from benches/probes/bench_false_points.py)
+   * - 6
+     - The start-up bench judged the end of a 1 us ramp against its own .op, so a dead start-up branch passes when the .op lands on the running state. Judged against absolute targets, a copy without the kick device still starts on a 1 us and on a 1 ms ramp at tt, ss_cold and ff_hot: the amplifier's tail conducts while PBIAS lags VDD through its diode.
+     - high
+     - Targets per corner in the sizing record, a 1 ms ramp and a start at full VDD with PBIAS and NBIAS held off by bench switches until 2 us. The held case fails the copy at tt and ss_cold; at ff_hot the released copy starts too, so the row misses the fault there. The design was not changed to catch it.
+     - tests/test_startup.py; tests/test_vga.py::test_without_the_startup_kick (the ramps at three corners and the held case at ff_hot as strict expected failures)
