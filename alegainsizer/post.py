@@ -86,11 +86,12 @@ def single_figures(text, names, error):
 SUPPLY_MARGIN_V = 0.05
 
 
-def outside_supply(path, error, supply="v(vdd)", margin=SUPPLY_MARGIN_V, every_point=False):
+def outside_supply(path, error, supply="v(vdd)", margin=SUPPLY_MARGIN_V, every_point=False, after=None):
     """Why an operating point, written by ngspice as a binary raw file, has a node outside 0 V to VDD, or None.
 
-    Only the first point of the file is read, unless every_point is set, as for a dc sweep. A missing or
-    unreadable file, one without the supply and a voltage that is not finite raise error."""
+    Only the first point of the file is read, unless every_point is set, as for a dc sweep, or after gives
+    the time from which every point of a transient is read. A missing or unreadable file, one without the
+    supply, a transient without a point from that time and a voltage that is not finite raise error."""
     try:
         vectors = ngspice.read_raw(path)
     except ngspice.SpiceError as problem:
@@ -100,9 +101,19 @@ def outside_supply(path, error, supply="v(vdd)", margin=SUPPLY_MARGIN_V, every_p
     count = len(vectors[supply]) if every_point else 1
     if len(vectors[supply]) < 1:
         raise error(f"{path}: no point")
+    points = range(count)
+    if after is not None:
+        if "time" not in vectors:
+            raise error(f"{path}: no time")
+        points = [index for index, time in enumerate(vectors["time"]) if time >= after]
+        if not points:
+            raise error(f"{path}: ends before {after * 1e6:g} us")
     nodes = {name: values for name, values in vectors.items() if name.startswith("v(")}
-    for index in range(count):
-        where = f"{path}, point {index} of {count}" if every_point else f"{path}"
+    for index in points:
+        if after is not None:
+            where = f"{path}, at {vectors['time'][index] * 1e6:g} us"
+        else:
+            where = f"{path}, point {index} of {count}" if every_point else f"{path}"
         top = float(vectors[supply][index])
         voltages = {name: float(values[index]) for name, values in nodes.items()}
         if not all(math.isfinite(value) for value in voltages.values()):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, post, record
+from . import post, record
 
 CASES = ("fast", "slow", "held")
 ENDS = ("low", "high")
@@ -45,31 +45,11 @@ def settle_time(time, wave, low, high):
     return float(time[outside[-1] + 1])
 
 
-def check_supply(path, start, margin=post.SUPPLY_MARGIN_V):
+def check_supply(path, start):
     """Refuse a run whose nodes, inner nodes of the kit's models included, leave 0 V to VDD after start."""
-    try:
-        vectors = ngspice.read_raw(path)
-    except ngspice.SpiceError as problem:
-        raise StartupError(str(problem)) from None
-    if "time" not in vectors or "v(vdd)" not in vectors:
-        raise StartupError(f"{path}: no time or v(vdd)")
-    judged = vectors["time"] >= start
-    if not judged.any():
-        raise StartupError(f"{path}: ends before {start * 1e6:g} us")
-    supply = vectors["v(vdd)"][judged]
-    worst, excess = None, 0.0
-    for name, values in vectors.items():
-        if not name.startswith("v("):
-            continue
-        values = values[judged]
-        if not np.all(np.isfinite(values)):
-            raise StartupError(f"{path}: {name} is not finite")
-        beyond = float(np.max(np.maximum(-margin - values, values - supply - margin)))
-        if beyond > excess:
-            worst, excess = name, beyond
-    if worst:
-        raise StartupError(f"{path}: {worst} lies {excess + margin:.3g} V outside 0 V to VDD after "
-                           f"{start * 1e6:g} us: a false state")
+    problem = post.outside_supply(path, StartupError, after=start)
+    if problem:
+        raise StartupError(f"{problem}: a false state")
 
 
 def figures(folder, text, windows):

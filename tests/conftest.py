@@ -1,10 +1,12 @@
 import json
 import os
+import re
 import shutil
 import struct
 import tempfile
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,9 +38,9 @@ def fixture_tables():
 
 def write_raw(path, vectors):
     """A binary ngspice raw file from {name: value}, names as ngspice writes them; a list of values per name
-    makes one point per value, as a dc sweep."""
+    makes one point per value, as a dc sweep or a transient."""
     names = list(vectors)
-    columns = [list(vectors[name]) if isinstance(vectors[name], (list, tuple)) else [vectors[name]] for name in names]
+    columns = [list(vectors[name]) if numpy.ndim(vectors[name]) else [vectors[name]] for name in names]
     points = max(len(column) for column in columns)
     columns = [column * points if len(column) == 1 else column for column in columns]
     assert all(len(column) == points for column in columns)
@@ -64,3 +66,50 @@ def read_listing(path):
 
 def sane_point(vdd=1.8):
     return {"v(vdd)": vdd, "v(outp)": 1.2, "v(outn)": 1.2, "i(vdd)": -2.8e-3, "v(xdut.tail)": 0.0}
+
+
+# the VGA as sources, on which the benches' test of the labelled nets runs in ngspice
+
+LABELLED = ("outp", "outn", "xdut.out1p", "xdut.out1n", "xdut.out2p", "xdut.out2n", "xdut.nbias", "xdut.pbias",
+            "xdut.xxloop.ainp", "xdut.xxloop.ainn", "xdut.xxloop.aoutp", "xdut.xxloop.aoutn", "xdut.xxloop.gs1",
+            "xdut.xxloop.gs2")
+STUB_VDD = 1.8
+
+
+def sound_nets():
+    found = {f"v({net})": 1.2 for net in LABELLED}
+    found.update({"v(xdut.nbias)": 0.72, "v(xdut.pbias)": 0.65, "v(xdut.xxloop.aoutp)": 1.14,
+                  "v(xdut.xxloop.aoutn)": 1.14, "v(xdut.xxloop.gs1)": 0.39, "v(xdut.xxloop.gs2)": 0.39,
+                  "i(vdd)": -2.8e-3})
+    return found
+
+
+def stub(point):
+    """The VGA as sources: each labelled net at its voltage in point, the supply current of its i(vdd), and
+    outputs that follow the input by 5 and the supply by 0.01 in the ac runs."""
+    def level(net):
+        return f"{point[f'v({net})']:.10g}"
+
+    lines = [".subckt vga VDD VSS INP INN OUTP OUTN VCTRL VREF", f"iload VDD VSS {-point['i(vdd)']:.10g}"]
+    for net in ("out1p", "out1n", "out2p", "out2n", "nbias", "pbias"):
+        lines.append(f"v{net} {net} VSS {level('xdut.' + net)}")
+    for side, first, second in (("p", "INP", "INN"), ("n", "INN", "INP")):
+        lines += [f"eout{side} OUT{side.upper()} sup{side} {first} {second} 5",
+                  f"esup{side} sup{side} lev{side} VDD VSS 0.01",
+                  f"vlev{side} lev{side} VSS {point[f'v(out{side})'] - 0.01 * STUB_VDD:.10g}"]
+    lines += ["xxloop VSS vga_offset_loop", ".ends", ".subckt vga_offset_loop VSS"]
+    for net in ("ainp", "ainn", "aoutp", "aoutn", "gs1", "gs2"):
+        lines.append(f"v{net} {net} VSS {level('xdut.xxloop.' + net)}")
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def run_stub(folder, bench, point):
+    """What the bench prints when every operating point it solves is point."""
+    from alegainsizer import ngspice
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    text = f"* {bench} bench on a stand-in for the VGA\n.param vdd={STUB_VDD}\n" + stub(point) + body
+    return ngspice.run(folder, text)
+
+
+def retried(output, name):
+    return len(re.findall(rf"^{name} = ", output, re.M))

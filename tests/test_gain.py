@@ -3,7 +3,7 @@ import re
 import pytest
 
 from alegainsizer import figures, gain, ngspice
-from conftest import CASES, ROOT, read_listing, sane_point, write_raw
+from conftest import CASES, ROOT, STUB_VDD, read_listing, retried, run_stub, sane_point, sound_nets, stub, write_raw
 
 CONTROL = [0.1 + index * 0.8 / 30 for index in range(31)]
 SLOPE = 75.0
@@ -345,50 +345,6 @@ def test_reason_without_its_retry_fails(name):
 
 
 # the deck's test of the labelled nets, run in ngspice on a stand-in for the VGA
-
-LABELLED = ("outp", "outn", "xdut.out1p", "xdut.out1n", "xdut.out2p", "xdut.out2n", "xdut.nbias", "xdut.pbias",
-            "xdut.xxloop.ainp", "xdut.xxloop.ainn", "xdut.xxloop.aoutp", "xdut.xxloop.aoutn", "xdut.xxloop.gs1",
-            "xdut.xxloop.gs2")
-STUB_VDD = 1.8
-
-
-def sound_nets():
-    found = {f"v({net})": 1.2 for net in LABELLED}
-    found.update({"v(xdut.nbias)": 0.72, "v(xdut.pbias)": 0.65, "v(xdut.xxloop.aoutp)": 1.14,
-                  "v(xdut.xxloop.aoutn)": 1.14, "v(xdut.xxloop.gs1)": 0.39, "v(xdut.xxloop.gs2)": 0.39,
-                  "i(vdd)": -2.8e-3})
-    return found
-
-
-def stub(point):
-    """The VGA as sources: each labelled net at its voltage in point, the supply current of its i(vdd), and
-    outputs that follow the input by 5 and the supply by 0.01 in the ac runs."""
-    def level(net):
-        return f"{point[f'v({net})']:.10g}"
-
-    lines = [".subckt vga VDD VSS INP INN OUTP OUTN VCTRL VREF", f"iload VDD VSS {-point['i(vdd)']:.10g}"]
-    for net in ("out1p", "out1n", "out2p", "out2n", "nbias", "pbias"):
-        lines.append(f"v{net} {net} VSS {level('xdut.' + net)}")
-    for side, first, second in (("p", "INP", "INN"), ("n", "INN", "INP")):
-        lines += [f"eout{side} OUT{side.upper()} sup{side} {first} {second} 5",
-                  f"esup{side} sup{side} lev{side} VDD VSS 0.01",
-                  f"vlev{side} lev{side} VSS {point[f'v(out{side})'] - 0.01 * STUB_VDD:.10g}"]
-    lines += ["xxloop VSS vga_offset_loop", ".ends", ".subckt vga_offset_loop VSS"]
-    for net in ("ainp", "ainn", "aoutp", "aoutn", "gs1", "gs2"):
-        lines.append(f"v{net} {net} VSS {level('xdut.xxloop.' + net)}")
-    return "\n".join(lines + [".ends"]) + "\n"
-
-
-def run_stub(folder, bench, point):
-    """What the bench prints when every operating point it solves is point."""
-    body = deck(bench).split("\n", 1)[1]
-    text = f"* {bench} bench on a stand-in for the VGA\n.param vdd={STUB_VDD}\n" + stub(point) + body
-    return ngspice.run(folder, text)
-
-
-def retried(output, name):
-    return len(re.findall(rf"^{name} = ", output, re.M))
-
 
 def test_sound_point_is_solved_once(tmp_path):
     output = run_stub(tmp_path, "gain", sound_nets())

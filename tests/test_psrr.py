@@ -4,8 +4,8 @@ import re
 import pytest
 
 from alegainsizer import ngspice, psrr
-from conftest import CASES, ROOT, read_listing, sane_point, write_raw
-from test_gain import LABELLED, STUB_VDD, retried, run_stub, sound_nets, stub
+from conftest import CASES, LABELLED, ROOT, STUB_VDD, read_listing, retried, run_stub, sane_point, sound_nets, stub, \
+    write_raw
 
 
 def db(magnitude):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from alegainsizer import record, startup
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, write_raw
 
 STARTS = {"fast": 1e-6, "slow": 1e-3, "held": 2e-6}
 SPANS = {"fast": 20e-6, "slow": 1.02e-3, "held": 20e-6}
@@ -21,17 +21,6 @@ def grid(case):
     before = max(STARTS[case] - 10e-6, 0.0)
     return np.concatenate([np.linspace(0, before, 100 if before else 0, endpoint=False),
                            np.linspace(before, SPANS[case], 1001)])
-
-
-def write_raw(path, vectors):
-    """A binary raw file as ngspice writes it, with real vectors of equal length."""
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: start-up case", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
-             f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
-    data = np.column_stack([vectors[name] for name in names]).astype("<f8")
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data.tobytes())
 
 
 def run_folder(folder, settles=None, finals=None, nodes=None):
@@ -188,7 +177,7 @@ def test_false_state_of_a_start_up_run_is_refused(tmp_path):
     vectors = {"time": time, "v(vdd)": np.full(2, 1.8), **{name: np.full(2, value) for name, value in values.items()}}
     for end in startup.ENDS:
         write_raw(tmp_path / f"{case}_{end}.raw", vectors)
-    with pytest.raises(startup.StartupError, match=r"xxcell1\.\S+ lies .* false state"):
+    with pytest.raises(startup.StartupError, match=r"v\(xdut\.xxcell1\.\S+\) at -1\.\d+e\+09 V: a false state"):
         figures(tmp_path, text)
 
 
