@@ -5,9 +5,9 @@ VENV := .venv
 HDL := .venv-hdl
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venvs tables theory size predict saturation netlist layout guard-ring signoff test clean
+.PHONY: all venvs tables theory size predict saturation netlist layout guard-ring extract signoff test clean
 
-all: size netlist layout guard-ring predict saturation signoff
+all: size netlist layout guard-ring extract predict saturation signoff
 
 venvs: $(VENV)/.done $(HDL)/.done
 
@@ -90,7 +90,30 @@ guard-ring: build/layout/vga_offset_loop.gds build/layout/vga.gds
 	status=0; for gds in build/layout/vga_offset_loop.gds build/layout/vga.gds; do \
 		$(PYTHON_EXE) layout/guard_ring.py $$gds || status=1; done; exit $$status
 
-signoff: netlist layout $(VENV)/.done
+# the compact RC view of the top cell that the benches run on: Magic's two extractions of the
+# flattened layout, joined and reduced by alegainsizer reduce
+extract: build/extract/vga.spice
+
+build/extract/vga.spice: build/layout/vga.gds build/netlist/vga.spice layout/flatten.py layout/extract.tcl \
+	alegainsizer/reduce.py $(VENV)/.done
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module"; exit 1; }
+	rm -rf build/extract && mkdir -p build/extract/c build/extract/rc
+	$(PYTHON_EXE) layout/flatten.py build/layout/vga.gds build/extract/vga.flat.gds
+	for pass in c rc; do \
+		if [ $$pass = rc ]; then \
+			sed -n 's/.*Ports "\([^"]*\)" and "\([^"]*\)" are electrically shorted.*/\1 \2/p' \
+				build/extract/c/magic.log > build/extract/shorted.txt; \
+		fi; \
+		(cd build/extract/$$pass && EXTRACT_PASS=$$pass EXTRACT_IGNORE="$$(cat ../shorted.txt 2>/dev/null)" \
+			magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl < /dev/null > magic.log 2>&1) \
+			|| { tail -20 build/extract/$$pass/magic.log; exit 1; }; \
+		grep -q "^extract: pass $$pass finished" build/extract/$$pass/magic.log || { tail -20 build/extract/$$pass/magic.log; exit 1; }; \
+	done
+	$(VENV)/bin/alegainsizer reduce --rc build/extract/rc/vga.rc.spice --c build/extract/c/vga.c.spice \
+		--pieces build/extract/rc/vga.res.ext --schematic build/netlist/vga.spice --shorted build/extract/shorted.txt \
+		--out $@
+
+signoff: netlist layout extract $(VENV)/.done
 	signoff run signoff/vga.toml
 
 test: venvs netlist

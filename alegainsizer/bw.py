@@ -2,7 +2,7 @@
 
 import sys
 
-from . import post
+from . import guard, post
 
 NAMES = ("gain_1meg_db", "f3db_mhz")
 
@@ -12,8 +12,10 @@ class BwError(ValueError):
 
 
 def compute(log):
-    found = post.single_figures(log.read_text(), NAMES, BwError)
+    text = log.read_text()
+    found = post.single_figures(text, NAMES, BwError)
     post.within_supply(log.parent / "op.raw", BwError)
+    guard.check(text, BwError, ["op.raw"])
     return found
 
 

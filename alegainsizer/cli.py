@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, curve, devices, figures, gain, lookup, ngspice, predict, prove, record, saturation, size, stage, tables, theory
+from . import cells, curve, devices, figures, gain, lookup, ngspice, predict, prove, record, reduce, saturation, size, stage, tables, theory
 
 TABLES = Path("build/tables")
 # predictions of chosen corners or temperatures, which the committed one never holds
@@ -328,6 +328,31 @@ def prove_block(args):
     return prove.prove(args.block)
 
 
+def reduce_extraction(args):
+    """The compact RC view of the top cell from Magic's two extractions."""
+    started = time.perf_counter()
+    result, total, kept = reduce.run(args.rc, args.c, args.pieces, args.schematic, args.out, args.cell,
+                                     args.merge_ohms, args.shorted)
+    counts = result.counts
+    ohms, net = result.largest_merge
+    print(f"reduce: {counts['input_devices']} devices, {counts['input_resistors']} resistors and "
+          f"{counts['pieces']} pieces in; {counts['devices']} device instances, {counts['resistors']} resistors, "
+          f"{counts['capacitors']} capacitors and {counts['nodes']} nodes out")
+    print(f"reduce: capacitance {total * 1e15:.1f} fF in, {kept * 1e15:.1f} fF out")
+    print(f"reduce: first pass merged below {args.merge_ohms:g} Ohm into {counts['first_devices']} device instances; "
+          f"second pass merged below {reduce.SECOND_OHMS:g} Ohm where a link drops at most "
+          f"{reduce.LINK_VOLTS * 1e6:g} uV and a merged set spans at most {reduce.SPREAD_VOLTS * 1e3:g} mV; the "
+          f"widest merged set spans {ohms:.1f} Ohm of merged links ({net}), and the largest link that carries no "
+          f"DC current merged is {counts['largest_stripped_ohms']:.1f} Ohm; {counts['dropped_links']} links weaker "
+          f"than {reduce.DROP_OHMS:g} Ohm dropped")
+    if result.counts.get("first_pass_only"):
+        print(f"reduce: NOTE the pieces are merged by resistance alone, since {result.counts['first_pass_only']}")
+    if result.counts["shorted"]:
+        print(f"reduce: shorted ports {', '.join(result.counts['shorted'])} keep no wire resistance")
+    print(f"reduce: wrote {args.out} in {time.perf_counter() - started:.1f} s")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="alegainsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -385,11 +410,21 @@ def main(argv=None):
     sizer.add_argument("--out", default="build/sizing/vga.sizing.json")
     sizer.add_argument("--check", action="store_true", help="exit 1 when the result differs from --record")
     sizer.set_defaults(run=size_vga)
+    compact = commands.add_parser("reduce", help="the compact RC view of the top cell from Magic's extractions")
+    compact.add_argument("--rc", required=True, help="ext2spice netlist written after extresist")
+    compact.add_argument("--c", required=True, help="ext2spice netlist written without resistance")
+    compact.add_argument("--pieces", required=True, help="the .res.ext file of the resistance extraction")
+    compact.add_argument("--schematic", required=True, help="the schematic netlist, for the port order")
+    compact.add_argument("--cell", default="vga")
+    compact.add_argument("--merge-ohms", type=float, default=reduce.MERGE_OHMS)
+    compact.add_argument("--shorted", help="pairs of ports that Magic found shorted, one pair a line")
+    compact.add_argument("--out", required=True)
+    compact.set_defaults(run=reduce_extraction)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (OSError, record.RecordError, stage.FigureError, devices.NetlistError, lookup.TableError,
-            curve.CurveError, gain.GainError, size.SizeError, ngspice.SpiceError, ngspice.KitError, figures.FigureError, ValueError) as error:
+            curve.CurveError, gain.GainError, reduce.ReduceError, size.SizeError, ngspice.SpiceError, ngspice.KitError, figures.FigureError, ValueError) as error:
         print(f"alegainsizer: {error}", file=sys.stderr)
         return 1
 

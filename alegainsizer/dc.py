@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, post
+from . import guard, ngspice, post
 
 NAMES = ("idd_ma", "idd_rail_low_ma", "idd_rail_high_ma")
 SWEEP = "sweep.raw"
@@ -36,9 +36,12 @@ def supply_ma(path, error=DcError):
 def figures(folder):
     """The largest current over the sweep and the current at each rail, checked against the log's echo."""
     folder = Path(folder)
-    printed = post.single_figures((folder / "run.log").read_text(), NAMES, DcError)
+    text = (folder / "run.log").read_text()
+    printed = post.single_figures(text, NAMES, DcError)
     post.within_supply(folder / SWEEP, DcError, every_point=True)
     post.operating_points(folder, RAILS.values(), DcError)
+    count = supply_ma(folder / SWEEP).size
+    guard.check(text, DcError, [f"{SWEEP}, point {index} of {count}" for index in range(count)] + list(RAILS.values()))
 
     found = {"idd_ma": float(supply_ma(folder / SWEEP).max())}
     for name, raw in RAILS.items():

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import post
+from . import guard, post
 from .figures import FigureError, error_db, line_fit, range_db
 
 POINTS = 31
@@ -121,6 +121,8 @@ def compute(log, corner, temp):
     result = figures(points)
     path = Path(os.environ.get("GAIN_PREDICTION", PREDICTION))
     predicted = prediction_at(read_prediction(path.read_text()), corner, temp, path)
+    guard.check(text, GainError, [f"op_{index}.raw (VCTRL = {vctrl:g} V)" for index, (vctrl, _) in enumerate(points)],
+                temp)
     difference = model_error(points, predicted)
     every, supply, nets = retries(text)
     return {**result, "model_error_db": abs(difference), "model_offset_db": difference, "retries": every,

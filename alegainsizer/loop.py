@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import post
+from . import guard, post
 
 SWEEPS = ("bottom", "top", "rail_low", "rail_high")
 STEPS = ("top", "rail_high", "rail_low")
@@ -79,6 +79,7 @@ def figures(folder):
 
 def compute(folder):
     post.operating_points(folder, OPERATING_POINTS, LoopError)
+    guard.check((Path(folder) / "run.log").read_text(), LoopError, OPERATING_POINTS)
     return figures(folder)
 
 

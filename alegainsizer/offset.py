@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import post, record
+from . import guard, post, record
 
 SOLUTIONS = ("first_", "")
 # the order in which solutions are taken: the refined one, then the first
@@ -40,8 +40,15 @@ def parse(text, units=None, folder=None):
         raise OffsetError("an output voltage is not finite")
     if folder is None:
         raise OffsetError("no folder with the operating points of the solutions")
-    outside = {solution: post.outside_supply(Path(folder) / RAW[solution], OffsetError) for solution in ORDER}
-    return choose(found, units or record_units(), outside)
+    # a broken loop rails the outputs and moves their common mode, and such a run must still give its offset,
+    # so the output common mode is left to unsettled() and the row loop_offset_settled
+    judged = guard.verdicts(text, OffsetError, [label(solution) for solution in SOLUTIONS], left_out=("cm3_v",))
+    refused = {}
+    for solution in ORDER:
+        refused[solution] = post.outside_supply(Path(folder) / RAW[solution], OffsetError)
+        if not refused[solution] and judged[label(solution)]:
+            refused[solution] = judged[label(solution)][1] + ": a false state"
+    return choose(found, units or record_units(), refused)
 
 
 def drop(found, solution):
@@ -87,10 +94,11 @@ def tail_ua(found, solution, units):
     return 1e6 * ib * units["tail"] / units["per_ib"]
 
 
-def false_state(found, solution, units, outside):
-    """Why this solution is no operating point of the VGA, or None."""
-    if outside[solution]:
-        return f"{label(solution)}: {outside[solution]}"
+def false_state(found, solution, units, refused):
+    """Why this solution is no operating point of the VGA, or None; refused holds the reason of the supply check
+    or the guard, where either refused it."""
+    if refused[solution]:
+        return f"{label(solution)}: {refused[solution]}"
     steered = correction(found, solution, units)
     if steered is not None and steered > CORRECTION_MARGIN * tail_ua(found, solution, units):
         return (f"{label(solution)}: a correction of {steered:.4g} uA, more than {CORRECTION_MARGIN:g} times "
@@ -98,14 +106,14 @@ def false_state(found, solution, units, outside):
     return None
 
 
-def choose(found, units, outside):
+def choose(found, units, refused):
     """The refined solution where it is sound and has settled, else the first; else the first sound one, unsettled.
 
     A run with no sound solution is refused.
     """
-    sound = [solution for solution in ORDER if false_state(found, solution, units, outside) is None]
+    sound = [solution for solution in ORDER if false_state(found, solution, units, refused) is None]
     if not sound:
-        raise OffsetError("no sound solution: " + "; ".join(false_state(found, solution, units, outside)
+        raise OffsetError("no sound solution: " + "; ".join(false_state(found, solution, units, refused)
                                                             for solution in ORDER))
     settled = [solution for solution in sound if unsettled(found, solution) is None]
     solution = (settled or sound)[0]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import post
+from . import guard, post
 
 CASES = ("low", "high")
 NODES = ("out1", "out2", "out")
@@ -117,8 +117,10 @@ def expected(text):
 
 
 def compute(folder):
+    text = (Path(folder) / "run.log").read_text()
     post.operating_points(folder, OPERATING_POINTS, P1dbError)
-    return figures(folder, expected((Path(folder) / "run.log").read_text()))
+    guard.check(text, P1dbError, OPERATING_POINTS)
+    return figures(folder, expected(text))
 
 
 def main(argv=None):

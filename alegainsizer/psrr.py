@@ -2,7 +2,7 @@
 
 import sys
 
-from . import post
+from . import guard, post
 
 NAMES = ("diff_gain_db", "supply_p_db", "supply_n_db")
 
@@ -40,6 +40,7 @@ def compute(log):
     run = parse(text)
     every, supply, nets = retries(text)
     post.within_supply(log.parent / "op.raw", PsrrError)
+    guard.check(text, PsrrError, ["op.raw"])
     return {**figures(run), "retries": every, "supply_retries": supply, "net_retries": nets}
 
 

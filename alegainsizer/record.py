@@ -36,6 +36,11 @@ STARTUP_WINDOWS = ("idd_ma", "pbias_v", "nbias_v", "out_v")
 # the zero-current state draws microamps with PBIAS near VDD and NBIAS near VSS, and no window may reach it
 DEAD_GUARD_V = 0.3
 DEAD_GUARD_MA = 0.5
+GUARD_CONDITION = ("process", "temp", "vdd")
+GUARD_WINDOWS = ("idd_ma", "cm1_v", "cm2_v", "cm3_v", "nbias_v", "pbias_v")
+# a run's temperature and supply come as text from signoff, so these only absorb float noise
+SAME_TEMP = 1e-6
+SAME_VDD = 1e-6
 
 
 class RecordError(ValueError):
@@ -92,6 +97,7 @@ def check(record, path="record"):
         raise RecordError(f"{path}: 2 trim is not a positive whole number of trim sink fingers")
     check_controller(record, path)
     check_startup(record, path)
+    check_guard(record, path)
     return record
 
 
@@ -162,6 +168,61 @@ def startup_targets(record, corner, path="record"):
     if corner not in corners:
         raise RecordError(f"{path}: startup has no targets for corner {corner!r}, only {', '.join(corners)}")
     return {name: tuple(window) for name, window in corners[corner].items()}
+
+
+def check_guard(record, path):
+    """The false-state targets by process, temperature and supply, when the record carries them: each window two
+    numbers that do not fall, the supply current positive and the voltages within the supply."""
+    if "guard" not in record:
+        return
+    section = record["guard"]
+    if not isinstance(section, dict) or not isinstance(section.get("source"), str) or not section["source"].strip():
+        raise RecordError(f"{path}: guard must be an object with a source")
+    conditions = section.get("conditions")
+    if not isinstance(conditions, list) or not conditions:
+        raise RecordError(f"{path}: guard.conditions must list at least one condition")
+    seen = set()
+    for index, entry in enumerate(conditions):
+        where = f"{path}: guard.conditions[{index}]"
+        if not isinstance(entry, dict) or set(entry) != {*GUARD_CONDITION, *GUARD_WINDOWS}:
+            raise RecordError(f"{where} must hold exactly {', '.join((*GUARD_CONDITION, *GUARD_WINDOWS))}")
+        if not isinstance(entry["process"], str) or not entry["process"]:
+            raise RecordError(f"{where}.process must be a name")
+        for name in ("temp", "vdd"):
+            if not number(entry[name]) or not math.isfinite(entry[name]):
+                raise RecordError(f"{where}.{name} must be a number")
+        if entry["vdd"] <= 0:
+            raise RecordError(f"{where}.vdd must be positive")
+        key = (entry["process"], float(entry["temp"]), float(entry["vdd"]))
+        if key in seen:
+            raise RecordError(f"{where} repeats {entry['process']} at {entry['temp']:g} C and {entry['vdd']:g} V")
+        seen.add(key)
+        for name in GUARD_WINDOWS:
+            window = entry[name]
+            if not (isinstance(window, list) and len(window) == 2 and all(number(value) for value in window)
+                    and all(math.isfinite(value) for value in window)):
+                raise RecordError(f"{where}.{name} must be two numbers")
+            if window[0] > window[1]:
+                raise RecordError(f"{where}.{name} falls")
+            if name == "idd_ma" and window[0] <= 0:
+                raise RecordError(f"{where}.{name} must be positive")
+            if name != "idd_ma" and not 0 <= window[0] <= window[1] <= entry["vdd"]:
+                raise RecordError(f"{where}.{name} lies outside the supply")
+
+
+def guard_targets(record, process, temp, vdd, path="record"):
+    """The supply current and labelled nets of the schematic at one process, temperature and supply, as
+    {name: (low, high)} over the dc bench's points."""
+    if "guard" not in record:
+        raise RecordError(f"{path}: no guard section")
+    check_guard(record, path)
+    conditions = record["guard"]["conditions"]
+    match = [entry for entry in conditions if entry["process"] == process and abs(entry["temp"] - temp) < SAME_TEMP
+             and abs(entry["vdd"] - vdd) < SAME_VDD]
+    if not match:
+        known = ", ".join(f"{entry['process']} at {entry['temp']:g} C and {entry['vdd']:g} V" for entry in conditions)
+        raise RecordError(f"{path}: guard has no targets for {process} at {temp:g} C and {vdd:g} V, only {known}")
+    return {name: tuple(match[0][name]) for name in GUARD_WINDOWS}
 
 
 def stage_points(record):

@@ -56,6 +56,19 @@ if suspect
   op
 end
 write op.raw
+* supply current and labelled nets, for the post script's test against the record's targets
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+echo "guard_idd_ma = $&guard_idd"
+echo "guard_cm1_v = $&guard_cm1"
+echo "guard_cm2_v = $&guard_cm2"
+echo "guard_cm3_v = $&guard_cm3"
+echo "guard_nbias_v = $&guard_nbias"
+echo "guard_pbias_v = $&guard_pbias"
 
 * ac solves its own operating point from the state that the op left, and it can land on a false
 * one from there; after a retry it starts from a fresh circuit, as the retry did, to solve the same

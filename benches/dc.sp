@@ -29,16 +29,64 @@ let idd = -1e3 * i(vdd)
 let worst = vecmax(idd)
 echo "idd_ma = $&worst"
 
+* supply current and labelled nets at every point, for the post script's test against the record's targets
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+let index = 0
+while index < length(guard_idd)
+  let value = guard_idd[index]
+  echo "guard_idd_ma = $&value"
+  let value = guard_cm1[index]
+  echo "guard_cm1_v = $&value"
+  let value = guard_cm2[index]
+  echo "guard_cm2_v = $&value"
+  let value = guard_cm3[index]
+  echo "guard_cm3_v = $&value"
+  let value = guard_nbias[index]
+  echo "guard_nbias_v = $&value"
+  let value = guard_pbias[index]
+  echo "guard_pbias_v = $&value"
+  let index = index + 1
+end
+
 * control pin at both rails
 alter vctrl dc = 0
 op
 write op_rail_low.raw
 let low = -1e3 * i(vdd)
 echo "idd_rail_low_ma = $&low"
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+echo "guard_idd_ma = $&guard_idd"
+echo "guard_cm1_v = $&guard_cm1"
+echo "guard_cm2_v = $&guard_cm2"
+echo "guard_cm3_v = $&guard_cm3"
+echo "guard_nbias_v = $&guard_nbias"
+echo "guard_pbias_v = $&guard_pbias"
 alter vctrl dc = $&rail
 op
 write op_rail_high.raw
 let high = -1e3 * i(vdd)
 echo "idd_rail_high_ma = $&high"
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+echo "guard_idd_ma = $&guard_idd"
+echo "guard_cm1_v = $&guard_cm1"
+echo "guard_cm2_v = $&guard_cm2"
+echo "guard_cm3_v = $&guard_cm3"
+echo "guard_nbias_v = $&guard_nbias"
+echo "guard_pbias_v = $&guard_pbias"
 .endc
 .end

@@ -63,6 +63,19 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
     op
   end
   write op_{$point}.raw
+  * supply current and labelled nets, for the post script's test against the record's targets
+  let guard_idd = -1e3 * i(vdd)
+  let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+  let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+  let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+  let guard_nbias = v(xdut.nbias)
+  let guard_pbias = v(xdut.pbias)
+  echo "guard_idd_ma = $&guard_idd"
+  echo "guard_cm1_v = $&guard_cm1"
+  echo "guard_cm2_v = $&guard_cm2"
+  echo "guard_cm3_v = $&guard_cm3"
+  echo "guard_nbias_v = $&guard_nbias"
+  echo "guard_pbias_v = $&guard_pbias"
   let cm = (v(OUTP) + v(OUTN)) / 2
   echo "output_cm_v = $&cm"
 

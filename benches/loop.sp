@@ -27,6 +27,19 @@ xdut VDD 0 INP INN OUTP OUTN VCTRL VREF vga
 alter vctrl dc = $&vlo
 op
 write op_bottom.raw
+* supply current and labelled nets, for the post script's test against the record's targets
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+echo "guard_idd_ma = $&guard_idd"
+echo "guard_cm1_v = $&guard_cm1"
+echo "guard_cm2_v = $&guard_cm2"
+echo "guard_cm3_v = $&guard_cm3"
+echo "guard_nbias_v = $&guard_nbias"
+echo "guard_pbias_v = $&guard_pbias"
 ac dec 20 0.001 1e7
 let gain = db(v(OUTP) - v(OUTN))
 wrdata ac_bottom gain
@@ -35,6 +48,18 @@ destroy all
 alter vctrl dc = $&vhi
 op
 write op_top.raw
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+echo "guard_idd_ma = $&guard_idd"
+echo "guard_cm1_v = $&guard_cm1"
+echo "guard_cm2_v = $&guard_cm2"
+echo "guard_cm3_v = $&guard_cm3"
+echo "guard_nbias_v = $&guard_nbias"
+echo "guard_pbias_v = $&guard_pbias"
 ac dec 20 0.001 1e7
 let gain = db(v(OUTP) - v(OUTN))
 wrdata ac_top gain
@@ -43,6 +68,18 @@ destroy all
 alter vctrl dc = 0
 op
 write op_rail_low.raw
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+echo "guard_idd_ma = $&guard_idd"
+echo "guard_cm1_v = $&guard_cm1"
+echo "guard_cm2_v = $&guard_cm2"
+echo "guard_cm3_v = $&guard_cm3"
+echo "guard_nbias_v = $&guard_nbias"
+echo "guard_pbias_v = $&guard_pbias"
 ac dec 20 0.001 1e7
 let gain = db(v(OUTP) - v(OUTN))
 wrdata ac_rail_low gain
@@ -51,6 +88,18 @@ destroy all
 alter vctrl dc = $&rail
 op
 write op_rail_high.raw
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+echo "guard_idd_ma = $&guard_idd"
+echo "guard_cm1_v = $&guard_cm1"
+echo "guard_cm2_v = $&guard_cm2"
+echo "guard_cm3_v = $&guard_cm3"
+echo "guard_nbias_v = $&guard_nbias"
+echo "guard_pbias_v = $&guard_pbias"
 ac dec 20 0.001 1e7
 let gain = db(v(OUTP) - v(OUTN))
 wrdata ac_rail_high gain
@@ -61,6 +110,18 @@ destroy all
 alter vctrl dc = $&vhi
 op
 write op_step_top.raw
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+echo "guard_idd_ma = $&guard_idd"
+echo "guard_cm1_v = $&guard_cm1"
+echo "guard_cm2_v = $&guard_cm2"
+echo "guard_cm3_v = $&guard_cm3"
+echo "guard_nbias_v = $&guard_nbias"
+echo "guard_pbias_v = $&guard_pbias"
 tran 0.2u 400u
 let out = v(OUTP) - v(OUTN)
 wrdata step_top out
@@ -69,6 +130,18 @@ destroy all
 alter vctrl dc = $&rail
 op
 write op_step_rail_high.raw
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+echo "guard_idd_ma = $&guard_idd"
+echo "guard_cm1_v = $&guard_cm1"
+echo "guard_cm2_v = $&guard_cm2"
+echo "guard_cm3_v = $&guard_cm3"
+echo "guard_nbias_v = $&guard_nbias"
+echo "guard_pbias_v = $&guard_pbias"
 tran 0.2u 400u
 let out = v(OUTP) - v(OUTN)
 wrdata step_rail_high out
@@ -77,6 +150,18 @@ destroy all
 alter vctrl dc = 0
 op
 write op_step_rail_low.raw
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+echo "guard_idd_ma = $&guard_idd"
+echo "guard_cm1_v = $&guard_cm1"
+echo "guard_cm2_v = $&guard_cm2"
+echo "guard_cm3_v = $&guard_cm3"
+echo "guard_nbias_v = $&guard_nbias"
+echo "guard_pbias_v = $&guard_pbias"
 tran 0.2u 400u
 let out = v(OUTP) - v(OUTN)
 wrdata step_rail_low out

@@ -33,6 +33,19 @@ alter vctrl dc = $&vlo
 * the operating point that the transients start from, for the post script's supply check
 op
 write op_low.raw
+* supply current and labelled nets, for the post script's test against the record's targets
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+echo "guard_idd_ma = $&guard_idd"
+echo "guard_cm1_v = $&guard_cm1"
+echo "guard_cm2_v = $&guard_cm2"
+echo "guard_cm3_v = $&guard_cm3"
+echo "guard_nbias_v = $&guard_nbias"
+echo "guard_pbias_v = $&guard_pbias"
 destroy all
 let index = 0
 foreach peak 0.02 0.02518 0.0317 0.03991 0.05024 0.06325 0.07962 0.1002 0.1262 0.1589 0.2 0.2518 0.317 0.3991 0.5024 0.6325 0.7962 1.002 1.262 1.589 2
@@ -55,6 +68,18 @@ end
 alter vctrl dc = $&vhi
 op
 write op_high.raw
+let guard_idd = -1e3 * i(vdd)
+let guard_cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let guard_cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let guard_cm3 = (v(OUTP) + v(OUTN)) / 2
+let guard_nbias = v(xdut.nbias)
+let guard_pbias = v(xdut.pbias)
+echo "guard_idd_ma = $&guard_idd"
+echo "guard_cm1_v = $&guard_cm1"
+echo "guard_cm2_v = $&guard_cm2"
+echo "guard_cm3_v = $&guard_cm3"
+echo "guard_nbias_v = $&guard_nbias"
+echo "guard_pbias_v = $&guard_pbias"
 destroy all
 let index = 0
 foreach peak 0.02 0.02518 0.0317 0.03991 0.05024 0.06325 0.07962 0.1002 0.1262 0.1589 0.2 0.2518 0.317 0.3991 0.5024 0.6325 0.7962 1.002 1.262 1.589 2

@@ -113,3 +113,37 @@ def run_stub(folder, bench, point):
 
 def retried(output, name):
     return len(re.findall(rf"^{name} = ", output, re.M))
+
+
+# the run's condition as signoff sets it for a post script, and the guard lines of a sound point there
+
+GUARD_ORDER = ("idd_ma", "cm1_v", "cm2_v", "cm3_v", "nbias_v", "pbias_v")
+
+
+@pytest.fixture
+def signoff_tt(monkeypatch):
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+
+
+def guard_point(process="tt", temp=27.0):
+    """The middle of each guard target of the committed record."""
+    from alegainsizer import record
+    targets = record.guard_targets(record.load(ROOT / "design" / "vga.sizing.json"), process, temp, 1.8)
+    return {name: (low + high) / 2 for name, (low, high) in targets.items()}
+
+
+def guard_of(listing):
+    """The guard lines' values of an operating point kept as a listing of its raw file."""
+    def mean(first, second):
+        return (listing[f"v({first})"] + listing[f"v({second})"]) / 2
+    return {"idd_ma": -1e3 * listing["i(vdd)"], "cm1_v": mean("xdut.out1p", "xdut.out1n"),
+            "cm2_v": mean("xdut.out2p", "xdut.out2n"), "cm3_v": mean("outp", "outn"),
+            "nbias_v": listing["v(xdut.nbias)"], "pbias_v": listing["v(xdut.pbias)"]}
+
+
+def guard_lines(count=1, point=None, **changes):
+    """count points of guard lines as a bench echoes them, each at point (default guard_point()) with changes."""
+    values = {**(point or guard_point()), **changes}
+    return "".join(f"guard_{name} = {values[name]:.10g}\n" for name in GUARD_ORDER) * count

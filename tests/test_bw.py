@@ -1,10 +1,12 @@
 import pytest
 
 from alegainsizer import bw
-from conftest import CASES, read_listing, sane_point, write_raw
+from conftest import CASES, guard_lines, read_listing, sane_point, write_raw
+
+pytestmark = pytest.mark.usefixtures("signoff_tt")
 
 CASE = CASES / "bench_false_points"
-LOG = "gain_1meg_db = 19.9419\nf3db_mhz = 76.7543\n"
+LOG = "gain_1meg_db = 19.9419\nf3db_mhz = 76.7543\n" + guard_lines()
 
 
 def run(tmp_path, log=LOG, point=None):
@@ -22,8 +24,8 @@ def test_sound_point_prints_the_figures_as_read(tmp_path, capsys):
 
 def test_figures_survive_every_digit(tmp_path, capsys):
     # signoff judges the post script's value in place of the deck's, so it must read back the same
-    assert run(tmp_path, log="gain_1meg_db = 1.994194123456789e+01\nf3db_mhz = 7.675429871234567e+01\n",
-               point=sane_point()) == 0
+    assert run(tmp_path, log="gain_1meg_db = 1.994194123456789e+01\nf3db_mhz = 7.675429871234567e+01\n" +
+               guard_lines(), point=sane_point()) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["f3db_mhz"]) == 7.675429871234567e+01
     assert float(printed["gain_1meg_db"]) == 1.994194123456789e+01
@@ -79,3 +81,14 @@ def test_missing_log_fails(tmp_path):
 def test_figure_line_without_a_value_fails(tmp_path, capsys):
     assert run(tmp_path, log="gain_1meg_db = 19.9\nf3db_mhz =\n", point=sane_point()) == 1
     assert "f3db_mhz missing" in capsys.readouterr().err
+
+
+def test_point_off_the_guard_targets_is_refused(tmp_path, capsys):
+    log = "gain_1meg_db = 19.9419\nf3db_mhz = 76.7543\n" + guard_lines(cm2_v=1.4)
+    assert run(tmp_path, log=log, point=sane_point()) == 1
+    assert "op.raw: common mode of cell 2 at 1.4 V" in capsys.readouterr().err
+
+
+def test_missing_guard_lines_fail(tmp_path, capsys):
+    assert run(tmp_path, log="gain_1meg_db = 19.9419\nf3db_mhz = 76.7543\n", point=sane_point()) == 1
+    assert "0 guard points; the bench judges 1" in capsys.readouterr().err

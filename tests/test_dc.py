@@ -1,7 +1,9 @@
 import pytest
 
 from alegainsizer import dc
-from conftest import CASES, read_listing, sane_point, write_raw
+from conftest import CASES, guard_lines, read_listing, sane_point, write_raw
+
+pytestmark = pytest.mark.usefixtures("signoff_tt")
 
 CASE = CASES / "bench_false_points"
 POINTS = 41
@@ -23,7 +25,8 @@ def sweep(currents_ma, base=None, false=None, false_at=None):
     return {name: [point[name] for point in points] for name in base}
 
 
-def folder(tmp_path, currents_ma=(2.5,) * POINTS, low=2.4, high=2.45, log=None, base=None, **false):
+def folder(tmp_path, currents_ma=(2.5,) * POINTS, low=2.4, high=2.45, log=None, base=None, guard=None, **false):
+    """A run folder of the dc bench; the log holds sound guard lines for every point unless guard gives them."""
     vectors = sweep(currents_ma, base, **false)
     write_raw(tmp_path / "sweep.raw", vectors)
     base = base or sane_point()
@@ -31,7 +34,7 @@ def folder(tmp_path, currents_ma=(2.5,) * POINTS, low=2.4, high=2.45, log=None, 
     write_raw(tmp_path / "op_rail_high.raw", {**base, "i(vdd)": -high / 1e3})
     if log is None:
         log = f"idd_ma = {max(currents_ma):.6g}\nidd_rail_low_ma = {low:.6g}\nidd_rail_high_ma = {high:.6g}\n"
-    (tmp_path / "run.log").write_text(log)
+    (tmp_path / "run.log").write_text(log + (guard_lines(len(currents_ma) + 2) if guard is None else guard))
     return tmp_path
 
 
@@ -140,3 +143,17 @@ def test_log_rounded_to_six_digits_agrees(tmp_path):
     path = folder(tmp_path, currents_ma=(2.4567849,) * 3, log="idd_ma = 2.45678\nidd_rail_low_ma = 2.4\n"
                   "idd_rail_high_ma = 2.45\n")
     assert dc.figures(path)["idd_ma"] == pytest.approx(2.4567849, rel=1e-12)
+
+
+@pytest.mark.parametrize("at, named", [(20, "sweep.raw, point 20 of 41"), (42, "op_rail_high.raw")])
+def test_point_off_the_guard_targets_is_refused(tmp_path, capsys, at, named):
+    lines = guard_lines(at) + guard_lines(nbias_v=0.6) + guard_lines(POINTS + 1 - at)
+    assert dc.main([str(folder(tmp_path, guard=lines))]) == 1
+    assert f"1 of 43 points lie outside the record's guard targets, farthest {named}: NBIAS at 0.6 V" in \
+        capsys.readouterr().err
+
+
+@pytest.mark.parametrize("count", [POINTS + 1, POINTS + 3])
+def test_guard_points_of_another_count_fail(tmp_path, count):
+    with pytest.raises(dc.DcError, match=f"{count} guard points; the bench judges 43"):
+        dc.figures(folder(tmp_path, guard=guard_lines(count)))

@@ -3,7 +3,10 @@ import re
 import pytest
 
 from alegainsizer import figures, gain, ngspice
-from conftest import CASES, ROOT, STUB_VDD, read_listing, retried, run_stub, sane_point, sound_nets, stub, write_raw
+from conftest import CASES, ROOT, STUB_VDD, guard_lines, guard_of, guard_point, read_listing, retried, run_stub, \
+    sane_point, sound_nets, stub, write_raw
+
+pytestmark = pytest.mark.usefixtures("signoff_tt")
 
 CONTROL = [0.1 + index * 0.8 / 30 for index in range(31)]
 SLOPE = 75.0
@@ -17,12 +20,14 @@ def line(control=CONTROL):
     return [-20 + SLOPE * (vctrl - 0.1) for vctrl in control]
 
 
-def log(control, gains, levels=None):
+def log(control, gains, levels=None, guard=None):
+    """A bench log; each point holds guard lines at guard (a point of the record's targets, default tt at 27 C)."""
     lines = ["Circuit: gain bench"]
     levels = levels or [1.2] * len(control)
+    block = guard_lines(point=guard).rstrip("\n").split("\n")
     for vctrl, gain_db, level in zip(control, gains, levels):
         lines += [f"vctrl = {vctrl:.6g}", "No. of Data Rows : 1", f"gain_db = {gain_db:.6g}",
-                  f"output_cm_v = {level:.6g}"]
+                  f"output_cm_v = {level:.6g}"] + block
     return "\n".join(lines) + "\n"
 
 
@@ -214,18 +219,20 @@ def test_main_compares_with_the_corner_of_the_run(tmp_path, monkeypatch, capsys)
 
 
 def test_main_compares_with_the_temperature_of_the_run(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(log(CONTROL, line()))
+    # the guard holds every point to the record's targets at the same temperature, so each run's log has its own
     operating_points(tmp_path)
-    text = prediction([0.4] * 31) + prediction([-0.7] * 31, temp=85).split("\n", 2)[2]
+    text = prediction([0.4] * 31) + prediction([-0.7] * 31, temp=125).split("\n", 2)[2]
     (tmp_path / "prediction.csv").write_text(text)
     monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
-    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    (tmp_path / "run.log").write_text(log(CONTROL, line(), guard=guard_point("tt", 125.0)))
     assert gain.main([str(tmp_path / "run.log"), "tt"]) == 0
     assert "model_offset_db = -0.7\n" in capsys.readouterr().out
+    (tmp_path / "run.log").write_text(log(CONTROL, line()))
     assert gain.main([str(tmp_path / "run.log"), "tt", "27"]) == 0
     assert "model_offset_db = 0.4\n" in capsys.readouterr().out
-    assert gain.main([str(tmp_path / "run.log"), "tt", "84.9"]) == 1
-    assert "no prediction at tt, 84.9 C; `alegainsizer predict vga --corner tt --temp 84.9" in capsys.readouterr().err
+    assert gain.main([str(tmp_path / "run.log"), "tt", "124.9"]) == 1
+    assert "no prediction at tt, 124.9 C; `alegainsizer predict vga --corner tt --temp 124.9" in capsys.readouterr().err
 
 
 def test_main_without_a_temperature_fails(tmp_path, monkeypatch, capsys):
@@ -479,9 +486,51 @@ def test_sample_35_read_a_false_gain_after_its_retry():
 @pytest.mark.xfail(strict=True, reason="the post script reads the op files alone, and the ac analysis solves an "
                    "operating point of its own, which can be false behind a sound op file")
 def test_false_ac_point_behind_a_sound_operating_point_is_refused(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text((FALSE_STATE / "73f2342_sample_35_run.txt").read_text())
+    # the run's deck printed no guard lines; those of its sound op_25 stand in at every point, so the guard passes
+    # as it would on the op files alone
+    sound = guard_lines(gain.POINTS, point=guard_of(read_listing(FALSE_STATE / "73f2342_sample_35_op_25.txt")))
+    (tmp_path / "run.log").write_text((FALSE_STATE / "73f2342_sample_35_run.txt").read_text() + sound)
     (tmp_path / "prediction.csv").write_text(prediction([0] * 31, control=[0.25 + index * 0.65 / 30
                                                                              for index in range(31)]))
     monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
     operating_points(tmp_path, others={25: read_listing(FALSE_STATE / "73f2342_sample_35_op_25.txt")})
     assert gain.main([str(tmp_path / "run.log"), "tt", "27"]) == 1
+
+
+# the guard: every point's supply current and labelled nets against the record's targets at the run's temperature
+
+def guarded_run(tmp_path, monkeypatch, text):
+    (tmp_path / "run.log").write_text(text)
+    (tmp_path / "prediction.csv").write_text(prediction([0] * 31))
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    operating_points(tmp_path)
+    return gain.main([str(tmp_path / "run.log"), "tt", "27"])
+
+
+@pytest.mark.parametrize("index", [0, 17, 30])
+def test_point_off_the_guard_targets_is_refused(tmp_path, monkeypatch, capsys, index):
+    # the output common mode is 1.21 V, well within the post script's own 0.15 V of V_CM; cell 1's is not
+    text = log(CONTROL, line())
+    blocks = text.split("guard_idd_ma = ")
+    blocks[index + 1] = re.sub(r"guard_cm1_v = \S+", "guard_cm1_v = 1.05", blocks[index + 1])
+    assert guarded_run(tmp_path, monkeypatch, "guard_idd_ma = ".join(blocks)) == 1
+    vctrl = f"{CONTROL[index]:.6g}"
+    assert f"1 of 31 points lie outside the record's guard targets, farthest op_{index}.raw (VCTRL = {vctrl} V): " \
+        "common mode of cell 1 at 1.05 V" in capsys.readouterr().err
+
+
+def test_gain_at_a_temperature_without_targets_is_refused(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(log(CONTROL, line()))
+    (tmp_path / "prediction.csv").write_text(prediction([0] * 31, temp=85))
+    monkeypatch.setenv("GAIN_PREDICTION", str(tmp_path / "prediction.csv"))
+    operating_points(tmp_path)
+    assert gain.main([str(tmp_path / "run.log"), "tt", "85"]) == 1
+    assert "guard has no targets for tt at 85 C" in capsys.readouterr().err
+
+
+def test_point_without_guard_lines_fails(tmp_path, monkeypatch, capsys):
+    text = log(CONTROL, line())
+    cut = text.index("guard_idd_ma = ", text.index("vctrl = ", len(text) // 2))
+    text = text[:cut] + text[cut:].split("\n", 6)[6]
+    assert guarded_run(tmp_path, monkeypatch, text) == 1
+    assert "30 guard points; the bench judges 31" in capsys.readouterr().err

@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from alegainsizer import loop, post
-from conftest import CASES, read_listing, sane_point, write_raw
+from conftest import CASES, guard_lines, read_listing, sane_point, write_raw
+
+pytestmark = pytest.mark.usefixtures("signoff_tt")
 
 FREQUENCY = np.logspace(-3, 7, 201)
 
@@ -101,6 +103,8 @@ def sound_run(folder):
         write(folder, f"step_{name}", zip(time, decay(time, 8e-6)))
     for name in loop.OPERATING_POINTS:
         write_raw(folder / name, sane_point())
+    (folder / "run.log").write_text("Circuit: offset loop bench\n" + guard_lines(len(loop.OPERATING_POINTS)) +
+                                    "loop_runs = 7\n")
 
 
 def test_every_analysis_has_its_operating_point():
@@ -145,3 +149,26 @@ def test_missing_operating_point_fails(tmp_path, capsys, name):
     (tmp_path / name).unlink()
     assert loop.main([str(tmp_path)]) == 1
     assert f"{name}: no raw file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("index", [0, 6])
+def test_point_off_the_guard_targets_is_refused(tmp_path, capsys, index):
+    sound_run(tmp_path)
+    lines = guard_lines(index) + guard_lines(pbias_v=0.75) + guard_lines(6 - index)
+    (tmp_path / "run.log").write_text(lines)
+    assert loop.main([str(tmp_path)]) == 1
+    assert f"farthest {loop.OPERATING_POINTS[index]}: PBIAS at 0.75 V" in capsys.readouterr().err
+
+
+def test_missing_log_fails(tmp_path, capsys):
+    sound_run(tmp_path)
+    (tmp_path / "run.log").unlink()
+    assert loop.main([str(tmp_path)]) == 1
+    assert "run.log" in capsys.readouterr().err
+
+
+def test_guard_point_missing_from_the_log_fails(tmp_path, capsys):
+    sound_run(tmp_path)
+    (tmp_path / "run.log").write_text(guard_lines(6))
+    assert loop.main([str(tmp_path)]) == 1
+    assert "6 guard points; the bench judges 7" in capsys.readouterr().err

@@ -3,15 +3,18 @@ import re
 import pytest
 
 from alegainsizer import offset, record, size
-from conftest import CASES, ROOT, read_listing, sane_point, write_raw
+from conftest import CASES, ROOT, guard_lines, guard_of, guard_point, read_listing, sane_point, write_raw
+
+pytestmark = pytest.mark.usefixtures("signoff_tt")
 
 UNITS = {"ladder": 16, "tap": 4, "r_b_parallel": 2, "per_ib": 10, "degeneration": 1, "tail": 3}
 # 1.2 V across 16 units of 12 kOhm; I_B is 8 times this, 50 uA, and each transconductor tail 15 uA
 LADDER = 1.2 / (16 * 12e3)
 
 
-def log(outp="1.205", outn="1.195", first=None, drop=0.0, first_drop=0.0, refined_sources=(0.5, 0.5)):
-    """A bench log: the first and the refined solution, each with the integrator's inputs.
+def log(outp="1.205", outn="1.195", first=None, drop=0.0, first_drop=0.0, refined_sources=(0.5, 0.5), guard=None):
+    """A bench log: the first and the refined solution, each with the integrator's inputs and its guard lines
+    (sound ones unless guard gives them).
 
     The first solution copies the refined one unless given; drop puts that many volts across the
     OUTP resistor (ainn below OUTP). The transconductor's sources sit at 0.5 V each in the first
@@ -30,7 +33,7 @@ def log(outp="1.205", outn="1.195", first=None, drop=0.0, first_drop=0.0, refine
         lines.append(f"{prefix}gsp_v = {gsp}")
         lines.append(f"{prefix}gsn_v = {gsn}")
         lines.append(f"{prefix}ladder_a = {LADDER}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + (guard_lines(2) if guard is None else guard)
 
 
 def solutions(folder, first=None, refined=None):
@@ -231,11 +234,15 @@ def test_units_come_from_the_record():
     assert offset.record_units() == UNITS
 
 
-def test_sample_80_at_minus_40_c_is_never_judged_on_its_false_solution(tmp_path, capsys):
+def test_sample_80_at_minus_40_c_is_never_judged_on_its_false_solution(tmp_path, monkeypatch, capsys):
     # design of commit 0a1260b: the refined solution holds the transconductor's sources at 49.79 V and
-    # -1.11 V and reads -5.55 mV with 4.2 mA of correction; the first solution is sound
+    # -1.11 V and reads -5.55 mV with 4.2 mA of correction; the first solution is sound. The run's deck
+    # printed no guard lines, so the test adds those of the two kept solutions.
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
     cases = CASES / "offset_false_state"
-    (tmp_path / "run.log").write_text((cases / "run.txt").read_text())
+    guard = "".join(guard_lines(point=guard_of(read_listing(cases / f"{solution}.txt")))
+                    for solution in ("first", "refined"))
+    (tmp_path / "run.log").write_text((cases / "run.txt").read_text() + guard)
     for solution in ("first", "refined"):
         write_raw(tmp_path / f"{solution}.raw", read_listing(cases / f"{solution}.txt"))
     assert offset.main([str(tmp_path / "run.log")]) == 0
@@ -262,8 +269,9 @@ def test_retry_band_of_the_deck_follows_the_record(bench):
     assert band == {"idd_min": pytest.approx(predicted / 2), "idd_max": pytest.approx(2 * predicted)}
 
 
-def test_deck_solves_the_false_refined_solution_of_sample_80_again(tmp_path, capsys):
+def test_deck_solves_the_false_refined_solution_of_sample_80_again(tmp_path, monkeypatch, capsys):
     from alegainsizer import ngspice
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
     cases = CASES / "offset_false_state"
     header = (cases / "header.txt").read_text().replace("$PDK_ROOT", str(ngspice.kit_root().parent))
     bench = (ROOT / "benches" / "offset.sp").read_text().splitlines()[1:]
@@ -273,3 +281,58 @@ def test_deck_solves_the_false_refined_solution_of_sample_80_again(tmp_path, cap
     assert offset.main([str(tmp_path / "run.log")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["refined"]) == 1 and float(printed["vos_mv"]) == pytest.approx(-0.23, abs=0.01)
+
+
+# a solution off the record's guard targets, with every node within the supply, is no sound solution
+
+OFF_TARGET = guard_lines(cm1_v=1.0)
+
+
+@pytest.mark.parametrize("false, chosen", [("refined", 0), ("first", 1)])
+def test_solution_off_the_guard_targets_gives_way_in_both_orders(folder, false, chosen):
+    guard = OFF_TARGET + guard_lines() if false == "first" else guard_lines() + OFF_TARGET
+    found = parse(log(guard=guard), folder)
+    assert found["refined"] == chosen and found["settled"] == 1 and found["sound_solutions"] == 1
+
+
+def test_both_solutions_off_the_guard_targets_fail(folder):
+    guard = OFF_TARGET + guard_lines(idd_ma=2.0)
+    with pytest.raises(offset.OffsetError, match="no sound solution: refined: supply current at 2 mA.*; first: "
+                                                 "common mode of cell 1 at 1 V.* a false state"):
+        parse(log(guard=guard), folder)
+
+
+def test_off_target_refined_solution_is_not_taken_even_when_settled(folder):
+    # the first solution is unsettled and the refined one settled, so only the guard sends it back
+    text = log("1.205", "1.195", first=("1.2001", "1.2"), first_drop=8.3e-3, guard=guard_lines() + OFF_TARGET)
+    found = parse(text, folder)
+    assert found["refined"] == 0 and found["settled"] == 0 and found["sound_solutions"] == 1
+    assert offset.figures(found)["vos_mv"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("count", [0, 1, 3])
+def test_other_guard_point_counts_fail(folder, count):
+    with pytest.raises(offset.OffsetError, match=f"{count} guard points; the bench judges 2"):
+        parse(log(guard=guard_lines(count)), folder)
+
+
+def test_garbled_guard_line_fails(folder):
+    with pytest.raises(offset.OffsetError, match="unreadable figure line"):
+        parse(log(guard=guard_lines(2).replace("guard_pbias_v = ", "guard_pbias_v = low", 1)), folder)
+
+
+def test_offset_row_temperatures_have_their_own_targets(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    with pytest.raises(offset.OffsetError, match="no sound solution"):
+        parse(log(), folder)
+    assert parse(log(guard=guard_lines(2, point=guard_point("tt", 125.0))), folder)["sound_solutions"] == 2
+
+
+def test_output_common_mode_is_left_to_the_settled_test(folder):
+    # an open integrator resistor rails the outputs at 1.70 V and 0.45 V (output common mode 1.075 V), and the
+    # run must still print its offset for the fault's row
+    found = parse(log(guard=guard_lines(2, cm3_v=1.075)), folder)
+    assert found["sound_solutions"] == 2 and found["refined"] == 1
+    railed = log("1.70221", "0.447959", first=("1.70221", "0.447944"), drop=1.70221, first_drop=1.70221,
+                 guard=guard_lines(2, cm3_v=1.075))
+    assert parse(railed, folder)["settled"] == 0

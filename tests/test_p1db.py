@@ -4,7 +4,10 @@ import numpy as np
 import pytest
 
 from alegainsizer import p1db
-from conftest import CASES, read_listing, sane_point, write_raw
+from conftest import CASES, guard_lines, read_listing, sane_point, write_raw
+
+pytestmark = pytest.mark.usefixtures("signoff_tt")
+GUARD = guard_lines(len(p1db.OPERATING_POINTS))
 
 
 def test_zero_dbm_into_fifty_ohm_by_hand():
@@ -58,7 +61,7 @@ def sound_points(folder):
 
 def test_garbled_waveform_fails(tmp_path, capsys):
     sound_points(tmp_path)
-    (tmp_path / "run.log").write_text("p1db_levels = 1\n")
+    (tmp_path / "run.log").write_text("p1db_levels = 1\n" + GUARD)
     for name in ("in", "out1", "out2", "out"):
         for case in p1db.CASES:
             (tmp_path / f"tone_{case}_{name}_0").write_text(" 0.0  0.1 \n 1e-6  garbled \n")
@@ -68,7 +71,7 @@ def test_garbled_waveform_fails(tmp_path, capsys):
 
 def test_missing_level_count_fails(tmp_path, capsys):
     sound_points(tmp_path)
-    (tmp_path / "run.log").write_text("Circuit: p1db bench\n")
+    (tmp_path / "run.log").write_text("Circuit: p1db bench\n" + GUARD)
     write_end(tmp_path, "low", [20.0, 20.0, 19.0, 15.0], POWERS)
     write_end(tmp_path, "high", [20.0, 20.0, 19.0, 15.0], POWERS)
     assert p1db.main([str(tmp_path)]) == 1
@@ -121,7 +124,7 @@ def test_end_without_reference_is_left_out(tmp_path):
 
 def test_no_end_with_a_reference_fails(tmp_path, capsys):
     sound_points(tmp_path)
-    (tmp_path / "run.log").write_text("p1db_levels = 4\n")
+    (tmp_path / "run.log").write_text("p1db_levels = 4\n" + GUARD)
     for case in p1db.CASES:
         write_end(tmp_path, case, [20.0, 23.0, 26.0, 15.0], POWERS)
     assert p1db.main([str(tmp_path)]) == 1
@@ -130,7 +133,7 @@ def test_no_end_with_a_reference_fails(tmp_path, capsys):
 
 def sound_run(folder):
     sound_points(folder)
-    (folder / "run.log").write_text("p1db_levels = 4\n")
+    (folder / "run.log").write_text(GUARD + "p1db_levels = 4\n")
     write_end(folder, "low", [20.0, 20.0, 19.0, 15.0], POWERS)
     write_end(folder, "high", [-30.0, -30.0, -30.0, -31.0], POWERS)
 
@@ -174,3 +177,19 @@ def test_missing_operating_point_fails(tmp_path, capsys, name):
     (tmp_path / name).unlink()
     assert p1db.main([str(tmp_path)]) == 1
     assert f"{name}: no raw file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_point_off_the_guard_targets_is_refused(tmp_path, capsys, index):
+    sound_run(tmp_path)
+    lines = guard_lines(index) + guard_lines(cm3_v=1.05) + guard_lines(1 - index)
+    (tmp_path / "run.log").write_text(lines + "p1db_levels = 4\n")
+    assert p1db.main([str(tmp_path)]) == 1
+    assert f"farthest {p1db.OPERATING_POINTS[index]}: output common mode at 1.05 V" in capsys.readouterr().err
+
+
+def test_missing_guard_lines_fail(tmp_path, capsys):
+    sound_run(tmp_path)
+    (tmp_path / "run.log").write_text("p1db_levels = 4\n")
+    assert p1db.main([str(tmp_path)]) == 1
+    assert "0 guard points; the bench judges 2" in capsys.readouterr().err

@@ -4,21 +4,23 @@ import re
 import pytest
 
 from alegainsizer import ngspice, psrr
-from conftest import CASES, LABELLED, ROOT, STUB_VDD, read_listing, retried, run_stub, sane_point, sound_nets, stub, \
-    write_raw
+from conftest import CASES, LABELLED, ROOT, STUB_VDD, guard_lines, read_listing, retried, run_stub, sane_point, \
+    sound_nets, stub, write_raw
+
+pytestmark = pytest.mark.usefixtures("signoff_tt")
 
 
 def db(magnitude):
     return 20 * math.log10(magnitude)
 
 
-def log(diff=db(10), positive=db(0.05), negative=db(0.02)):
+def log(diff=db(10), positive=db(0.05), negative=db(0.02), guard=None):
     lines = ["Circuit: psrr bench", f"diff_gain_db = {diff:.6g}"]
     if positive is not None:
         lines.append(f"supply_p_db = {positive:.6g}")
     if negative is not None:
         lines.append(f"supply_n_db = {negative:.6g}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + (guard_lines() if guard is None else guard)
 
 
 @pytest.mark.parametrize("positive, negative", [(0.05, 0.02), (0.02, 0.05)])
@@ -65,6 +67,21 @@ def test_missing_operating_point_fails(tmp_path, capsys):
     (tmp_path / "run.log").write_text(log())
     assert psrr.main([str(tmp_path / "run.log")]) == 1
     assert "no raw file" in capsys.readouterr().err
+
+
+def test_point_off_the_guard_targets_is_refused(tmp_path, capsys):
+    # the supply current of a state whose nets all lie within the supply, 20 % above the record's
+    (tmp_path / "run.log").write_text(log(guard=guard_lines(idd_ma=3.35)))
+    write_raw(tmp_path / "op.raw", sane_point())
+    assert psrr.main([str(tmp_path / "run.log")]) == 1
+    assert "op.raw: supply current at 3.35 mA lies" in capsys.readouterr().err
+
+
+def test_missing_guard_lines_fail(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(log(guard=""))
+    write_raw(tmp_path / "op.raw", sane_point())
+    assert psrr.main([str(tmp_path / "run.log")]) == 1
+    assert "0 guard points" in capsys.readouterr().err
 
 
 def test_retries_are_counted(tmp_path, capsys):

@@ -229,6 +229,7 @@ def test_without_the_startup_kick(startup_runs, corner, figure):
     assert result[figure] == 0
 
 
+@pytest.mark.usefixtures("signoff_tt")
 def test_open_integrator_resistor_fails_the_offset_rows(tmp_path):
     from alegainsizer import offset
     netlists = patched_netlists(tmp_path, "open_integrator_resistor.patch")
@@ -239,10 +240,8 @@ def test_open_integrator_resistor_fails_the_offset_rows(tmp_path):
     assert abs(found["vos_mv"]) > 20 and found["settled"] == 0, found
 
 
-def test_k_equals_one_fails_the_range_at_tt(tmp_path):
-    # the fault k_equals_one patches the record, so it runs at a release only on the extracted top
-    # cell (signoff/vga.toml); here its record is generated and the gain bench runs on the schematic
-    from alegainsizer import gain
+def k_equals_one_run(tmp_path):
+    """The gain bench's log on the schematic at tt of the record that the fault k_equals_one patches."""
     copy = tmp_path / "copy"
     (copy / "design").mkdir(parents=True)
     (copy / "design" / "vga.sizing.json").write_text((ROOT / "design" / "vga.sizing.json").read_text())
@@ -258,12 +257,29 @@ def test_k_equals_one_fails_the_range_at_tt(tmp_path):
                               capture_output=True, text=True, env={**os.environ, "PYTHONPATH": ""})
         assert made.returncode == 0, made.stderr
         netlists.append(out)
-    text = bench_run(tmp_path / "run", "gain.sp", netlists)
-    found = gain.figures(gain.parse(text))["range_db"]
+    return bench_run(tmp_path / "run", "gain.sp", netlists)
+
+
+def test_k_equals_one_fails_the_range_at_tt(tmp_path):
+    # the fault k_equals_one patches the record, so it runs at a release only on the extracted top
+    # cell (signoff/vga.toml); here its record is generated and the gain bench runs on the schematic
+    from alegainsizer import gain
+    found = gain.figures(gain.parse(k_equals_one_run(tmp_path)))["range_db"]
     print(f"range at tt with K = 1: {found:.2f} dB")
     assert found < 45
 
 
+@pytest.mark.xfail(strict=True, reason="the guard refuses the run: with K = 1 the VGA draws 2.32 to 2.35 mA at tt, "
+                   "16 to 17 % below the record's target and past its 15 % band, and signoff counts a refused run "
+                   "as no catch of the fault")
+@pytest.mark.usefixtures("signoff_tt")
+def test_k_equals_one_run_is_judged_not_refused(tmp_path):
+    from alegainsizer import gain
+    k_equals_one_run(tmp_path)
+    assert gain.main([str(tmp_path / "run" / "run.log"), "tt", "27"]) == 0
+
+
+@pytest.mark.usefixtures("signoff_tt")
 def test_intact_loop_meets_the_offset_at_tt(tmp_path):
     from alegainsizer import offset
     text = bench_run(tmp_path / "run", "offset.sp", [ROOT / "build" / "netlist" / "gain_cell.spice",
