@@ -383,7 +383,8 @@ def eliminate(links, kept):
         degree, node = heapq.heappop(queue)
         if node in handed or node not in links or degree != len(links[node]):
             continue
-        if degree > 3 and added(node) > 0:
+        # a piece of metal on its own keeps its node, to carry its capacitance
+        if degree == 0 or (degree > 3 and added(node) > 0):
             continue
         neighbours = links.pop(node)
         total = sum(neighbours.values())
@@ -398,7 +399,7 @@ def eliminate(links, kept):
                     continue
                 links[first][second] = links[first].get(second, 0.0) + conductance
                 links[second][first] = links[second].get(first, 0.0) + conductance
-        handed[node] = max(names, key=lambda name: (neighbours[name], name)) if names else None
+        handed[node] = max(names, key=lambda name: (neighbours[name], name))
         for neighbour in names:
             if neighbour not in kept:
                 heapq.heappush(queue, (len(links[neighbour]), neighbour))

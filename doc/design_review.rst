@@ -355,3 +355,43 @@ Runs of the offset and gain benches past CI's samples, and a reading of the star
      - high
      - Targets per corner in the sizing record, a 1 ms ramp and a start at full VDD with PBIAS and NBIAS held off by bench switches until 2 us. The held case fails the copy at tt and ss_cold; at ff_hot the released copy starts too, so the row misses the fault there. The design was not changed to catch it.
      - tests/test_startup.py; tests/test_vga.py::test_without_the_startup_kick (the ramps at three corners and the held case at ff_hot as strict expected failures)
+
+Review of the extracted view of the top cell
+--------------------------------------------
+
+One fresh reviewer read the specification, the plan with its section on the extracted view of the top cell, the sign-off command's manual and the measured size of signoff's own RC netlist, and ran one short ngspice check of merged fingers. Its five cases and where the compact view of commit 0ba732b stands on each (doc/vga.rst, section Compact RC view of the top cell).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - signoff compares the project's extraction with the schematic before any bench runs. A sense resistor cut in the layout alone then voids every offset run, and a fault copy that does not rebuild the extraction keeps the clean netlist. K = 1 and the VDD-to-PBIAS short meet the same comparison or a failed build.
+     - high
+     - Every fault that touches the record or a layout now builds ``make extract`` after its layout, and ``make extract`` writes a netlist for the shorted and the opened layout too (Magic's crash on the shorted ports is worked round, and a layout without a sound operating point keeps the first pass). The opened resistor planted in the layout script and the netlist generator in one patch, with the layout-only cut as a second entry that fails lvs, is not built yet: the two faults that run rows stay release = true until the rows run on the compact view in CI.
+     - ``make extract`` on copies with tests/faults/open_sense_resistor.patch and tests/faults/vdd_bias_short.patch; the fault vdd_bias_short in CI. The combined patch is open.
+   * - 2
+     - N fingers merged into one instance with m = N and mult = 1 share one Vth draw at one finger's sigma, sqrt(N) times too wide, so the offset and psrr_mismatch rows would read about twice their spread.
+     - high
+     - Every merged MOS instance carries mult = N beside m = N, every merged MIM instance mf = N. Resistor units are never merged, since ngspice ignores m on them.
+     - tests/test_reduce.py (a merged pair against two fingers over 100 samples at tt_mm; m ignored on a resistor unit); the offset sigma over 120 samples in doc/vga.rst
+   * - 3
+     - A guard that refuses only nodes outside the supply cannot see a false state whose nodes all lie inside it. Checked on signoff's RC netlist: the dc bench's 39.5 mA state has 1,344 nodes outside the supply, so the node guard catches that one.
+     - medium
+     - Every bench prints its supply current and the common mode of each cell's outputs, NBIAS and PBIAS at each point that it judges, and its post script refuses a point whose current lies more than 15% outside the sizing record's range at that process and temperature, or whose nets lie more than 30 to 80 mV outside the schematic's range there (the guard section of design/vga.sizing.json, from benches/probes/guard_targets.py).
+     - tests/test_guard.py (each bound just past and just inside on both sides, both orders, missing and garbled lines, and an ngspice run of the bw bench with 50 uA drawn from each output of cell 1, which lies inside the supply and is refused); the counts in doc/vga.rst, section False operating points
+   * - 4
+     - The fidelity probe's reference, signoff's own netlist, can itself land on a false state, and a fixed seed draws another circuit for sample k when the instance count differs, so offsets of single samples cannot be compared.
+     - high
+     - The probe runs both netlists through the same guards and leaves out a run that fails them, with the reason. The offset is compared with mismatch off and 1 mV between the inputs, and the mismatch spread as the sigma of the 120 offset samples against the schematic's.
+     - benches/probes/fidelity.py; its table in doc/vga.rst. The reference dc sweep lands on a false state (41.9 mA, an inner node of a resistor unit at -28.8 V) and is left out.
+   * - 5
+     - signoff runs each fault on its share of the cores, so on two cores the opened resistor's 120 offset runs are serial. At about 8 s a run the fault tail is 26 minutes and CI about 70 minutes.
+     - high
+     - The per-run cost was measured on the compact view: 19.6 s to read its 1,023 instances, about 20 s more for the dc bench's operating point with Sparse 1.3, and 2.4 to 11 minutes for a whole bench run in the fidelity runs. That is far from the plan's 8 s, so the whole sign-off on the view does not fit CI's hour on two cores, and CI still holds the rows to the schematic (doc/vga.rst).
+     - the timing table in doc/vga.rst

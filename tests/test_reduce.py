@@ -348,6 +348,16 @@ def test_capacitance_total_is_kept():
     assert to_ground[tuple(sorted((by_device["X0"], "VSS")))] == pytest.approx(1e-15, rel=1e-9)
 
 
+def test_a_piece_of_metal_on_its_own_keeps_its_capacitance():
+    # an opened layout leaves a net of two pieces that no device touches
+    devices = [finger("X0", "OUTP", "INP", "VSS", "VSS")]
+    resistors = [("a_1_2", "a_1_2.n1", 2.0 * UNIT)]
+    pieces = {"a_1_2": (1.0, 0, 0), "a_1_2.n1": (1.0, 5, 0), "VSS": (1.0, 0, 0)}
+    result = reduced(devices, resistors, [("a_1_2", "VSS", 2e-15)], pieces)
+    assert sum(farad for _, _, farad in result.capacitors) == pytest.approx(2e-15)
+    assert "a_1_2" in reduce.write(result)
+
+
 def test_a_capacitor_on_an_unknown_net_fails():
     with pytest.raises(reduce.ReduceError, match="lacks"):
         reduced([finger("X0", "OUTP", "INP", "VSS", "VSS")], [], [("OUTP", "a_1_2", 1e-15)])

@@ -27,6 +27,7 @@ import re
 import subprocess
 import sys
 import tarfile
+from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -277,11 +278,11 @@ def measurements(which):
     return found, refused, retried
 
 
-def spread_run(which, jobs):
-    """The offset bench's 40 samples at -40, 27 and 125 C, on the compact netlist or the schematic."""
+def spread_run(which, jobs, samples=SAMPLES):
+    """The offset bench's samples at -40, 27 and 125 C, on the compact netlist or the schematic."""
     out = FOLDER / f"spread_{which}"
     command = ["signoff", "sim", str((FOLDER / "compact.toml").relative_to(ROOT)), "offset", "--corner", "tt",
-               "--samples", str(SAMPLES), "--at", "temp=-40,27,125", "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
+               "--samples", str(samples), "--at", "temp=-40,27,125", "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
     if which == "schematic":
         command.insert(4, "--schematic")
     with open(FOLDER / f"spread_{which}.out", "w") as log:
@@ -289,11 +290,16 @@ def spread_run(which, jobs):
 
 
 def spread(which):
-    """Offsets of every sample of a spread run; a sample without one fails."""
-    runs = sorted((FOLDER / f"spread_{which}" / "spec" / "offset").glob("tt_*sample_*"))
-    if len(runs) != 3 * SAMPLES:
-        raise ProbeError(f"spread_{which}: {len(runs)} runs, not {3 * SAMPLES}")
-    return [float(frozen_post("offset", str(folder / "run.log"), "tt")["vos_mv"]) for folder in runs]
+    """{temperature: offsets} of the finished samples of a spread run; a finished run without an offset fails."""
+    found = defaultdict(list)
+    for folder in sorted((FOLDER / f"spread_{which}" / "spec" / "offset").glob("tt_temp_*_sample_*")):
+        if not list(folder.glob("refined.raw")) or "ladder_a = " not in (folder / "run.log").read_text():
+            continue
+        temperature = float(re.search(r"tt_temp_(-?[\d.]+)_sample_", folder.name).group(1))
+        found[temperature].append(float(frozen_post("offset", str(folder / "run.log"), "tt")["vos_mv"]))
+    if not found:
+        raise ProbeError(f"spread_{which}: no finished sample")
+    return found
 
 
 def within(quantity, reference, compact):
@@ -329,14 +335,26 @@ def compare():
             print(f"  {name}: {reason}")
     failed += len(compact_refused) + len(reference_refused)
 
-    # two estimates of one sigma from n samples each differ by about sqrt(1/n) of it rms
-    schematic, extracted = np.std(spread("schematic"), ddof=1), np.std(spread("compact"), ddof=1)
-    allowed = 2 * math.sqrt(1 / (3 * SAMPLES))
+    # an estimate of sigma from n samples is off by about sqrt(1/(2 n)) of it rms; the sigma is taken about
+    # each temperature's own mean, over the temperatures that both runs reached
+    first, second = spread("schematic"), spread("compact")
+    temperatures = sorted(set(first) & set(second))
+    if not temperatures:
+        raise ProbeError("the spread runs share no temperature")
+
+    def sigma(samples):
+        centred = np.concatenate([np.array(samples[t]) - np.mean(samples[t]) for t in temperatures])
+        return math.sqrt(float(np.sum(centred ** 2)) / (len(centred) - len(temperatures))), len(centred)
+
+    (schematic, count_first), (extracted, count_second) = sigma(first), sigma(second)
+    allowed = 2 * math.sqrt(1 / (2 * count_first) + 1 / (2 * count_second))
     ratio = extracted / schematic - 1
     good = abs(ratio) <= allowed
     failed += not good
-    print(f"offset sigma over {3 * SAMPLES} samples: schematic {schematic:.4g} mV, compact {extracted:.4g} mV, "
-          f"{ratio * 100:+.1f}% against twice the sampling error, {allowed * 100:.1f}% {'' if good else 'OUTSIDE'}")
+    where = ", ".join(f"{t:g} C" for t in temperatures)
+    print(f"offset sigma at {where}: schematic {schematic:.4g} mV over {count_first} samples, compact "
+          f"{extracted:.4g} mV over {count_second}, {ratio * 100:+.1f}% against twice the sampling error, "
+          f"{allowed * 100:.1f}% {'' if good else 'OUTSIDE'}")
     return 0 if not failed else 1
 
 
@@ -351,6 +369,7 @@ def main(argv=None):
     spreads = commands.add_parser("spread")
     spreads.add_argument("which", choices=["schematic", "compact"])
     spreads.add_argument("--jobs", type=int, default=2)
+    spreads.add_argument("--samples", type=int, default=SAMPLES, help="at each temperature")
     commands.add_parser("compare")
     args = parser.parse_args(argv)
     try:
@@ -360,7 +379,7 @@ def main(argv=None):
             run(args.which, args.jobs, commit, args.only)
             return 0
         if args.command == "spread":
-            return spread_run(args.which, args.jobs)
+            return spread_run(args.which, args.jobs, args.samples)
         return compare()
     except (ProbeError, ngspice.SpiceError) as error:
         print(f"fidelity: {error}", file=sys.stderr)

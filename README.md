@@ -10,10 +10,10 @@ Two commands do all set-up on a fresh machine, from the project's root.
 
 | command | what it does |
 |---|---|
-| `make all` | sizes and proves the VGA: makes both venvs, builds the device tables, runs `alegainsizer size vga` into build/sizing and reports where it differs from the committed record, builds the netlists, the layouts of the gain cell, the offset loop, vga_control and the top cell and checks the integrator's guard ring, checks the committed predictions against the tables and every device for saturation, and runs `signoff run signoff/vga.toml`, which simulates every row on the extracted top cell and takes many hours (below) |
+| `make all` | sizes and proves the VGA: makes both venvs, builds the device tables, runs `alegainsizer size vga` into build/sizing and reports where it differs from the committed record, builds the netlists, the layouts of the gain cell, the offset loop, vga_control and the top cell and checks the integrator's guard ring, writes the compact RC view of the top cell, checks the committed predictions against the tables and every device for saturation, and runs `signoff run signoff/vga.toml`, which simulates every row on that view and takes hours (below) |
 | `make test` | makes both venvs and the netlist, and runs pytest |
 
-`.ci/run` runs the same steps, fails when a tool is missing, and prints signoff/pending at the end. It runs the sign-off in two parts that fit its hour: `signoff run signoff/vga.toml -D top_layout= --only lock,spec` holds every row to the schematic, and `signoff run signoff/vga.toml --only drc,lvs,pex,faults` checks every layout, extracts it and plants the faults. The whole run is the sign-off. signoff's RC netlist of the top cell holds 144,610 resistors, which ngspice reads in about 28 s, and an operating point on it takes one to several minutes, so the whole run lasts many hours; its rows stay in signoff/pending with the reason. The two faults whose rows run on the extracted top cell (K = 1 and the opened sense resistor) are marked release = true and run only with `--release`.
+`.ci/run` runs the same steps, fails when a tool is missing, and prints signoff/pending at the end. It runs the sign-off in two parts that fit its hour: `signoff run signoff/vga.toml -D top_layout= --only lock,spec` holds every row to the schematic, and `signoff run signoff/vga.toml --only drc,lvs,pex,faults` checks every layout, extracts it, compares the compact RC view of the top cell (build/extract/vga.spice, from `make extract`) with the schematic and plants the faults. The whole run is the sign-off. ngspice reads the compact view in about 20 s, and an operating point on it takes 2 to 20 s more, so the whole run on it lasts hours; its rows stay in signoff/pending with the reason. The two faults whose rows run on the extracted top cell (K = 1 and the opened sense resistor) are marked release = true and run only with `--release`.
 
 ## Tools
 
@@ -23,7 +23,7 @@ Two commands do all set-up on a fresh machine, from the project's root.
 | ngspice | benches |
 | Magic, netgen, KLayout | layout, extraction, DRC and LVS (run by `signoff`) |
 | tcllib | the json package, read by the layout scripts |
-| `$PYTHON_EXE` | a Python with the klayout module, for the guard-ring check (/opt/eda/bin/python3 where it is unset in .ci/run) |
+| `$PYTHON_EXE` | a Python with the klayout module, for the guard-ring check and the flattening of the top cell before extraction (/opt/eda/bin/python3 where it is unset in .ci/run) |
 | Python 3.11 or 3.12 | .venv (numpy, scipy, pandas, jinja2, matplotlib, pytest) and .venv-hdl (hdl21, sky130-hdl21); hdl21 7.0.0 does not install on 3.13 or newer |
 
 The kit is sky130A under `$PDK_ROOT`. Versions are pinned in pyproject.toml and requirements-hdl.txt. scipy is pinned at 1.17.1, the newest release that PyPI serves for Python 3.11. `make venvs` takes PYTHON when it is set, and otherwise the first of python3, python3.12 and python3.11 that runs 3.11 or 3.12 (tools/pick-python). Where none does, it stops before pip and says which versions it needs.
@@ -38,6 +38,8 @@ The kit is sky130A under `$PDK_ROOT`. Versions are pinned in pyproject.toml and 
 | prediction | `make predict` | nothing; checks design/gain_cell.prediction.csv and design/vga.prediction.csv against the tables and the cell's output pole against an .ac run (`make predict PREDICT_FLAGS=` writes them afresh) |
 | netlists | `make netlist` | build/netlist/gain_cell.spice, build/netlist/vga.spice, build/netlist/vga_offset_loop.spice, build/netlist/vga_control.spice |
 | layout | `make layout` | build/layout/gain_cell.gds, build/layout/vga_offset_loop.gds (with its child cell vga_integrator), build/layout/vga_control.gds, build/layout/vga.gds (the top cell, placed from the parts' GDS) |
+| extracted top cell | `make extract` (layout/flatten.py, layout/extract.tcl, `.venv/bin/alegainsizer reduce`) | build/extract/vga.spice, the compact RC view of the top cell that signoff/vga.toml names as its extracted netlist, from Magic's extraction of the flattened layout without and with resistance; the reduction runs ngspice once at tt (doc/vga.rst, section Compact RC view of the top cell) |
+| fidelity | `.venv/bin/python benches/probes/fidelity.py run reference` and `run compact`, `spread schematic` and `spread compact`, then `compare` | build/probe/fidelity; the compact view against signoff's own RC netlist, bench by bench (hours for the reference) |
 | guard ring | `make guard-ring` | nothing; fails unless, in the loop's GDS and in the top cell's, a closed, contacted ptap ring of vga_integrator's own encloses its devices and reaches the top cell's VSS label through metal (layout/guard_ring.py) |
 | sign-off | `make signoff` | build/signoff/vga/report.json |
 | stage curve | `.venv/bin/alegainsizer stage LOG` | the stage bench's curve beside eq. (1) |
