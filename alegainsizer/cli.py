@@ -334,17 +334,16 @@ def reduce_extraction(args):
     result, total, kept = reduce.run(args.rc, args.c, args.pieces, args.schematic, args.out, args.cell,
                                      args.merge_ohms, args.shorted)
     counts = result.counts
-    ohms, net = result.largest_merge
     print(f"reduce: {counts['input_devices']} devices, {counts['input_resistors']} resistors and "
           f"{counts['pieces']} pieces in; {counts['devices']} device instances, {counts['resistors']} resistors, "
           f"{counts['capacitors']} capacitors and {counts['nodes']} nodes out")
     print(f"reduce: capacitance {total * 1e15:.1f} fF in, {kept * 1e15:.1f} fF out")
     print(f"reduce: first pass merged below {args.merge_ohms:g} Ohm into {counts['first_devices']} device instances; "
-          f"second pass merged below {reduce.SECOND_OHMS:g} Ohm where a link drops at most "
-          f"{reduce.LINK_VOLTS * 1e6:g} uV and a merged set spans at most {reduce.SPREAD_VOLTS * 1e3:g} mV; the "
-          f"widest merged set spans {ohms:.1f} Ohm of merged links ({net}), and the largest link that carries no "
-          f"DC current merged is {counts['largest_stripped_ohms']:.1f} Ohm; {counts['dropped_links']} links weaker "
-          f"than {reduce.DROP_OHMS:g} Ohm dropped")
+          f"second pass merged links below {reduce.SECOND_OHMS:g} Ohm that drop at most "
+          f"{reduce.LINK_VOLTS * 1e6:g} uV, into sets that span at most {counts['widest_span_volts'] * 1e3:.3g} mV "
+          f"(bound {reduce.SPREAD_VOLTS * 1e3:g} mV); the largest link that carries no DC current merged is "
+          f"{counts['largest_stripped_ohms']:.1f} Ohm; {counts['dropped_links']} links weaker than "
+          f"{reduce.DROP_OHMS:g} Ohm dropped")
     if result.counts.get("first_pass_only"):
         print(f"reduce: NOTE the pieces are merged by resistance alone, since {result.counts['first_pass_only']}")
     if result.counts["shorted"]:

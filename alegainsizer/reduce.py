@@ -208,11 +208,13 @@ def read_pieces(text, where="the .res.ext file"):
 
 
 class Joins:
-    """Union-find over pieces, with the resistance of the links that joined each set."""
+    """Union-find over pieces; largest_ohms is the largest link merged by resistance, widest_volts the widest
+    span of the first pass's drops over a set merged by them."""
 
     def __init__(self):
         self.parent = {}
-        self.edges = []
+        self.largest_ohms = 0.0
+        self.widest_volts = 0.0
 
     def add(self, piece):
         if piece not in self.parent:
@@ -226,47 +228,14 @@ class Joins:
             self.parent[piece], piece = root, self.parent[piece]
         return root
 
-    def join(self, first, second, ohms=None):
-        """Join the sets of two pieces under the first's root; a merge by resistance is kept as an edge."""
+    def join(self, first, second, ohms=0.0):
+        """Join the sets of two pieces under the first's root."""
         first_root, second_root = self.find(first), self.find(second)
         if first_root == second_root:
             return first_root
         self.parent[second_root] = first_root
-        if ohms is not None:
-            self.edges.append((first, second, ohms))
+        self.largest_ohms = max(self.largest_ohms, ohms)
         return first_root
-
-    def widest(self):
-        """(resistance, net) of the merged set whose two farthest pieces lie farthest apart along merged links.
-
-        The links that merged a set form a tree, so the path between two of its pieces is unique; its
-        resistance bounds the drop that the merge removed at a given current."""
-        tree = defaultdict(list)
-        for first, second, ohms in self.edges:
-            tree[first].append((second, ohms))
-            tree[second].append((first, ohms))
-
-        def farthest(start):
-            distance = {start: 0.0}
-            stack = [start]
-            while stack:
-                node = stack.pop()
-                for other, ohms in tree[node]:
-                    if other not in distance:
-                        distance[other] = distance[node] + ohms
-                        stack.append(other)
-            far = max(distance, key=lambda node: (distance[node], node))
-            return far, distance[far], distance
-
-        best, seen = (0.0, ""), set()
-        for start in sorted(tree):
-            if start in seen:
-                continue
-            end, _, reached = farthest(start)
-            seen.update(reached)
-            _, length, _ = farthest(end)
-            best = max(best, (length, net_of(start)))
-        return best
 
 
 @dataclass
@@ -276,7 +245,6 @@ class Result:
     devices: list
     resistors: list
     capacitors: list
-    largest_merge: tuple
     counts: dict
 
 
@@ -335,6 +303,7 @@ def merge(extraction, merge_ohms, ties=frozenset(), drops=None, spread_volts=SPR
         span.pop(one, None)
         span.pop(other, None)
         span[root] = (low, high)
+        joins.widest_volts = max(joins.widest_volts, *(top - bottom for bottom, top in zip(low, high)))
     return joins
 
 
@@ -419,10 +388,6 @@ def device_key(device, model_nodes):
     return (device.model, tuple(nodes), shape), swapped
 
 
-def device_merged(key):
-    return isinstance(key[0], str)
-
-
 def merge_devices(devices, node_of):
     """Devices on the same nodes with the same model and size, as one instance with m = N."""
     groups = {}
@@ -433,7 +398,7 @@ def merge_devices(devices, node_of):
         nodes = [node_of(piece) for piece in device.nodes]
         key, swapped = device_key(device, nodes)
         if device.model not in MULTIPLIER:
-            key = (key, device.name)
+            key += (device.name,)
         parameters = dict(device.parameters)
         if swapped:
             for first, second in SWAPPED_PARAMETERS:
@@ -445,7 +410,7 @@ def merge_devices(devices, node_of):
     merged = []
     for key in order:
         members = groups[key]
-        model, nodes, _ = key if device_merged(key) else key[0]
+        model, nodes = key[:2]
         first = members[0][1]
         parameters = {}
         for name in first:
@@ -558,8 +523,9 @@ def finish(extraction, capacitors, pieces, port_order, joins, links, handed, sho
 
     supplies = {net_of(device.nodes[3]) for device in extraction.devices if device.model in FETS}
     capacitance = spread_capacitance(capacitors, pieces, joins, node_of, names, supplies)
-    largest = joins.widest()
     counts = {
+        "largest_merged_ohms": joins.largest_ohms,
+        "widest_span_volts": joins.widest_volts,
         "pieces": len(joins.parent),
         "input_resistors": len(extraction.resistors),
         "input_devices": len(extraction.devices),
@@ -569,7 +535,7 @@ def finish(extraction, capacitors, pieces, port_order, joins, links, handed, sho
         "capacitors": len(capacitance),
         "shorted": [f"{first}-{second}" for first, second in shorted],
     }
-    return Result(list(port_order), names, devices, resistors, capacitance, largest, counts)
+    return Result(list(port_order), names, devices, resistors, capacitance, counts)
 
 
 def piece_drops(extraction, currents):

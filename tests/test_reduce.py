@@ -139,7 +139,7 @@ def test_merge_bound(ohms, merged):
     result = reduced(devices, [("OUTP", "OUTP.t2", ohms)])
     assert (net_nodes(result, "OUTP") == ["OUTP"]) is merged
     assert (result.counts["resistors"] == 0) is merged
-    assert math.isclose(result.largest_merge[0], ohms if merged else 0.0, rel_tol=1e-12)
+    assert math.isclose(result.counts["largest_merged_ohms"], ohms if merged else 0.0, rel_tol=1e-12)
 
 
 @pytest.mark.parametrize("scale, kept", [(0.99, True), (1.01, False)])
@@ -176,6 +176,7 @@ def test_a_merged_set_keeps_its_span_under_the_bound():
     drops.update({"OUTP": [0.0], "OUTP.t2": [step], "OUTP.t3": [2 * step]})
     result = reduce.reduce(extraction, [], {}, PORTS.split(), drops=drops, link_volts=step)
     assert len(net_nodes(result, "OUTP")) == 2
+    assert result.counts["widest_span_volts"] == pytest.approx(step)
 
 
 def test_drops_along_a_chain():
