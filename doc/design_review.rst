@@ -163,7 +163,7 @@ One fresh reviewer read the specification and the plan of doc/vga.rst (bias, con
    * - 1
      - The kit's ngspice model gives res_xhigh_po no temperature coefficient. With the model card's -2.5e-3 per K put back by hand through the sheet resistance, I_B at ff and 125 C rises to about 73 uA, the pair's 1/gm falls, and the range there drops from 47.3 to 44.3 dB.
      - high
-     - None in the design yet. The sizer's window gives 48.7 dB there against 47.5 dB for the reviewed one, about 1.4 dB more than the reviewer's shortfall, but this was not run with the coefficient. A corner with the coefficient needs the sheet resistance set per temperature, which the kit's corner files do not do.
+     - None in the design yet. With the coefficient put back, the extracted top cell of the present design fails the range and PSRR rows at ff and 125 C. A corner with the coefficient needs the sheet resistance set per temperature, which the kit's corner files do not do.
      - Not covered. Listed as open in doc/vga.rst.
    * - 2
      - At ss and -40 C the top of the window sits near x = 1.7, so the gain error is 1.57 dB there and the stretch row of 1.5 dB fails. Moving the window 13 mV up gives 2.09 dB.
